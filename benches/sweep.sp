@@ -1,0 +1,86 @@
+* sweep.sp   Off-time against VCTRL, weimod_core
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8 vc=0.15
+.include spice/weimod_core.spice
+.include benches/common.spice
+.csparam half={vdd/2}
+.csparam supply={vdd}
+
+* digital inputs through kit buffers
+vpd  pd_src  0 0
+vrst rst_src 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+xbpd  pd_src  0 0 vdd vdd pd  sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vctrl ibias vref pd rst trip weimod_core
+
+.control
+set num_threads=1
+save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail)
+save @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcomp.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+echo "vctrl toff" > sweep.txt
+
+* headroom at the trip, VCTRL 0.15 V
+alter vvctrl dc = 0.15
+tran 0.5n 0.5u 0 2n
+meas tran rst_fall when v(rst)=$&half fall=1
+meas tran trip_at when v(trip)=$&half rise=1
+meas tran ramp_at when v(xdut.ramp)=v(vref) rise=1
+meas tran vtail find v(xdut.xcomp.tail) at=$&ramp_at
+meas tran vx find v(xdut.x) at=$&ramp_at
+meas tran dsat_tail find @m.xdut.xcomp.xmt.msky130_fd_pr__pfet_01v8[vdsat] at=$&ramp_at
+meas tran dsat_top find @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_01v8[vdsat] at=$&ramp_at
+let tail_margin_mv = (supply - vtail - abs(dsat_tail)) * 1e3
+let top_margin_mv = (supply - vx - abs(dsat_top)) * 1e3
+let comp_delay_ns = (trip_at - ramp_at) * 1e9
+print tail_margin_mv top_margin_mv comp_delay_ns
+set previous = "200e-9"
+destroy all
+
+* floor, 10 mV steps, plateau
+let points = 98
+let k = 0
+while k < points
+  if k = 0
+    let level = 0
+  else
+    if k = points - 1
+      let level = supply
+    else
+      let level = 0.15 + 0.01 * (k - 1)
+    end
+  end
+  set level = "$&level"
+  alter vvctrl dc = $level
+  let stop = 3 * $previous + 0.6u
+  if stop > 7u
+    let stop = 7u
+  end
+  set stop = "$&stop"
+  tran 0.5n $stop 0 4n
+  let trip_at = -1
+  meas tran trip_at when v(trip)=$&half rise=1
+  if trip_at < 0
+    tran 0.5n 7u 0 4n
+    let trip_at = -1
+    meas tran trip_at when v(trip)=$&half rise=1
+  end
+  meas tran rst_fall when v(rst)=$&half fall=1
+  if trip_at > 0
+    let toff = trip_at - rst_fall
+    set previous = "$&toff"
+  else
+    let toff = -1
+  end
+  echo "$level $&toff" >> sweep.txt
+  let k = k + 1
+  destroy all
+end
+
+* ramp run on past the trip at VCTRL = vdd
+alter vvctrl dc = $&supply
+tran 1n 10u 0 10n
+wrdata rundown.txt v(xdut.ramp)
+.endc
+.end

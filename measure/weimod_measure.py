@@ -1,0 +1,470 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# weimod_measure.py  Off-time figures from Weimod ngspice results
+# ==============================================================================
+
+import argparse
+import math
+import sys
+from collections import namedtuple
+
+DROP_FRACTION = 1e-3
+STABLE_VCTRL  = 0.5e-3
+LEVEL_MERGE   = 0.5e-3
+VT_FACTOR     = 1.05
+VFULL_FACTOR  = 0.95
+SETTLED_LAST  = 3
+PROBES        = (("t015_ns", 0.15, 1e9),
+                 ("t110_us", 1.1,  1e6))
+
+OffTime = namedtuple("OffTime", "start end toff track_start track_min track_max")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def read_rows(path, columns, exact):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc.strerror}") from None
+
+    rows = []
+    first = True
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        try:
+            values = [float(field) for field in text.split()]
+        except ValueError:
+            if first and text[0].isalpha():
+                first = False
+                continue
+            raise MeasureError(f"{path}:{number}: cannot parse '{text[:60]}'") from None
+        first = False
+        if len(values) < columns or (exact and len(values) != columns):
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, "
+                               f"found {len(values)}")
+        rows.append(values)
+
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def read_sweep(path):
+    points = []
+    for vctrl, toff, *_ in read_rows(path, 2, exact=False):
+        if not math.isfinite(vctrl) or math.isinf(toff):
+            raise MeasureError(f"{path}: non-finite entry '{vctrl:g} {toff:g}'")
+        points.append((vctrl, toff if toff > 0 else None))
+    return points
+
+
+def read_wave(path, names, singlescale):
+    count = len(names)
+    width = count + 1 if singlescale else 2 * count
+    time = []
+    signals = {name: [] for name in names}
+
+    for row in read_rows(path, width, exact=True):
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: non-finite value near t = {row[0]:g}")
+        stamps = row[:1] if singlescale else row[0::2]
+        values = row[1:] if singlescale else row[1::2]
+        if any(stamp != stamps[0] for stamp in stamps):
+            raise MeasureError(f"{path}: time columns disagree near t = {stamps[0]:g}")
+        if time and stamps[0] < time[-1]:
+            raise MeasureError(f"{path}: time runs backwards at t = {stamps[0]:g}")
+        time.append(stamps[0])
+        for name, value in zip(names, values):
+            signals[name].append(value)
+
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return time, signals
+
+
+# ------------------------------------------------------------------------------
+# Edges and off-times
+# ------------------------------------------------------------------------------
+
+def crossings(time, values, level):
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before > level) == (after > level):
+            continue
+        fraction = (level - before) / (after - before)
+        at = time[index - 1] + fraction * (time[index] - time[index - 1])
+        found.append((at, after > level, index, fraction))
+    return found
+
+
+def find_offtimes(time, gate, level, track=None):
+    def sample(index, fraction):
+        return track[index - 1] + fraction * (track[index] - track[index - 1])
+
+    offtimes = []
+    fall = None
+    for edge in crossings(time, gate, level):
+        at, rising, index, fraction = edge
+        if not rising:
+            fall = edge
+            continue
+        if fall is None:
+            continue
+
+        start, _, first, start_fraction = fall
+        if track is None:
+            tracked = (None, None, None)
+        else:
+            window = [sample(first, start_fraction), sample(index, fraction)]
+            window += track[first:index]
+            tracked = (window[0], min(window), max(window))
+        offtimes.append(OffTime(start, at, at - start, *tracked))
+        fall = None
+    return offtimes
+
+
+# ------------------------------------------------------------------------------
+# Sweep figures
+# ------------------------------------------------------------------------------
+
+def level_vctrl(points, level, logarithmic, strict):
+    previous = None
+    for index, (vctrl, toff) in enumerate(points):
+        if toff is None:
+            continue
+        if toff < level:
+            previous = index
+            continue
+
+        if previous is None:
+            if strict:
+                raise MeasureError(f"toff starts above {level:g} s, so the level "
+                                   f"is never crossed going up")
+            return vctrl
+        if previous != index - 1:
+            raise MeasureError(f"toff crosses {level:g} s across a missed point "
+                               f"below {vctrl:g} V")
+        low_vctrl, low_toff = points[previous]
+        if logarithmic:
+            fraction = math.log(level / low_toff) / math.log(toff / low_toff)
+        else:
+            fraction = (level - low_toff) / (toff - low_toff)
+        return low_vctrl + fraction * (vctrl - low_vctrl)
+
+    raise MeasureError(f"toff never reaches {level:g} s")
+
+
+def toff_at(points, vctrl):
+    for (low_vctrl, low_toff), (high_vctrl, high_toff) in zip(points, points[1:]):
+        if not low_vctrl <= vctrl <= high_vctrl:
+            continue
+        if vctrl == low_vctrl and low_toff is not None:
+            return low_toff
+        if vctrl == high_vctrl and high_toff is not None:
+            return high_toff
+        if low_toff is None or high_toff is None:
+            raise MeasureError(f"no trip next to {vctrl:g} V, toff cannot be "
+                               f"interpolated there")
+        fraction = (vctrl - low_vctrl) / (high_vctrl - low_vctrl)
+        return low_toff + fraction * (high_toff - low_toff)
+    return None
+
+
+def sweep_figures(points, low, high, step_max):
+    if len(points) < 2:
+        raise MeasureError("the sweep needs at least two points")
+    if not 0 < low < high:
+        raise MeasureError(f"levels must satisfy 0 < low < high, got "
+                           f"low {low:g} s and high {high:g} s")
+    for (vctrl, _), (following, _) in zip(points, points[1:]):
+        if following <= vctrl:
+            raise MeasureError(f"vctrl does not rise after {vctrl:g} V")
+
+    floor = points[0][1]
+    plateau = points[-1][1]
+    if floor is None:
+        raise MeasureError(f"no trip at the lowest vctrl {points[0][0]:g} V")
+    if plateau is None:
+        raise MeasureError(f"no trip at the highest vctrl {points[-1][0]:g} V")
+
+    steps = list(zip(points, points[1:]))
+    low_vctrl = level_vctrl(points, low, logarithmic=True, strict=True)
+    high_vctrl = level_vctrl(points, high, logarithmic=True, strict=True)
+    vt = level_vctrl(points, VT_FACTOR * floor, logarithmic=False, strict=False)
+    vfull = level_vctrl(points, VFULL_FACTOR * plateau, logarithmic=False, strict=False)
+
+    figures = {
+        "span_mv":     (high_vctrl - low_vctrl) * 1e3,
+        "drops":       sum(1 for (_, toff), (_, following) in steps
+                           if toff is not None and following is not None
+                           and following < toff * (1 - DROP_FRACTION)),
+        "misses":      sum(1 for _, toff in points if toff is None),
+        "wide_steps":  sum(1 for (vctrl, _), (following, _) in steps
+                           if following - vctrl > step_max),
+        "floor_ns":    floor * 1e9,
+        "plateau_us":  plateau * 1e6,
+        "vt_v":        vt,
+        "vfull_v":     vfull,
+        "overdrive_v": vfull - vt,
+    }
+    for name, vctrl, scale in PROBES:
+        toff = toff_at(points, vctrl)
+        if toff is not None:
+            figures[name] = toff * scale
+    return figures
+
+
+def level_points(offtimes):
+    steady = sorted((offtime for offtime in offtimes
+                     if offtime.track_max - offtime.track_min <= STABLE_VCTRL),
+                    key=lambda offtime: offtime.track_start)
+
+    groups = []
+    for offtime in steady:
+        if groups and offtime.track_start - groups[-1][-1].track_start < LEVEL_MERGE:
+            groups[-1].append(offtime)
+        else:
+            groups.append([offtime])
+
+    kept = [max(group, key=lambda offtime: offtime.start) for group in groups]
+    return [(offtime.track_start, offtime.toff) for offtime in kept]
+
+
+# ------------------------------------------------------------------------------
+# Waveform figures
+# ------------------------------------------------------------------------------
+
+def rundown(time, values, after):
+    window = [value for stamp, value in zip(time, values) if stamp >= after]
+    if len(window) < 2:
+        raise MeasureError(f"fewer than two samples after t = {after:g} s")
+    peak = window[0]
+    largest = 0.0
+    for value in window:
+        peak = max(peak, value)
+        largest = max(largest, peak - value)
+    return largest
+
+
+def wake_figures(time, gate, pd, level, tolerance):
+    falls = [edge for edge in crossings(time, pd, level) if not edge[1]]
+    if len(falls) != 1:
+        raise MeasureError(f"pd must fall exactly once, found {len(falls)} falling edges")
+    wake = falls[0][0]
+
+    following = [offtime for offtime in find_offtimes(time, gate, level)
+                 if offtime.start > wake]
+    if len(following) < SETTLED_LAST + 1:
+        raise MeasureError(f"only {len(following)} off-times follow the pd fall, "
+                           f"at least {SETTLED_LAST + 1} are needed")
+    settled = sorted(offtime.toff for offtime in following[-SETTLED_LAST:])[SETTLED_LAST // 2]
+
+    settling = None
+    for offtime in reversed(following):
+        if abs(offtime.toff - settled) > tolerance * settled:
+            break
+        settling = offtime
+    if settling is None:
+        raise MeasureError("the last off-time lies outside the tolerance band")
+
+    return {
+        "t_us":       (settling.start - wake) * 1e6,
+        "settled_ns": settled * 1e9,
+        "count":      len(following),
+    }
+
+
+def parse_section(text):
+    parts = text.split(":")
+    if len(parts) != 6 or not parts[0]:
+        raise MeasureError(f"section '{text}' is not NAME:T0:T1:N:max|min:SCALE")
+    name, start, end, expected, mode, scale = parts
+    try:
+        start, end, scale = float(start), float(end), float(scale)
+        expected = int(expected)
+    except ValueError:
+        raise MeasureError(f"section '{text}' holds a value that is not a number") from None
+    if mode not in ("max", "min"):
+        raise MeasureError(f"section '{text}' must select max or min")
+    if not start < end or expected < 0:
+        raise MeasureError(f"section '{text}' needs T0 < T1 and N >= 0")
+    return name, start, end, expected, max if mode == "max" else min, scale
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"error: {message}", file=sys.stderr)
+        sys.exit(1)
+
+
+def emit(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.9g}")
+
+
+def load_wave(args, required):
+    names = [name.strip() for name in args.names.split(",")]
+    if not all(names) or len(set(names)) != len(names):
+        raise MeasureError(f"--names '{args.names}' must list distinct signal names")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasureError(f"--names lacks {', '.join(missing)}")
+    if getattr(args, "vdd", 1.0) <= 0:
+        raise MeasureError("--vdd must be positive")
+    time, signals = read_wave(args.file, names, args.singlescale)
+    return time, signals
+
+
+def gate_offtimes(args):
+    time, signals = load_wave(args, ("gate", "vctrl"))
+    return find_offtimes(time, signals["gate"], args.vdd / 2, signals["vctrl"])
+
+
+def run_sweep(args):
+    emit(sweep_figures(read_sweep(args.file), args.low, args.high, args.step_max))
+    return 0
+
+
+def run_rundown(args):
+    args.names = args.names or args.signal
+    time, signals = load_wave(args, (args.signal,))
+    emit({"rundown_mv": rundown(time, signals[args.signal], args.after) * 1e3})
+    return 0
+
+
+def run_offtimes(args):
+    offtimes = gate_offtimes(args)
+    print("# start end toff vctrl_start vctrl_min vctrl_max")
+    for offtime in offtimes:
+        print("# " + " ".join(f"{value:.9g}" for value in offtime))
+    emit({"count": len(offtimes)})
+    return 0
+
+
+def run_topsweep(args):
+    if args.expect < 1:
+        raise MeasureError("--expect must be at least 1")
+    points = level_points(gate_offtimes(args))
+    if len(points) > args.expect:
+        raise MeasureError(f"found {len(points)} levels, more than the "
+                           f"{args.expect} scheduled")
+    figures = {"levels": len(points), "misses": args.expect - len(points)}
+    swept = sweep_figures(points, args.low, args.high, args.step_max)
+    del swept["misses"]
+    figures.update(swept)
+    emit(figures)
+    return 0
+
+
+def run_wake(args):
+    time, signals = load_wave(args, ("gate", "pd"))
+    if args.tolerance <= 0:
+        raise MeasureError("--tolerance must be positive")
+    emit(wake_figures(time, signals["gate"], signals["pd"], args.vdd / 2, args.tolerance))
+    return 0
+
+
+def run_loop(args):
+    sections = [parse_section(text) for text in args.section]
+    names = [section[0] for section in sections]
+    if len(set(names)) != len(names):
+        raise MeasureError("section names must be distinct")
+    offtimes = gate_offtimes(args)
+
+    figures = {}
+    empty = []
+    missed = 0
+    for name, start, end, expected, select, scale in sections:
+        inside = [offtime.toff for offtime in offtimes
+                  if start <= offtime.start and offtime.end <= end]
+        missed += max(0, expected - len(inside))
+        if inside:
+            figures[name] = select(inside) * scale
+        else:
+            empty.append(name)
+    figures["missed"] = missed
+    emit(figures)
+
+    if empty:
+        print(f"error: no off-time inside section {', '.join(empty)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def build_parser():
+    parser = Parser(prog="weimod_measure.py",
+                    description="Off-time figures from Weimod ngspice results.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def command(name, handler, wave=True):
+        sub = commands.add_parser(name)
+        sub.add_argument("file")
+        sub.set_defaults(handler=handler)
+        if wave:
+            sub.add_argument("--singlescale", action="store_true",
+                             help="one time column, as with set wr_singlescale")
+        return sub
+
+    def levels(sub):
+        sub.add_argument("--low", type=float, default=400e-9)
+        sub.add_argument("--high", type=float, default=2.5e-6)
+        sub.add_argument("--step-max", type=float, default=0.0105)
+
+    def gate(sub, second):
+        sub.add_argument("--names", required=True, help=f"column order, e.g. gate,{second}")
+        sub.add_argument("--vdd", type=float, required=True)
+
+    levels(command("sweep", run_sweep, wave=False))
+
+    sub = command("rundown", run_rundown)
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--names", help="column order when the file holds several signals")
+    sub.add_argument("--after", type=float, default=0.0)
+
+    gate(command("offtimes", run_offtimes), "vctrl")
+
+    sub = command("topsweep", run_topsweep)
+    gate(sub, "vctrl")
+    sub.add_argument("--expect", type=int, required=True)
+    levels(sub)
+
+    sub = command("wake", run_wake)
+    gate(sub, "pd")
+    sub.add_argument("--tolerance", type=float, default=0.05)
+
+    sub = command("loop", run_loop)
+    gate(sub, "vctrl")
+    sub.add_argument("--section", action="extend", nargs="+", required=True,
+                     help="NAME:T0:T1:N:max|min:SCALE")
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        return args.handler(args)
+    except MeasureError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
