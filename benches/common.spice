@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* common.spice   Bench sources and loads shared by the core benches
+* common.spice   Bench sources shared by every bench
 * ----------------------------------------------------------------------------
 
 * supply
@@ -17,7 +17,3 @@ rvctrl vctrl_src vctrl 10k
 * reference, 0.5 V behind 1 kOhm
 vvref vref_src 0 0.5
 rvref vref_src vref 1k
-
-* trip load: one cell input and 20 fF of wire
-xtripload trip 0 0 vdd vdd trip_b sky130_fd_sc_hd__inv_1
-ctripwire trip 0 20f

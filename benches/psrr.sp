@@ -4,6 +4,7 @@
 .param vdd=1.8 vc=0.9 tstep=10u dstep=0
 .include spice/weimod_core.spice
 .include benches/common.spice
+.include benches/trip_load.spice
 .csparam half={vdd/2}
 
 * macro supply, stepped by dstep at tstep

@@ -4,6 +4,7 @@
 .param vdd=1.8 vc=0.15
 .include spice/weimod_core.spice
 .include benches/common.spice
+.include benches/trip_load.spice
 
 * macro supply on its own source
 vmacro vdda 0 {vdd}

@@ -1,0 +1,150 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=====================
+Weimod design review
+=====================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work against the specification and its
+limits. The table below keeps each finding with its failing case, its severity,
+the fix and the bench or run of this project that covers it. A finding marked
+"not yet covered" has no test in the project yet, and its part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The rule that vbc stays above the ramp leaves the mirror no headroom.
+     - ss_cold, 1.62 V, VCTRL 0.15 V. vbc of 0.6 V plus a cascode Vsg of
+       1.1 V puts node x above vdd, so the I1 units go triode.
+     - high
+     - vbc comes from a vdd-referenced replica that keeps every top device
+       above Vdsat. The ramp may rise above vbc as long as the reversed
+       cascode stays off.
+     - sweep bench, ``top_margin_mv`` at every corner (131 mV at ss_cold),
+       and its ramp run on at VCTRL = vdd (``rundown_mv``, 0 mV at every
+       corner).
+   * - 2
+     - The comparator's tail has no headroom at 0.5 V inputs.
+     - ss_cold. A pfet_01v8 pair needs 1.07 to 1.17 V of Vsg, so the tail
+       node sits near vdd at the trip.
+     - high
+     - pfet_01v8_lvt pair with its n-well on the tail, wide tail on its own
+       bias leg.
+     - sweep bench, ``tail_margin_mv`` (278 mV at ss_cold), and the offtime
+       and sweep rows at ss_cold.
+   * - 3
+     - The wake-up gate alone exceeds the 2 µs limit.
+     - A 50-clock gate starts the first off-time 2.5 µs after pd falls.
+     - high
+     - A 28-clock gate, the first off-time at once after it, and the wake row
+       on the whole circuit.
+     - wake bench on ``weimod`` at every corner. The count itself is not yet
+       built, so the bench measures the controller without it. The
+       controller bench that checks the count is not yet covered (pending).
+   * - 4
+     - A short on-time restarts the ramp on a stale trip.
+     - ss_cold, VCTRL 1.1 V, trip 10 ns before the clock edge that samples
+       ton_end. rst falls while trip is still high.
+     - high
+     - rst is held for two clock edges and until the synchronised trip is 0,
+       and a ton_end in the hold is kept.
+     - loop bench, trips at several clock phases from a phase-modulated
+       clock, at VCTRL 0.15 V and 1.1 V. The controller bench sweep of the
+       trip across the clock phase is not yet covered (pending).
+   * - 5
+     - Power-down current relies on ibias stopping.
+     - ff_hot, pd = 1, bias generator still sinking 2 µA through vbp.
+     - medium
+     - A switch opens the ibias path in power-down.
+     - supply bench with the bias sink on through power-down (147.6 nA at
+       ff_hot).
+   * - 6
+     - A pd pulse shorter than a clock powers the core down unseen.
+     - A 30 ns pd pulse between two clock edges.
+     - medium
+     - pd acts asynchronously and is released through a two-flop
+       synchroniser.
+     - not yet covered. The controller bench with a pd pulse between clock
+       edges and a stopped clock is pending.
+   * - 7
+     - The CI time was undercounted and the whole-circuit sweep is one long
+       serial run.
+     - 96 topsweep points hold about 121 µs of off-time.
+     - medium
+     - ton_end follows gate or is scheduled from the expected off-times,
+       fine steps only where steep.
+     - loop bench, one run with its CPU time recorded in the README, and the
+       CI wall time recorded there.
+   * - 8
+     - The model's budget at 300 ns is tighter than stated.
+     - 1.85 ns per mV at 300 ns, so 3 mV is 1.8 % of the off-time.
+     - low
+     - Delay taken at the three points' slopes, fine VCTRL steps near 300 ns.
+     - not yet covered. The model and its bench are pending.
+   * - 9
+     - The overdrive target conflicted with the corners.
+     - 0.36 V at tt becomes 0.29 V at ss_cold.
+     - low
+     - V_full − V_T between 0.25 and 0.60 V at every corner, V_full at most
+       1.0 V at ss_cold.
+     - sweep bench, ``vfull_v``, ``overdrive_v`` and ``span_mv`` at every
+       corner (0.970 V, 0.294 V and 90.0 mV at ss_cold).
+   * - 10
+     - The ramp capacitance left out the MIM edge term and the input pair.
+     - cap high, ss_cold. The off-time at 0.15 V rises to 210 to 214 ns.
+     - low
+     - Plate sized with its edge term, 0.10 pF of parasitics budgeted.
+     - offtime bench at ss_cold with wire loads (196.5 ns). The extracted
+       run is pending until the blocks are drawn.
+
+2. Second review of the plan
+============================
+
+Two more cases were found by reading the plan. Both held for the plan and are
+kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A ton_end kept during an off-time cuts the next on-time short, and the
+       error repeats every cycle.
+     - VCTRL 1.1 V, the on-time timer sends ton_end 2 µs after each gate
+       rise, a short pd pulse at 0.3 µs. The first ton_end lands in an
+       off-time, is kept, and ends the following on-time at once. Every
+       later one does the same.
+     - high
+     - The controller discards a ton_end sampled while gate is 0. Only one
+       that arrives while gate is 1 is kept through the hold.
+     - An Icarus run of the controller RTL with this sequence, outside CI:
+       every on-time after the first off-time lasts 2.05 µs. The sequence
+       goes into the controller bench, which is pending.
+   * - 12
+     - The controller has no defined state if the supply rises with pd low.
+     - pd held at 0 while vdd rises. The flops power up at random, gate can
+       be 1 before the mirror has settled.
+     - medium
+     - pd is the controller's only reset, so it must be 1 while vdd rises and
+       until vdd is in range. The README's port table states this rule.
+     - not simulated. The Icarus reset test, which is pending, starts from
+       pd asserted.

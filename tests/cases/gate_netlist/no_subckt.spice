@@ -1,0 +1,2 @@
+* A model file with no subcircuit
+.model nmos_test nmos level=1

@@ -1,0 +1,18 @@
+/* Cut off inside the first cell */
+
+(* top =  1  *)
+module pair(clk, a, b, rst_n, q);
+  input clk;
+  wire clk;
+  input a;
+  wire a;
+  input b;
+  wire b;
+  input rst_n;
+  wire rst_n;
+  output q;
+  wire q;
+  wire n1;
+  sky130_fd_sc_hd__nand2_1 _0_ (
+    .Y(n1),
+    .B(b),
