@@ -22,7 +22,7 @@ xontime clk gate ton_end vdd 0 ontime
 
 .control
 set num_threads=1
-save v(gate) v(vctrl)
+save v(gate) v(vctrl) v(xdut.trip)
 
 * 20 MHz clock, phase-modulated at 0.7 MHz
 * The clock is a PWL rather than a behavioural source so that every edge is
@@ -52,7 +52,7 @@ alter @vclk[pwl] = wave
 alter @vvctrl[pwl] = [ 0 0.15 4.6u 0.15 4.61u 1.1 ]
 
 tran 0.1n 28u 0 2n
-wrdata loop.txt v(gate) v(vctrl)
+wrdata loop.txt v(gate) v(vctrl) v(xdut.trip)
 rusage totalcputime
 .endc
 .end

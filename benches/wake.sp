@@ -19,8 +19,8 @@ xontime clk gate ton_end vdd 0 ontime
 
 .control
 set num_threads=1
-save v(gate) v(pd)
+save v(gate) v(pd) v(xdut.trip)
 tran 0.1n 4.5u 0 2n
-wrdata wake.txt v(gate) v(pd)
+wrdata wake.txt v(gate) v(pd) v(xdut.trip)
 .endc
 .end

@@ -8,7 +8,9 @@ Weimod design notes
 
 Each note below is a failure met while sizing the first cut, with its cause and
 the fix now in the schematics. Figures name the bench and corner that showed
-them. All runs are on the schematic with estimated wire loads.
+them. All runs are on the schematic with estimated wire loads. Notes 1 to 5
+come from runs under the trapezoidal rule, before the change of note 6; the
+README's table holds the figures of the current configuration.
 
 1. Lumped mirror gave a false I1/I2 ratio
 =========================================
@@ -59,3 +61,51 @@ ramp runs on I2 + I1 − I(M1), and at 1 µs that is about 0.83 µA out of 6.9 �
 so a 0.7 % change of I1 becomes a 5 % change of the charge current. No fix is
 in the first cut. The candidate is a vss-referenced cascode on the ibias path
 inside the macro, which holds the sink's drain still. The row stays open.
+
+6. A flip-flop flips between time steps
+======================================
+
+The wake bench at tt, with the controller's gate netlist, showed gate rising
+1.2 ns before trip at the end of the first off-time after the pd release. A
+rerun that saved the flip-flop's inner nodes showed why: with trip, reset and
+clock all still, the master node of the off flip-flop jumped from 0 to 1.1 V
+within one time step of 0.45 ns. Before the jump that node and its neighbours
+alternated by about ±2 mV from step to step, the ringing of the trapezoidal
+rule on nodes that carry only device capacitance (the kit's cell netlists
+hold no wiring capacitance). The same deck with the time step capped at 1 ns,
+0.5 ns or 0.2 ns, with trtol at 1, or with Gear integration gave gate after
+trip.
+
+Gear integration alone was not enough. The first whole run with it counted 11
+such rises of gate in the wake bench at ff_hot (stray_rises), each 1.2 to
+1.5 ns before trip, and none at tt or ss_cold; there the slave latch of the
+same flip-flop flipped within one 0.12 ns step while its clock was low. On
+that deck, cut at 1.9 µs, the trapezoidal rule gave 3 such rises, Gear gave 1,
+and Gear with trtol 3 or 1, Gear with a 1 ns step cap, or the trapezoidal rule
+with trtol 1 gave none; raising itl4 to 40 or 100 changed nothing. Over the
+whole wake bench at all three corners both Gear with trtol 3 and the
+trapezoidal rule with trtol 1 gave none. The configuration now runs every
+bench with method=gear and trtol=3, which takes about 30 % more time points
+than Gear with the default trtol (12 177 against 9 801 in the wake bench at
+tt). The failure is a simulation artefact, not a fault of the circuit, but it
+moves any figure that depends on the controller, so every bench was rerun,
+and the wake and loop benches now count such rises at every corner (rows
+wake_gate and loop_gate).
+
+7. A gate pulse of one clock at wake-up
+=======================================
+
+The first controller released gate at the clock edge where the pd
+synchroniser fell, and the first off-time could only start one edge later,
+because the off flip-flop's clear was still held at the first. The buck
+switch was thus turned on for one clock (50 ns) between power-down and the
+first off-time, against the plan's rule that the first off-time follows
+wake-up at once. A transistor run of a pd pulse inside an on-time showed it,
+and a logic bench in Icarus (ctrlcase) counted two gate rises that ended no
+off-time. A third synchroniser stage, pd_hold, now keeps gate low for that
+edge, and the logic bench counts none. The wake bench now prints
+stray_rises, the rises of gate after the pd release with no rise of trip in
+the 50 ns before, and a row of the configuration holds it at 0 at every
+corner. At tt it prints 1 with the first controller and 0 with pd_hold
+(signoff sim, wake bench, Gear integration with the default trtol).
+

@@ -13,7 +13,8 @@ The plan was reviewed before design work against the specification and its
 limits. The table below keeps each finding with its failing case, its severity,
 the fix and the bench or run of this project that covers it. A finding marked
 "not yet covered" has no test in the project yet, and its part stands in
-``signoff/pending``.
+``signoff/pending``. The figures come from the whole run of ``signoff run
+signoff/weimod.toml`` whose results the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,7 @@ the fix and the bench or run of this project that covers it. A finding marked
      - high
      - pfet_01v8_lvt pair with its n-well on the tail, wide tail on its own
        bias leg.
-     - sweep bench, ``tail_margin_mv`` (278 mV at ss_cold), and the offtime
+     - sweep bench, ``tail_margin_mv`` (279 mV at ss_cold), and the offtime
        and sweep rows at ss_cold.
    * - 3
      - The wake-up gate alone exceeds the 2 µs limit.
@@ -77,8 +78,10 @@ the fix and the bench or run of this project that covers it. A finding marked
      - medium
      - pd acts asynchronously and is released through a two-flop
        synchroniser.
-     - not yet covered. The controller bench with a pd pulse between clock
-       edges and a stopped clock is pending.
+     - ctrlcase logic bench (Icarus, RTL): a 30 ns pd pulse from 10 ns after
+       a clock edge forces gate 0 and rst 1 (row ctrl_pd_pulse). The stopped
+       clock and the gate netlist are not yet covered; they go into the
+       controller bench, which is pending.
    * - 7
      - The CI time was undercounted and the whole-circuit sweep is one long
        serial run.
@@ -86,8 +89,8 @@ the fix and the bench or run of this project that covers it. A finding marked
      - medium
      - ton_end follows gate or is scheduled from the expected off-times,
        fine steps only where steep.
-     - loop bench, one run with its CPU time recorded in the README, and the
-       CI wall time recorded there.
+     - loop bench, one run with its time recorded in the README (290 s at
+       tt, one thread), and the whole run's wall time recorded there.
    * - 8
      - The model's budget at 300 ns is tighter than stated.
      - 1.85 ns per mV at 300 ns, so 3 mV is 1.8 % of the off-time.
@@ -101,7 +104,7 @@ the fix and the bench or run of this project that covers it. A finding marked
      - V_full − V_T between 0.25 and 0.60 V at every corner, V_full at most
        1.0 V at ss_cold.
      - sweep bench, ``vfull_v``, ``overdrive_v`` and ``span_mv`` at every
-       corner (0.970 V, 0.294 V and 90.0 mV at ss_cold).
+       corner (0.970 V, 0.295 V and 90.0 mV at ss_cold).
    * - 10
      - The ramp capacitance left out the MIM edge term and the input pair.
      - cap high, ss_cold. The off-time at 0.15 V rises to 210 to 214 ns.
@@ -114,7 +117,9 @@ the fix and the bench or run of this project that covers it. A finding marked
 ============================
 
 Two more cases were found by reading the plan. Both held for the plan and are
-kept below in the same form.
+kept below in the same form. A third fault of the same kind, found by a
+transistor run of the first controller rather than by reading, is added as
+13.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +141,13 @@ kept below in the same form.
      - high
      - The controller discards a ton_end sampled while gate is 0. Only one
        that arrives while gate is 1 is kept through the hold.
-     - An Icarus run of the controller RTL with this sequence, outside CI:
-       every on-time after the first off-time lasts 2.05 µs. The sequence
-       goes into the controller bench, which is pending.
+     - ctrlcase logic bench (Icarus, RTL) with this sequence, with a pd pulse
+       of 30 ns: no on-time after the pulse is shorter than 2 µs (row
+       ctrl_stale_ton_end), and the stale ton_end is delivered (row
+       ctrl_stale_seen). The planted fault keep_stale_ton_end, the plan's
+       rule, makes every later on-time short. On transistors the case waits
+       for the wake-up count, because without it the off-time after a pd
+       pulse ends before the stale ton_end arrives (pending, ctrl_wakeup).
    * - 12
      - The controller has no defined state if the supply rises with pd low.
      - pd held at 0 while vdd rises. The flops power up at random, gate can
@@ -148,3 +157,18 @@ kept below in the same form.
        until vdd is in range. The README's port table states this rule.
      - not simulated. The Icarus reset test, which is pending, starts from
        pd asserted.
+   * - 13
+     - gate pulses high for one clock between power-down and the first
+       off-time.
+     - pd falls. At the edge where the pd synchroniser falls, gate rises,
+       because the off flip-flop's clear is still held at that edge; the
+       first off-time starts one edge later. The buck switch is on for 50 ns
+       before the mirror has settled.
+     - medium
+     - A third synchroniser stage, pd_hold, keeps gate low for that edge, so
+       the first off-time follows power-down at once.
+     - wake and loop benches at every corner (rows wake_gate and loop_gate:
+       rises of gate with no trip in the 50 ns before), and the ctrlcase
+       logic bench (row ctrl_wake_gate). With the first controller the wake
+       bench at tt counts 1 and the logic bench 2.
+

@@ -257,7 +257,17 @@ def rundown(time, values, after):
     return largest
 
 
-def wake_figures(time, gate, pd, level, tolerance):
+def stray_rises(time, gate, trip, level, after, window):
+    """Rises of gate after a time with no rise of trip in the window before."""
+    trips = [edge[0] for edge in crossings(time, trip, level) if edge[1]]
+    count = 0
+    for at, rising, _, _ in crossings(time, gate, level):
+        if rising and at > after and not any(at - window <= t <= at for t in trips):
+            count += 1
+    return count
+
+
+def wake_figures(time, gate, pd, trip, level, tolerance, window):
     falls = [edge for edge in crossings(time, pd, level) if not edge[1]]
     if len(falls) != 1:
         raise MeasureError(f"pd must fall exactly once, found {len(falls)} falling edges")
@@ -282,6 +292,7 @@ def wake_figures(time, gate, pd, level, tolerance):
         "t_us":       (settling.start - wake) * 1e6,
         "settled_ns": settled * 1e9,
         "count":      len(following),
+        "stray_rises": stray_rises(time, gate, trip, level, wake, window),
     }
 
 
@@ -375,10 +386,13 @@ def run_topsweep(args):
 
 
 def run_wake(args):
-    time, signals = load_wave(args, ("gate", "pd"))
+    time, signals = load_wave(args, ("gate", "pd", "trip"))
     if args.tolerance <= 0:
         raise MeasureError("--tolerance must be positive")
-    emit(wake_figures(time, signals["gate"], signals["pd"], args.vdd / 2, args.tolerance))
+    if args.window <= 0:
+        raise MeasureError("--window must be positive")
+    emit(wake_figures(time, signals["gate"], signals["pd"], signals["trip"],
+                      args.vdd / 2, args.tolerance, args.window))
     return 0
 
 
@@ -387,7 +401,9 @@ def run_loop(args):
     names = [section[0] for section in sections]
     if len(set(names)) != len(names):
         raise MeasureError("section names must be distinct")
-    offtimes = gate_offtimes(args)
+    time, signals = load_wave(args, ("gate", "vctrl"))
+    level = args.vdd / 2
+    offtimes = find_offtimes(time, signals["gate"], level, signals["vctrl"])
 
     figures = {}
     empty = []
@@ -401,6 +417,11 @@ def run_loop(args):
         else:
             empty.append(name)
     figures["missed"] = missed
+    if "trip" in signals:
+        if args.window <= 0:
+            raise MeasureError("--window must be positive")
+        figures["stray_rises"] = stray_rises(time, signals["gate"], signals["trip"], level,
+                                             time[0], args.window)
     emit(figures)
 
     if empty:
@@ -447,11 +468,15 @@ def build_parser():
     levels(sub)
 
     sub = command("wake", run_wake)
-    gate(sub, "pd")
+    gate(sub, "pd,trip")
     sub.add_argument("--tolerance", type=float, default=0.05)
+    sub.add_argument("--window", type=float, default=50e-9,
+                     help="time before a rise of gate in which a rise of trip explains it")
 
     sub = command("loop", run_loop)
-    gate(sub, "vctrl")
+    gate(sub, "vctrl[,trip]")
+    sub.add_argument("--window", type=float, default=50e-9,
+                     help="with trip: time before a rise of gate in which a rise of trip explains it")
     sub.add_argument("--section", action="extend", nargs="+", required=True,
                      help="NAME:T0:T1:N:max|min:SCALE")
     return parser

@@ -14,28 +14,33 @@ module weimod_ctrl (
     output logic tmax
 );
 
-    logic pd_meta, pd_sync;
+    logic pd_meta, pd_sync, pd_hold;
     logic trip_meta, trip_sync;
     logic hold_first, hold_done;
     logic off, off_clear, off_next;
-    logic pending, start;
+    logic pending, start, idle;
 
     // Power-down synchroniser
     // The release of pd can fall near a clock edge while pd_meta shifts in 0,
     // so pd_meta may go metastable. That is the one exception to clean async
     // release in this block, and pd_sync gives it a full period to settle.
     always_ff @(posedge clk or posedge pd)
-        if (pd) {pd_meta, pd_sync} <= 2'b11;
-        else    {pd_meta, pd_sync} <= {1'b0, pd_meta};
+        if (pd) {pd_meta, pd_sync, pd_hold} <= 3'b111;
+        else    {pd_meta, pd_sync, pd_hold} <= {1'b0, pd_meta, pd_sync};
 
     // Trip synchroniser
     always_ff @(posedge clk)
         {trip_meta, trip_sync} <= {trip, trip_meta};
 
     // Start condition
-    assign gate     = !(off | pd_sync);
+    // pd_hold keeps gate low for the edge after pd_sync falls, which is the
+    // first edge at which off can set (its clear is still released then).
+    // The first off-time after wake-up thus follows power-down with no gate
+    // pulse between them. idle is gate without pd_hold.
+    assign idle     = !(off | pd_sync);
+    assign gate     = idle & !pd_hold;
     assign rst      = !off;
-    assign start    = gate & hold_done & !trip_sync & (pending | ton_end);
+    assign start    = idle & hold_done & !trip_sync & (pending | ton_end);
     assign off_next = off | start;
 
     // Off-time

@@ -449,14 +449,35 @@ def test_topsweep_keeps_the_last_offtime(tmp_path):
 WAKE_OFFTIMES = [3e-6, 2e-6, 1.2e-6, 1.02e-6, 0.99e-6, 1.0e-6, 1.012e-6, 0.99e-6]
 
 
-def wake_bench(tmp_path, offtimes, invert_gate=False, invert_pd=False):
+def trip_pulses(rises, lead=5e-9, width=20e-9, end=None):
+    """trip rising lead before each given rise of gate, high for width."""
+    trip = [(0.0, 0.0)]
+    for rise in rises:
+        start = rise - lead
+        trip += [(start - EDGE / 2, 0.0), (start + EDGE / 2, VDD),
+                 (start + width, VDD), (start + width + EDGE, 0.0)]
+    trip.append((end, 0.0))
+    return trip
+
+
+def wake_bench(tmp_path, offtimes, invert_gate=False, invert_pd=False, trip_rises=None,
+               glitch=None):
     gate, _, edges = bench([(toff, 0.5, 0.0) for toff in [1e-6, 1e-6] + offtimes])
     wake = edges[1][1] + ON / 2
-    pd = [(0.0, VDD), (wake - EDGE / 2, VDD), (wake + EDGE / 2, 0.0), (gate[-1][0], 0.0)]
+    end = gate[-1][0]
+    pd = [(0.0, VDD), (wake - EDGE / 2, VDD), (wake + EDGE / 2, 0.0), (end, 0.0)]
+    if glitch is not None:
+        # a 50 ns high pulse of gate inside the off-time that follows the wake
+        at = edges[2][0] + glitch
+        inside = [corner for corner in gate if not at - EDGE <= corner[0] <= at + 51e-9]
+        gate = sorted(inside + [(at - EDGE / 2, 0.0), (at + EDGE / 2, VDD),
+                                (at + 50e-9, VDD), (at + 50e-9 + EDGE, 0.0)])
+    trip = trip_pulses([rise for _, rise in edges] if trip_rises is None else trip_rises,
+                       end=end)
     gate = inverted(gate) if invert_gate else gate
     pd = inverted(pd) if invert_pd else pd
-    path = write_wave(tmp_path / "wake.txt", [gate, pd])
-    return ("wake", path, "--names", "gate,pd", "--vdd", VDD), wake, edges[2:]
+    path = write_wave(tmp_path / "wake.txt", [gate, pd, trip])
+    return ("wake", path, "--names", "gate,pd,trip", "--vdd", VDD), wake, edges[2:]
 
 
 def test_wake(tmp_path):
@@ -475,6 +496,44 @@ def test_wake_of_an_inverted_gate(tmp_path):
     figures = measure(*args)
     assert figures["settled_ns"] == pytest.approx((ON + EDGE) * 1e9, rel=1e-6)
     assert figures["count"] == 7
+    # every rise of the inverted gate is a fall of the true one, with no trip
+    assert figures["stray_rises"] == 8
+
+
+def test_wake_counts_stray_rises(tmp_path):
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES)
+    assert measure(*args)["stray_rises"] == 0
+
+    # a gate pulse inside an off-time, with no trip
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, glitch=200e-9)
+    assert measure(*args)["stray_rises"] == 1
+
+    # trip missing before the third and the sixth rise after the wake
+    _, _, edges = wake_bench(tmp_path, WAKE_OFFTIMES)
+    rises = [rise for _, rise in edges]
+    kept = [rise for index, rise in enumerate(rises) if index not in (2, 5)]
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, trip_rises=kept)
+    assert measure(*args)["stray_rises"] == 2
+
+
+def test_wake_stray_window(tmp_path):
+    _, _, edges = wake_bench(tmp_path, WAKE_OFFTIMES)
+    # trip 80 ns early explains no rise within the default 50 ns ...
+    early = [rise - 75e-9 for _, rise in edges]
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, trip_rises=early)
+    assert measure(*args)["stray_rises"] == 8
+    # ... and every rise within 100 ns
+    assert measure(*args, "--window", "100e-9")["stray_rises"] == 0
+    # trip after the rise explains nothing
+    late = [rise + 10e-9 for _, rise in edges]
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, trip_rises=late)
+    assert measure(*args)["stray_rises"] == 8
+    assert "--window" in assert_fails(*args, "--window", "0")
+
+
+def test_wake_needs_trip(tmp_path):
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES)
+    assert "lacks trip" in assert_fails(args[0], args[1], "--names", "gate,pd,x", "--vdd", VDD)
 
 
 def test_wake_errors(tmp_path):
@@ -484,14 +543,33 @@ def test_wake_errors(tmp_path):
     assert "only 3" in assert_fails(*args)
 
 
-def loop_bench(tmp_path, invert_gate=False):
+def loop_bench(tmp_path, invert_gate=False, trip_skip=None):
     offtimes = [150e-9, 152e-9, 151e-9, 4.5e-6, 4.6e-6, 4.55e-6]
     gate, vctrl, edges = bench([(toff, 0.5, 0.0) for toff in offtimes])
     split = edges[2][1] + ON / 2
     end = gate[-1][0]
-    path = write_wave(tmp_path / "loop.txt", [inverted(gate) if invert_gate else gate, vctrl])
+    signals = [inverted(gate) if invert_gate else gate, vctrl]
+    names = "gate,vctrl"
+    if trip_skip is not None:
+        rises = [rise for index, (_, rise) in enumerate(edges) if index not in trip_skip]
+        signals.append(trip_pulses(rises, end=end))
+        names += ",trip"
+    path = write_wave(tmp_path / "loop.txt", signals)
     sections = [f"fast_ns:0:{split:.9e}:2:max:1e9", f"slow_us:{split:.9e}:{end:.9e}:5:min:1e6"]
-    return ["loop", path, "--names", "gate,vctrl", "--vdd", VDD, "--section", *sections], end
+    return ["loop", path, "--names", names, "--vdd", VDD, "--section", *sections], end
+
+
+def test_loop_counts_stray_rises(tmp_path):
+    args, _ = loop_bench(tmp_path, trip_skip=())
+    figures = measure(*args)
+    assert figures["stray_rises"] == 0
+    assert figures["fast_ns"] == pytest.approx(152, rel=1e-6)
+    args, _ = loop_bench(tmp_path, trip_skip=(0, 4))
+    assert measure(*args)["stray_rises"] == 2
+    assert "--window" in assert_fails(*args, "--window", "-1e-9")
+    # without trip the figure is not printed
+    args, _ = loop_bench(tmp_path)
+    assert "stray_rises" not in measure(*args)
 
 
 def test_loop(tmp_path):
