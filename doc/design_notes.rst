@@ -109,3 +109,27 @@ the 50 ns before, and a row of the configuration holds it at 0 at every
 corner. At tt it prints 1 with the first controller and 0 with pd_hold
 (signoff sim, wake bench, Gear integration with the default trtol).
 
+8. Off-time sigma at VCTRL 0.15 V: the bench bias sink dominates
+=================================================================
+
+The whole run gives sigma/mean 0.0506 for the off-time at VCTRL 0.15 V at tt
+over 30 samples (offtime bench), against 0.04. Two diagnostic runs in a
+scratch copy of the project, whose decks are not part of it, split it up.
+First, the offtime deck with the ramp's crossings of 0.1, 0.4 and 0.5 V
+measured as well (signoff sim, offtime, tt, 30 samples): of the 8.6 ns sigma,
+the time from the reset release to the ramp reaching 0.5 V takes 7.4 ns
+(4.9 %), and the time from 0.5 V to the trip, comparator offset and delay,
+2.6 ns. With the four MIM plates replaced by ideal 0.5 pF capacitors the
+sigmas stay the same (8.3 and 7.4 ns), so the charge current carries the
+spread. Second, a DC run of weimod_mirror alone (x held at 1.5 V, ramp at
+0.25 V, 30 samples at tt): with the bench's bias sink, a 1:1 nfet_01v8 mirror
+at W/L 2/2 fed by an ideal 2 µA, I1 has sigma/mean 5.0 % and I2 5.4 %; with an
+ideal 2 µA sink in its place, 1.0 % and 3.6 %. The 30 I1 units and the 9
+reference units average out as intended, and the spread of the whole run is
+mostly the bench sink's own mismatch, which moves ibias itself.
+
+The macro's own share at VCTRL 0.15 V is therefore about 1 % from the mirror
+plus the comparator's offset and delay. The row stays open: whether it counts
+the mismatch of the chip's bias generator, and how that generator is sized,
+is a question for the specification, and the bench sink has not been changed.
+

@@ -88,7 +88,7 @@ that was not run.
 | ramp discharge through M1 at VCTRL = vdd (sweep.rundown_mv) | figure only | 0 mV | 0 mV | 0 mV | printed |
 | span, 30 mismatch samples (sweep.span_mv) | 35 to 130 mV | – | 79.5 to 97.2 mV | – | met |
 | trips missed and falling steps, 30 samples (sweep.misses, sweep.drops) | 0 | – | 0, 0 | – | met |
-| off-time sigma/mean at VCTRL 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0506 | – | – | missed, pending |
+| off-time sigma/mean at VCTRL 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0506 | – | – | missed, pending; mostly the bench bias sink (design notes, 8) |
 | active supply current (supply.iactive_ua) | ≤ 50 µA at tt | 19.6 µA | – | 19.6 µA | met |
 | power-down current, ibias sink on (supply.ipd_na) | ≤ 200 nA at ff_hot | 0.70 nA | – | 147.6 nA | met |
 | pd release to the first settled off-time, whole circuit (wake.t_us) | ≤ 2 µs | 1.06 µs | 1.41 µs | 1.21 µs | met |
@@ -109,7 +109,9 @@ drawn blocks are not built yet; `signoff/pending` lists them. The loop bench,
 the longest run of one corner after the topsweep, took 290 s at tt as ngspice
 reports it (59 094 time points, one thread, while the other benches shared the
 remaining cores). The topsweep, 53 levels at tt with the controller in the loop, took 1214 s
-and is the longest run; the whole run took 24 minutes on 8 cores.
+and is the longest run; the whole run took 24 minutes on 8 cores. `.ci/run`
+on a clean clone with an empty HOME took 1368 s (22.8 minutes) on 8 cores and
+ended SIGNOFF OPEN.
 
 ## 4. Use
 
