@@ -49,12 +49,10 @@ module ctrlcase;
 
     // Checks
     int   short_ontimes = 0, ontimes = 0, stale_seen = 0, stray_rises = 0;
-    int   rises = 0;
     bit   cut_done = 1'b0, pd_acted = 1'b0;
     realtime rose_at;
 
     always @(posedge gate) begin
-        rises = rises + 1;
         rose_at = $realtime;
         if (!trip) stray_rises = stray_rises + 1;
     end

@@ -259,6 +259,8 @@ def rundown(time, values, after):
 
 def stray_rises(time, gate, trip, level, after, window):
     """Rises of gate after a time with no rise of trip in the window before."""
+    if window <= 0:
+        raise MeasureError("--window must be positive")
     trips = [edge[0] for edge in crossings(time, trip, level) if edge[1]]
     count = 0
     for at, rising, _, _ in crossings(time, gate, level):
@@ -345,8 +347,9 @@ def load_wave(args, required):
 
 
 def gate_offtimes(args):
+    """The wave, with gate and vctrl at least, and the off-times that it holds."""
     time, signals = load_wave(args, ("gate", "vctrl"))
-    return find_offtimes(time, signals["gate"], args.vdd / 2, signals["vctrl"])
+    return time, signals, find_offtimes(time, signals["gate"], args.vdd / 2, signals["vctrl"])
 
 
 def run_sweep(args):
@@ -362,7 +365,7 @@ def run_rundown(args):
 
 
 def run_offtimes(args):
-    offtimes = gate_offtimes(args)
+    _, _, offtimes = gate_offtimes(args)
     print("# start end toff vctrl_start vctrl_min vctrl_max")
     for offtime in offtimes:
         print("# " + " ".join(f"{value:.9g}" for value in offtime))
@@ -373,7 +376,7 @@ def run_offtimes(args):
 def run_topsweep(args):
     if args.expect < 1:
         raise MeasureError("--expect must be at least 1")
-    points = level_points(gate_offtimes(args))
+    points = level_points(gate_offtimes(args)[2])
     if len(points) > args.expect:
         raise MeasureError(f"found {len(points)} levels, more than the "
                            f"{args.expect} scheduled")
@@ -389,8 +392,6 @@ def run_wake(args):
     time, signals = load_wave(args, ("gate", "pd", "trip"))
     if args.tolerance <= 0:
         raise MeasureError("--tolerance must be positive")
-    if args.window <= 0:
-        raise MeasureError("--window must be positive")
     emit(wake_figures(time, signals["gate"], signals["pd"], signals["trip"],
                       args.vdd / 2, args.tolerance, args.window))
     return 0
@@ -401,9 +402,7 @@ def run_loop(args):
     names = [section[0] for section in sections]
     if len(set(names)) != len(names):
         raise MeasureError("section names must be distinct")
-    time, signals = load_wave(args, ("gate", "vctrl"))
-    level = args.vdd / 2
-    offtimes = find_offtimes(time, signals["gate"], level, signals["vctrl"])
+    time, signals, offtimes = gate_offtimes(args)
 
     figures = {}
     empty = []
@@ -418,10 +417,8 @@ def run_loop(args):
             empty.append(name)
     figures["missed"] = missed
     if "trip" in signals:
-        if args.window <= 0:
-            raise MeasureError("--window must be positive")
-        figures["stray_rises"] = stray_rises(time, signals["gate"], signals["trip"], level,
-                                             time[0], args.window)
+        figures["stray_rises"] = stray_rises(time, signals["gate"], signals["trip"],
+                                             args.vdd / 2, time[0], args.window)
     emit(figures)
 
     if empty:
@@ -449,6 +446,10 @@ def build_parser():
         sub.add_argument("--high", type=float, default=2.5e-6)
         sub.add_argument("--step-max", type=float, default=0.0105)
 
+    def window(sub):
+        sub.add_argument("--window", type=float, default=50e-9,
+                         help="with trip: time before a rise of gate in which a rise of trip explains it")
+
     def gate(sub, second):
         sub.add_argument("--names", required=True, help=f"column order, e.g. gate,{second}")
         sub.add_argument("--vdd", type=float, required=True)
@@ -470,13 +471,11 @@ def build_parser():
     sub = command("wake", run_wake)
     gate(sub, "pd,trip")
     sub.add_argument("--tolerance", type=float, default=0.05)
-    sub.add_argument("--window", type=float, default=50e-9,
-                     help="time before a rise of gate in which a rise of trip explains it")
+    window(sub)
 
     sub = command("loop", run_loop)
     gate(sub, "vctrl[,trip]")
-    sub.add_argument("--window", type=float, default=50e-9,
-                     help="with trip: time before a rise of gate in which a rise of trip explains it")
+    window(sub)
     sub.add_argument("--section", action="extend", nargs="+", required=True,
                      help="NAME:T0:T1:N:max|min:SCALE")
     return parser
