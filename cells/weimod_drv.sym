@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* -----------------------------------------------------------------------------
+* weimod_drv.sym   Trip driver symbol
+* -----------------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,21 +11,25 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -20 -80 60 {}
-L 4 80 -20 80 60 {}
-T {@symname} -60 65 0 0 0.3 0.3 {}
-T {@name} -60 -40 0 0 0.3 0.3 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
-L 4 100 0 80 0 {}
-T {vdd} 75 -5 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
-L 4 100 20 80 20 {}
-T {vss} 75 15 0 1 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=in}
-L 4 -100 0 -80 0 {}
-T {in} -75 -5 0 0 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=out dir=out}
-L 4 100 40 80 40 {}
-T {out} 75 35 0 1 0.2 0.2 {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+T {@name} -60 -75 0 0 0.25 0.25 {}
+T {@symname} -60 65 0 0 0.25 0.25 {}
+
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 4 0 -60 0 -40 {}
+T {vdd} 0 -35 0 0 0.2 0.2 {hcenter=true}
+
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 0 40 0 60 {}
+T {vss} 0 22 0 0 0.2 0.2 {hcenter=true}
+
+B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
+L 4 -80 0 -60 0 {}
+T {in} -55 -6 0 0 0.2 0.2 {}
+
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+L 4 60 0 80 0 {}
+T {out} 55 -6 0 1 0.2 0.2 {}
