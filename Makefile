@@ -5,14 +5,17 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+VENV     := build/venv
+VENV_PY  := $(VENV)/bin/python
 
 CELLS       := weimod_mirror weimod_steer weimod_tcap weimod_comp weimod_drv
 NETLIST_DIR := build/netlist
 NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM_DIR     := build/signoff/weimod.sim.sweep/spec/sweep/tt
+PLOT_DIR    := build/plots
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist venv sim plots test signoff clean
 all: netlist ctrl
 
 include mk/ctrl.mk
@@ -33,17 +36,35 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
 # =============================================================================
+# Python packages
+# =============================================================================
+
+# The plots and tests import packages that a fresh machine lacks, so they are
+# installed from requirements.txt into a virtual environment under build/.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# =============================================================================
 # Main job and tests
 # =============================================================================
 
 # Off-time sweep at tt, its table and its plot
-sim: all
+sim: all venv
 	$(SIGNOFF) sim signoff/weimod.toml sweep --corner tt --samples 0
-	$(PYTHON) scripts/plot_sweep.py $(SIM_DIR)/sweep.txt doc/offtime_tt.png \
+	@mkdir -p $(PLOT_DIR)
+	$(VENV_PY) scripts/plot_sweep.py $(SIM_DIR)/sweep.txt $(PLOT_DIR)/offtime_tt.png \
 	    --run "signoff sim signoff/weimod.toml sweep --corner tt, schematic"
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# The datasheet's plot, from the run of make sim
+plots: sim
+	cp $(PLOT_DIR)/offtime_tt.png doc/offtime_tt.png
+
+test: all venv
+	$(VENV_PY) -m pytest -q -p no:cacheprovider tests
 
 signoff: all
 	$(SIGNOFF) run signoff/weimod.toml
