@@ -5,10 +5,17 @@
 * supply
 vdd vdd 0 {vdd}
 
-* bias generator: nfet_01v8 sink, left on through power-down
+* bias generator
+* One output branch of the chip's bias distribution, an nfet_01v8 sink left on
+* through power-down. The sink pair is long so that its mismatch stays near
+* 0.5 % of ibias, and the cascode holds ibias still as the pin follows vdd.
 iref   vdd nref 2u
-xnref  nref  nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsink ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+icas   vdd vcas 0.5u
+xnvcas vcas vcas 0    0 sky130_fd_pr__nfet_01v8 L=12 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncref nref vcas nrefs 0 sky130_fd_pr__nfet_01v8 L=1  W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnref  nrefs nref 0   0 sky130_fd_pr__nfet_01v8 L=12 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsink nsinks nref 0  0 sky130_fd_pr__nfet_01v8 L=12 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xncas  ibias vcas nsinks 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * control voltage through the error amplifier's 10 kOhm
 vvctrl vctrl_src 0 {vc}

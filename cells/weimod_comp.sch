@@ -72,9 +72,9 @@ N 480 -200 730 -200 {lab=vbt}
 N 440 -200 360 -200 {lab=vdd}
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MT L=1 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {12/1: wide tail,
-three times the leg} 780 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MT L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {24/1: wide tail, six times
+the leg, 10.7 uA for speed} 780 -330 0 0 0.2 0.2 {}
 N 770 -400 770 -230 {lab=vdd}
 N 770 -170 770 -80 {lab=tail}
 N 770 -200 820 -200 {lab=vdd}
@@ -82,26 +82,27 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=l9 sig_type=std_logic lab=vdd}
 N 640 -80 900 -80 {lab=tail}
 C {devices/lab_wire.sym} 720 -80 0 0 {name=l10 sig_type=std_logic lab=tail}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {8/1: lvt pair for
-headroom at 0.5 V} 650 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=MP2 L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/2: lvt for headroom at 0.5 V,
+40 um2 for 3 mV offset sigma} 650 40 0 0 0.2 0.2 {}
 N 640 -80 640 -30 {lab=tail}
 N 600 0 570 0 {lab=inm}
 C {devices/lab_pin.sym} 570 0 0 0 {name=l11 sig_type=std_logic lab=inm}
 N 640 0 670 0 {lab=tail}
 C {devices/lab_pin.sym} 670 0 0 1 {name=l12 sig_type=std_logic lab=tail}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 1 {name=MP1 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {8/1: lvt pair for
-headroom at 0.5 V} 910 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 1 {name=MP1 L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/2: lvt for headroom at 0.5 V,
+40 um2 for 3 mV offset sigma} 910 30 0 0 0.2 0.2 {}
 N 900 -80 900 -30 {lab=tail}
 N 940 0 970 0 {lab=inp}
 C {devices/lab_pin.sym} 970 0 0 1 {name=l13 sig_type=std_logic lab=inp}
 N 900 0 820 0 {lab=tail}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l14 sig_type=std_logic lab=tail}
 
-C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 1 {name=MN3 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2/1: mirror load diode} 650 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 1 {name=MN3 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/2: load diode, L = 2 keeps
+its share of the offset low} 650 240 0 0 0.2 0.2 {}
 N 640 30 640 170 {lab=o1b}
 C {devices/lab_wire.sym} 640 80 3 0 {name=l15 sig_type=std_logic lab=o1b}
 N 640 230 640 300 {lab=vss}
@@ -111,8 +112,8 @@ N 680 200 860 200 {lab=o1b}
 N 640 200 570 200 {lab=vss}
 C {devices/lab_pin.sym} 570 200 0 0 {name=l16 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MN4 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2/1: mirror load} 910 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MN4 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/2: mirror load} 910 240 0 0 0.2 0.2 {}
 N 900 30 900 170 {lab=o1}
 N 900 230 900 300 {lab=vss}
 N 900 200 950 200 {lab=vss}
@@ -123,15 +124,15 @@ C {devices/lab_wire.sym} 1020 100 0 0 {name=l18 sig_type=std_logic lab=o1}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1120 100 0 0 {name=MN5 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {4/1: second stage,
-density of MN4 at 1.3 x} 1150 180 0 0 0.2 0.2 {}
+short for a fast o1} 1150 180 0 0 0.2 0.2 {}
 N 1140 -170 1140 70 {lab=out}
 N 1140 130 1140 300 {lab=vss}
 N 1140 100 1190 100 {lab=vss}
 C {devices/lab_pin.sym} 1190 100 0 1 {name=l19 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -200 0 0 {name=MP6 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {8/1: second stage load,
-tail current} 1150 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -200 0 0 {name=MP6 L=1 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16/1: second stage load,
+two thirds of the tail} 1150 -330 0 0 0.2 0.2 {}
 N 1140 -400 1140 -230 {lab=vdd}
 N 1100 -200 1070 -200 {lab=vbt}
 C {devices/lab_pin.sym} 1070 -200 0 0 {name=l20 sig_type=std_logic lab=vbt}

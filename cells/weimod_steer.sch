@@ -19,9 +19,9 @@ C {devices/iopin.sym} 680 60 0 0 {name=p6 lab=ramp}
 N -100 -120 400 -120 {lab=x}
 N -100 200 120 200 {lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=M1 L=8 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2.5/8: long channel for the square law,
-full diversion near 0.95 V} 140 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=M1 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/8: long channel for the square law,
+W centres the span in 35 to 130 mV} 140 110 0 0 0.2 0.2 {}
 N 0 40 80 40 {lab=vctrl}
 N 120 -120 120 10 {lab=x}
 N 120 70 120 200 {lab=vss}
