@@ -16,6 +16,7 @@ SIM_DIR     := build/signoff/weimod.sim.sweep/spec/sweep/tt
 all: netlist ctrl
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # =============================================================================
 # Leaf-cell netlists

@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# weimod_common.tcl   Drawing helpers for the leaf-cell scripts
+# ----------------------------------------------------------------------------
+
+# All figures are in um on the 5 nm grid.
+
+# ============================================================================
+# Kit device geometry
+# ============================================================================
+
+# Offsets inside a device drawn by the kit's generator with nf 1 and both
+# poly contacts, measured from the gate edge (sky130A.tcl ruleset)
+set SD_OFFSET     0.145   ;# to the source and drain contact centre
+set NGATE_OFFSET  0.275   ;# to the poly contact centre, nfet_01v8
+set PGATE_OFFSET  0.32    ;# to the poly contact centre, pfet_01v8
+
+set TAP_WIDTH     0.17    ;# tap contact strip of a guard ring
+set RING_M1_WIDTH 0.29    ;# metal1 over it, 0.06 past the mcon each side
+set CORNER_INSET  0.35    ;# ring corner to the end of its contacts
+
+# ============================================================================
+# Cell set-up and output
+# ============================================================================
+
+proc start_cell {cell} {
+    file mkdir build/layout
+    cd build/layout
+    file delete -force $cell.mag $cell.gds
+    cellname create $cell
+    load $cell
+    cellname delete (UNNAMED)
+    units microns
+    snap internal
+    box values 0 0 0 0
+}
+
+proc finish_cell {cell} {
+    select top cell
+    writeall force
+    gds write $cell.gds
+    quit -noprompt
+}
+
+# ============================================================================
+# Paint
+# ============================================================================
+
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set left  [on_grid [expr {min($x0, $x1)}]]
+    set right [on_grid [expr {max($x0, $x1)}]]
+    set lower [on_grid [expr {min($y0, $y1)}]]
+    set upper [on_grid [expr {max($y0, $y1)}]]
+    box values $left $lower $right $upper
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Vias with their landing metal.  Each pad is long enough in y for the
+# directional enclosure rules (a via1 in x with "h"), so a via may end a
+# strip of either direction.
+proc mcon {x y} {
+    centred mcon   $x $y 0.17 0.17
+    centred metal1 $x $y 0.23 0.29
+}
+
+proc via1 {x y {along v}} {
+    if {$along eq "v"} {
+        centred metal1 $x $y 0.26 0.32
+        centred metal2 $x $y 0.26 0.32
+    } else {
+        centred metal1 $x $y 0.32 0.26
+        centred metal2 $x $y 0.32 0.26
+    }
+    centred via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    centred metal2 $x $y 0.28 0.37
+    centred metal3 $x $y 0.33 0.37
+    centred via2   $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    centred metal3 $x $y 0.32 0.38
+    centred metal4 $x $y 0.33 0.38
+    centred via3   $x $y 0.32 0.32
+}
+
+# Stack from metal BOTTOM up to metal TOP; metal3 in between gets the pad
+# that its minimum area (0.24 um2) needs.
+proc stack {x y bottom top} {
+    for {set level $bottom} {$level < $top} {incr level} {
+        via$level $x $y
+        if {$level == 2 && $top > 3} {
+            centred metal3 $x $y 0.5 0.5
+        }
+    }
+}
+
+# ============================================================================
+# Devices, taps and ports
+# ============================================================================
+
+# Places a kit device with its bounding box centred on (x, y) and returns
+# the box's width and height.  With both poly contacts the generator draws
+# a transistor symmetric, so its gate centre is at (x, y) too.
+proc device {model name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    select cell $name
+    set bounds [box values]
+    move [on_grid [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]] \
+         [on_grid [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]
+    select clear
+    return [list [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
+                 [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+}
+
+# Mirrors a placed device left to right about its own centre
+proc mirror_x {name} {
+    select cell $name
+    sideways
+    select clear
+}
+
+# Guard ring whose tap contacts are centred on the rectangle's edges, with
+# local interconnect and metal1 all round; KIND is p (substrate tap) or n
+# (well tap).  The contacts stop short of the corners, where the tap must
+# enclose them by 0.12 um along the side (licon.7).
+proc guard_ring {kind x0 y0 x1 y1} {
+    global TAP_WIDTH RING_M1_WIDTH CORNER_INSET
+    set tap     [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    set half  [expr {$TAP_WIDTH / 2.0}]
+    set metal [expr {$RING_M1_WIDTH / 2.0}]
+    foreach {xa ya xb yb dx dy} [list $x0 $y0 $x1 $y0 1 0  $x0 $y1 $x1 $y1 1 0 \
+                                      $x0 $y0 $x0 $y1 0 1  $x1 $y0 $x1 $y1 0 1] {
+        rect $tap [expr {$xa - $half}] [expr {$ya - $half}] \
+            [expr {$xb + $half}] [expr {$yb + $half}]
+        rect locali [expr {$xa - $half}] [expr {$ya - $half}] \
+            [expr {$xb + $half}] [expr {$yb + $half}]
+        rect metal1 [expr {$xa - $metal}] [expr {$ya - $metal}] \
+            [expr {$xb + $metal}] [expr {$yb + $metal}]
+        set xs [expr {$xa + $dx * $CORNER_INSET}]
+        set ys [expr {$ya + $dy * $CORNER_INSET}]
+        set xe [expr {$xb - $dx * $CORNER_INSET}]
+        set ye [expr {$yb - $dy * $CORNER_INSET}]
+        foreach layer [list $contact mcon] {
+            rect $layer [expr {$xs - $half}] [expr {$ys - $half}] \
+                [expr {$xe + $half}] [expr {$ye + $half}]
+        }
+    }
+}
+
+# Widens the metal1 of a short gate's poly contact, which alone is under
+# the 0.083 um2 minimum area; UP is 1 to grow it upwards, -1 downwards.
+proc gate_pad {x y up} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - $up * 0.115}] \
+        [expr {$x + 0.145}] [expr {$y + $up * 0.2}]
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
