@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := weimod_tcap
+LAYOUT_CELLS := weimod_tcap weimod_steer
 LAYOUT_DIR   := build/layout
 LAYOUTS      := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
