@@ -11,11 +11,19 @@
 # Offsets inside a device drawn by the kit's generator with nf 1 and both
 # poly contacts, measured from the gate edge (sky130A.tcl ruleset)
 set SD_OFFSET     0.145   ;# to the source and drain contact centre
+set DIFF_REACH    0.29    ;# to the diffusion edge
 set NGATE_OFFSET  0.275   ;# to the poly contact centre, nfet_01v8
 set PGATE_OFFSET  0.32    ;# to the poly contact centre, pfet_01v8
 
+set PAD_HALF      0.115   ;# half height of a poly contact's metal1 pad
+set PAD_TRIM      0.02    ;# pad end short of the gate end, for L >= 0.33
+set PAD_MIN_AREA  0.083   ;# metal1 minimum area (met1.6)
+set STUB          0.13    ;# half width of a via1 pad and its metal2 stub
+set TIE_OVERLAP   0.3     ;# a dummy's gate tie onto its strip and its pad
+
 set TAP_WIDTH     0.17    ;# tap contact strip of a guard ring
 set RING_M1_WIDTH 0.29    ;# metal1 over it, 0.06 past the mcon each side
+set RING_HALF     [expr {$RING_M1_WIDTH / 2.0}]
 set CORNER_INSET  0.35    ;# ring corner to the end of its contacts
 
 # ============================================================================
@@ -63,9 +71,9 @@ proc centred {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# Vias with their landing metal.  Each pad is long enough in y for the
-# directional enclosure rules (a via1 in x with "h"), so a via may end a
-# strip of either direction.
+# Vias with their landing metal, at the minimum sizes of the kit's via rules.
+# Each pad is long enough in y for the directional enclosure rules (a via1
+# in x with "h"), so a via may end a strip of either direction.
 proc mcon {x y} {
     centred mcon   $x $y 0.17 0.17
     centred metal1 $x $y 0.23 0.29
@@ -160,11 +168,15 @@ proc guard_ring {kind x0 y0 x1 y1} {
     }
 }
 
-# Widens the metal1 of a short gate's poly contact, which alone is under
-# the 0.083 um2 minimum area; UP is 1 to grow it upwards, -1 downwards.
-proc gate_pad {x y up} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - $up * 0.115}] \
-        [expr {$x + 0.145}] [expr {$y + $up * 0.2}]
+# Widens the metal1 of a short gate's poly contact where it alone is under
+# the minimum area; UP is 1 to grow it upwards, -1 downwards.
+proc gate_pad {x y l up} {
+    global PAD_HALF PAD_TRIM PAD_MIN_AREA
+    set width [expr {max($l - 2 * $PAD_TRIM, 0.29)}]
+    if {$width * 2 * $PAD_HALF >= $PAD_MIN_AREA} {return}
+    set height [expr {$PAD_MIN_AREA / $width + 0.01}]
+    rect metal1 [expr {$x - $width / 2.0}] [expr {$y - $up * $PAD_HALF}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $up * ($height - $PAD_HALF)}]
 }
 
 proc pin {name layer x0 y0 x1 y1} {

@@ -26,7 +26,6 @@ set RING_GAP       2.4   ;# between the two rings' centrelines
 set BAR_OFFSET     1.0   ;# ring centreline to a bar outside it
 set BAR_WIDTH      0.5
 set VIA_SETBACK    0.6   ;# outer source or drain to the gate's exit via
-set STUB           0.13  ;# half width of a metal2 stub
 set PIN_SIZE       0.5
 
 start_cell weimod_steer
@@ -62,8 +61,8 @@ rect metal2 -$ms_inner [expr {$ramp_y - $half_bar}] $ms_inner [expr {$ramp_y + $
 # gates to vbc along the upper poly contacts
 set ms_gate_y [expr {$ms_finger_w / 2.0 + $PGATE_OFFSET}]
 set vbc_x [expr {-$ms_outer - $VIA_SETBACK}]
-rect metal1 $vbc_x [expr {$ms_gate_y - 0.115}] [expr {$ms_outer - $ms_pitch / 2.0}] \
-    [expr {$ms_gate_y + 0.115}]
+rect metal1 $vbc_x [expr {$ms_gate_y - $PAD_HALF}] [expr {$ms_outer - $ms_pitch / 2.0}] \
+    [expr {$ms_gate_y + $PAD_HALF}]
 via1 $vbc_x $ms_gate_y h
 
 # ============================================================================
@@ -101,8 +100,8 @@ for {set region 0} {$region <= $m1_gates} {incr region} {
 set m1_gate_y [expr {$m1_y - $m1_unit_w / 2.0 - $NGATE_OFFSET}]
 set first_unit [expr {($M1_DUMMIES - ($m1_gates - 1) / 2.0) * $m1_pitch}]
 set last_unit [expr {-$first_unit}]
-rect metal1 [expr {$first_unit - $M1_L / 2.0 + 0.02}] [expr {$m1_gate_y - 0.115}] \
-    [expr {$last_unit + $M1_L / 2.0 - 0.02}] [expr {$m1_gate_y + 0.115}]
+rect metal1 [expr {$first_unit - $M1_L / 2.0 + $PAD_TRIM}] [expr {$m1_gate_y - $PAD_HALF}] \
+    [expr {$last_unit + $M1_L / 2.0 - $PAD_TRIM}] [expr {$m1_gate_y + $PAD_HALF}]
 via1 $first_unit $m1_gate_y h
 set cell_bottom [expr {$m1_bottom - $BAR_OFFSET}]
 rect metal2 [expr {$first_unit - $STUB}] $m1_gate_y [expr {$first_unit + $STUB}] $cell_bottom
@@ -113,9 +112,10 @@ for {set dummy 0} {$dummy < $M1_DUMMIES} {incr dummy} {
     foreach side {-1 1} {
         set gate_x [expr {$side * (($m1_gates - 1) / 2.0 - $dummy) * $m1_pitch}]
         set outer_x [expr {$gate_x + $side * $m1_pitch / 2.0}]
-        set inner_x [expr {$gate_x - $side * ($M1_L / 2.0 - 0.3)}]
-        rect metal1 [expr {$outer_x + $side * 0.115}] [expr {$m1_y + $m1_unit_w / 2.0 - 0.3}] \
-            $inner_x [expr {$dummy_gate_y + 0.115}]
+        set inner_x [expr {$gate_x - $side * ($M1_L / 2.0 - $TIE_OVERLAP)}]
+        rect metal1 [expr {$outer_x + $side * $PAD_HALF}] \
+            [expr {$m1_y + $m1_unit_w / 2.0 - $TIE_OVERLAP}] \
+            $inner_x [expr {$dummy_gate_y + $PAD_HALF}]
     }
 }
 
@@ -137,9 +137,9 @@ pin x     metal2 [expr {$cell_right - $PIN_SIZE}] [expr {$x_y - $half_bar}] \
     $cell_right [expr {$x_y + $half_bar}]
 pin vctrl metal2 [expr {$first_unit - $STUB}] $cell_bottom [expr {$first_unit + $STUB}] \
     [expr {$cell_bottom + $PIN_SIZE}]
-pin vdd   metal1 [expr {$ms_ring_x - 0.145}] [expr {$ms_ring_y - $PIN_SIZE}] \
-    [expr {$ms_ring_x + 0.145}] $ms_ring_y
-pin vss   metal1 [expr {$m1_ring_x - 0.145}] $m1_bottom \
-    [expr {$m1_ring_x + 0.145}] [expr {$m1_bottom + $PIN_SIZE}]
+pin vdd   metal1 [expr {$ms_ring_x - $RING_HALF}] [expr {$ms_ring_y - $PIN_SIZE}] \
+    [expr {$ms_ring_x + $RING_HALF}] $ms_ring_y
+pin vss   metal1 [expr {$m1_ring_x - $RING_HALF}] $m1_bottom \
+    [expr {$m1_ring_x + $RING_HALF}] [expr {$m1_bottom + $PIN_SIZE}]
 
 finish_cell weimod_steer

@@ -22,6 +22,7 @@ set BAR_REACH      1.5   ;# ramp bar into each plate cell, past its margin
 set STACK_DROP     1.8   ;# array edge to the ramp via stack
 set STACK_TO_RING  1.0   ;# ramp via stack to the reset guard ring
 set RING_CLEARANCE 0.6   ;# reset device box to its ring centreline
+set TAB_WIDTH      0.5   ;# bottom plate down to the switch
 set PIN_SIZE       0.5
 
 start_cell weimod_tcap
@@ -78,18 +79,18 @@ guard_ring p -$ring_x [expr {$reset_y - $ring_y}] $ring_x $ring_top
 set drain_x [expr {-($RESET_L / 2.0 + $SD_OFFSET)}]
 set source_x [expr {-$drain_x}]
 set gate_y [expr {$reset_y - $RESET_W / 2.0 - $NGATE_OFFSET}]
-gate_pad 0 [expr {2 * $reset_y - $gate_y}] 1
+gate_pad 0 [expr {2 * $reset_y - $gate_y}] $RESET_L 1
 
 # source to the ring, ring to the bottom plates
 via1 $source_x $reset_y
-rect metal2 [expr {$source_x - 0.13}] $reset_y [expr {$source_x + 0.13}] $ring_top
+rect metal2 [expr {$source_x - $STUB}] $reset_y [expr {$source_x + $STUB}] $ring_top
 via1 $source_x $ring_top
 stack $ring_x $ring_top 1 3
-rect metal3 [expr {$ring_x - 0.25}] $ring_top [expr {$ring_x + 0.25}] -$array_top
+rect metal3 [expr {$ring_x - $TAB_WIDTH / 2.0}] $ring_top [expr {$ring_x + $TAB_WIDTH / 2.0}] -$array_top
 
 # drain up to the ramp bar
 via1 $drain_x $reset_y
-rect metal2 [expr {$drain_x - 0.13}] $reset_y [expr {$drain_x + 0.13}] $stack_y
+rect metal2 [expr {$drain_x - $STUB}] $reset_y [expr {$drain_x + $STUB}] $stack_y
 stack $drain_x $stack_y 2 4
 
 # ============================================================================
@@ -97,15 +98,15 @@ stack $drain_x $stack_y 2 4
 # ============================================================================
 
 set bar [expr {$PLATE_GAP / 2.0 + $BAR_REACH}]
-rect metal4 -$bar [expr {$stack_y - 0.19}] $bar $array_top
+rect metal4 -$bar $stack_y $bar $array_top
 
 set cell_bottom [expr {$reset_y - $ring_y - 1.0}]
 via1 0 $gate_y h
-rect metal2 -0.13 $gate_y 0.13 $cell_bottom
+rect metal2 -$STUB $gate_y $STUB $cell_bottom
 
 pin ramp metal4 -$bar [expr {$array_top - $PIN_SIZE}] $bar $array_top
 pin vss  metal3 -$array_right [expr {$array_top - $PIN_SIZE}] \
     [expr {-$array_right + $PIN_SIZE}] $array_top
-pin rst  metal2 -0.13 $cell_bottom 0.13 [expr {$cell_bottom + $PIN_SIZE}]
+pin rst  metal2 -$STUB $cell_bottom $STUB [expr {$cell_bottom + $PIN_SIZE}]
 
 finish_cell weimod_tcap

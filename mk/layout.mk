@@ -3,11 +3,12 @@
 # -----------------------------------------------------------------------------
 
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := weimod_tcap weimod_steer
+LAYOUT_CELLS := weimod_tcap weimod_steer weimod_mirror
 LAYOUT_DIR   := build/layout
 LAYOUTS      := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
 .PHONY: layout
+all: layout
 layout: $(LAYOUTS)
 
 # Magic exits with status 0 even when its script stops on an error, and the
