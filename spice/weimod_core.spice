@@ -11,10 +11,9 @@ xtcap   vss rst ramp weimod_tcap
 xcomp   vdd vss ramp vref icmp pd pdb cmpout weimod_comp
 xdrv    vdd vss cmpout trip weimod_drv
 
-* estimated wire loads
+* estimated wire loads between blocks
 cwramp  ramp  vss 30f
 cwx     x     vss 20f
-cwvbp   vbp   vss 50f
 cwvbc   vbc   vss 20f
 cwicmp  icmp  vss 10f
 cwtrip  trip  vss 10f
