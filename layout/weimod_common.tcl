@@ -17,6 +17,7 @@ set PGATE_OFFSET  0.32    ;# to the poly contact centre, pfet_01v8
 
 set PAD_HALF      0.115   ;# half height of a poly contact's metal1 pad
 set PAD_TRIM      0.02    ;# pad end short of the gate end, for L >= 0.33
+set PAD_MIN_WIDTH 0.29    ;# pad on a shorter gate
 set PAD_MIN_AREA  0.083   ;# metal1 minimum area (met1.6)
 set STUB          0.13    ;# half width of a via1 pad and its metal2 stub
 set TIE_OVERLAP   0.3     ;# a dummy's gate tie onto its strip and its pad
@@ -171,9 +172,10 @@ proc guard_ring {kind x0 y0 x1 y1} {
 # Widens the metal1 of a short gate's poly contact where it alone is under
 # the minimum area; UP is 1 to grow it upwards, -1 downwards.
 proc gate_pad {x y l up} {
-    global PAD_HALF PAD_TRIM PAD_MIN_AREA
-    set width [expr {max($l - 2 * $PAD_TRIM, 0.29)}]
+    global PAD_HALF PAD_TRIM PAD_MIN_AREA PAD_MIN_WIDTH
+    set width [expr {max($l - 2 * $PAD_TRIM, $PAD_MIN_WIDTH)}]
     if {$width * 2 * $PAD_HALF >= $PAD_MIN_AREA} {return}
+    # two grid steps over, against rounding
     set height [expr {$PAD_MIN_AREA / $width + 0.01}]
     rect metal1 [expr {$x - $width / 2.0}] [expr {$y - $up * $PAD_HALF}] \
         [expr {$x + $width / 2.0}] [expr {$y + $up * ($height - $PAD_HALF)}]
