@@ -19,6 +19,7 @@ PLOT_DIR    := build/plots
 all: netlist ctrl
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # =============================================================================
 # Leaf-cell netlists
