@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] weimod_common.tc
 # Sizes
 # ============================================================================
 
-set M1_W       2.5
+set M1_W       4.0
 set M1_L       8.0
 set M1_UNITS   2       ;# even, so that the row ends on vss
 set M1_DUMMIES 1       ;# at each end of the row
