@@ -16,10 +16,21 @@ xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 vctrl ibias vref pd rst trip weimod_core
 
+* saturation voltage replicas
+* Drawn cells come back from extraction with renumbered devices, so Vdsat of
+* an I1 unit and of the comparator tail is read from bench copies that follow
+* the gate and drain of the real ones.
+etopg topg 0 xdut.vbp 0 1
+etopd topd 0 xdut.x 0 1
+xtop topd topg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+etailg tailg 0 xdut.xcomp.vbt 0 1
+etaild taild 0 xdut.xcomp.tail 0 1
+xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
 .control
 set num_threads=1
 save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail)
-save @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcomp.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xtop.msky130_fd_pr__pfet_01v8[vdsat] @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 echo "vctrl toff" > sweep.txt
 
 * headroom at the trip, VCTRL 0.15 V
@@ -30,8 +41,8 @@ meas tran trip_at when v(trip)=$&half rise=1
 meas tran ramp_at when v(xdut.ramp)=v(vref) rise=1
 meas tran vtail find v(xdut.xcomp.tail) at=$&ramp_at
 meas tran vx find v(xdut.x) at=$&ramp_at
-meas tran dsat_tail find @m.xdut.xcomp.xmt.msky130_fd_pr__pfet_01v8[vdsat] at=$&ramp_at
-meas tran dsat_top find @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_01v8[vdsat] at=$&ramp_at
+meas tran dsat_tail find @m.xtail.msky130_fd_pr__pfet_01v8[vdsat] at=$&ramp_at
+meas tran dsat_top find @m.xtop.msky130_fd_pr__pfet_01v8[vdsat] at=$&ramp_at
 let tail_margin_mv = (supply - vtail - abs(dsat_tail)) * 1e3
 let top_margin_mv = (supply - vx - abs(dsat_top)) * 1e3
 let comp_delay_ns = (trip_at - ramp_at) * 1e9
