@@ -15,7 +15,7 @@ XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIM_DIR     := build/signoff/weimod.sim.sweep/spec/sweep/tt
 PLOT_DIR    := build/plots
 
-.PHONY: all netlist venv sim plots test signoff clean
+.PHONY: all netlist venv sim plots test signoff range clean
 all: netlist ctrl
 
 include mk/ctrl.mk
@@ -69,6 +69,24 @@ test: all venv
 
 signoff: all
 	$(SIGNOFF) run signoff/weimod.toml
+
+# =============================================================================
+# Whole specified range, outside CI
+# =============================================================================
+
+# Every process corner at both supply ends and both temperature ends, and the
+# passives crossed against the transistors, then 30 mismatch samples of the
+# sweep at the lowest-span and highest-span points of the nominal run.
+RANGE_CONFIG  := signoff/range/weimod_range.toml
+RANGE_CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(RANGE_CONFIG) | paste -sd, -)
+RANGE_ENDS    := ff_1v62_cold,ss_1v62_hot
+RANGE_JOBS    ?= 2
+
+range: all
+	$(SIGNOFF) sim $(RANGE_CONFIG) sweep offtime wake --samples 0 -j $(RANGE_JOBS) \
+	    --corner tt,ss_cold,ff_hot,$(RANGE_CORNERS) --out build/range/nominal
+	$(SIGNOFF) sim $(RANGE_CONFIG) sweep --corner $(RANGE_ENDS) --samples 30 -j $(RANGE_JOBS) \
+	    --out build/range/mismatch
 
 clean:
 	rm -rf build
