@@ -333,7 +333,7 @@ def emit(figures):
             print(f"{name} = {value:.9g}")
 
 
-def load_wave(args, required):
+def load_wave(args, required, path=None):
     names = [name.strip() for name in args.names.split(",")]
     if not all(names) or len(set(names)) != len(names):
         raise MeasureError(f"--names '{args.names}' must list distinct signal names")
@@ -342,13 +342,13 @@ def load_wave(args, required):
         raise MeasureError(f"--names lacks {', '.join(missing)}")
     if getattr(args, "vdd", 1.0) <= 0:
         raise MeasureError("--vdd must be positive")
-    time, signals = read_wave(args.file, names, args.singlescale)
+    time, signals = read_wave(path or args.file, names, args.singlescale)
     return time, signals
 
 
-def gate_offtimes(args):
+def gate_offtimes(args, path=None):
     """The wave, with gate and vctrl at least, and the off-times that it holds."""
-    time, signals = load_wave(args, ("gate", "vctrl"))
+    time, signals = load_wave(args, ("gate", "vctrl"), path)
     return time, signals, find_offtimes(time, signals["gate"], args.vdd / 2, signals["vctrl"])
 
 
@@ -374,17 +374,34 @@ def run_offtimes(args):
 
 
 def run_topsweep(args):
-    if args.expect < 1:
-        raise MeasureError("--expect must be at least 1")
-    points = level_points(gate_offtimes(args)[2])
-    if len(points) > args.expect:
-        raise MeasureError(f"found {len(points)} levels, more than the "
-                           f"{args.expect} scheduled")
-    figures = {"levels": len(points), "misses": args.expect - len(points)}
+    if len(args.expect) != len(args.file):
+        raise MeasureError(f"--expect gives {len(args.expect)} counts for "
+                           f"{len(args.file)} files")
+    if min(args.expect) < 1:
+        raise MeasureError("--expect must be at least 1 for every file")
+
+    points = []
+    for path, expect in zip(args.file, args.expect):
+        found = level_points(gate_offtimes(args, path)[2])
+        if len(found) > expect:
+            raise MeasureError(f"{path}: found {len(found)} levels, more than the "
+                               f"{expect} scheduled")
+        points += found
+    points.sort()
+    for (vctrl, _), (following, _) in zip(points, points[1:]):
+        if following - vctrl < LEVEL_MERGE:
+            raise MeasureError(f"level {vctrl:.4f} V was swept twice")
+
+    figures = {"levels": len(points), "misses": sum(args.expect) - len(points)}
     swept = sweep_figures(points, args.low, args.high, args.step_max)
     del swept["misses"]
     figures.update(swept)
     emit(figures)
+
+    if figures["misses"]:
+        print(f"error: {figures['misses']} scheduled levels have no steady off-time",
+              file=sys.stderr)
+        return 1
     return 0
 
 
@@ -432,9 +449,9 @@ def build_parser():
                     description="Off-time figures from Weimod ngspice results.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    def command(name, handler, wave=True):
+    def command(name, handler, wave=True, files=None):
         sub = commands.add_parser(name)
-        sub.add_argument("file")
+        sub.add_argument("file", nargs=files)
         sub.set_defaults(handler=handler)
         if wave:
             sub.add_argument("--singlescale", action="store_true",
@@ -463,9 +480,10 @@ def build_parser():
 
     gate(command("offtimes", run_offtimes), "vctrl")
 
-    sub = command("topsweep", run_topsweep)
+    sub = command("topsweep", run_topsweep, files="+")
     gate(sub, "vctrl")
-    sub.add_argument("--expect", type=int, required=True)
+    sub.add_argument("--expect", type=int, nargs="+", required=True,
+                     help="levels scheduled in each file")
     levels(sub)
 
     sub = command("wake", run_wake)

@@ -6,26 +6,33 @@
 import argparse
 import sys
 import textwrap
+from collections import namedtuple
 from pathlib import Path
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "topsweep.sp"
+ROOT = Path(__file__).resolve().parent.parent
 
 # ==============================================================================
 # Schedule
 # ==============================================================================
 
+PARTS         = 4
 PERIOD        = 50e-9
 CLOCK_DELAY   = 25e-9
 EDGE          = 1e-9
 RELEASE       = 0.3e-6
 WAKE_SETTLE   = 2.0e-6
-LEVEL_SETTLE  = 0.3e-6
-WINDOW_MARGIN = 1.3
-WINDOW_TAIL   = 0.3e-6
 
-# A 2 ns maximum step already shortens the floor off-time by 0.9 ns (5 ns by
-# 2.9 ns), while 1 ns agrees with 0.5 ns to within 10 ps.
-MAX_STEP      = 1e-9
+# Short gaps between a trip and the next request are safe. Cutting the gap
+# from 1 us to 0.1 us lengthens the next off-time by 0.014 % at 0.15 V and by
+# 0.03 % at 0.9 V, against the 0.1 % fall that counts as a drop.
+LEVEL_SETTLE  = 0.2e-6
+WINDOW_MARGIN = 1.1
+WINDOW_TAIL   = 0.15e-6
+
+# Against a 0.5 ns ceiling, 2 ns moves the off-time by at most 0.01 % (floor,
+# 0.9 V and plateau) and takes a tenth fewer Newton iterations than 1 ns. 4 ns
+# saves only 5 % more, and 3 ns once moved the plateau by 2.5 ns.
+MAX_STEP      = 2e-9
 
 # Off-time equation at tt
 # KNEE and FULL are fitted to the core sweep points rather than taken from its
@@ -38,20 +45,29 @@ FULL          = 0.972
 RAMP_TIME     = (PLATEAU - FLOOR) * 31 / 30
 DRIVER_DELAY  = FLOOR - RAMP_TIME / 31
 
+Step = namedtuple("Step", "level time edge")
+Part = namedtuple("Part", "number steps stop")
+
 
 def offtime_estimate(vctrl):
     share = min(max((vctrl - KNEE) / (FULL - KNEE), 0.0), 1.0) ** 2
     return RAMP_TIME / (31 - 30 * share) + DRIVER_DELAY
 
 
+def window(level):
+    return WINDOW_MARGIN * offtime_estimate(level) + WINDOW_TAIL
+
+
 def millivolts(start, stop, step):
     return list(range(start, stop + 1, step))
 
 
+# The plateau is flat from 0.98 V at tt, so above the fine region only the
+# probe level and the top of the range are kept.
 def sweep_levels():
     coarse = millivolts(0, 800, 50)
     steep = millivolts(840, 990, 5)
-    plateau = millivolts(1000, 1200, 50)
+    plateau = [1100, 1200]
     return [level / 1000 for level in coarse + steep + plateau]
 
 
@@ -66,16 +82,41 @@ def first_edge_after(time):
     return index
 
 
-# vctrl starts at the first level, so the off-time that follows the pd release
-# falls in the same group as the first request and is replaced by it.
+# gate stays high after the pd release until the first request, and vctrl
+# holds the first level from the start.
 def schedule(levels):
     steps = []
     time = RELEASE + WAKE_SETTLE
     for level in levels:
         edge = first_edge_after(time + LEVEL_SETTLE)
-        steps.append((level, time, edge))
-        time = clock_edge(edge) + WINDOW_MARGIN * offtime_estimate(level) + WINDOW_TAIL
+        steps.append(Step(level, time, edge))
+        time = clock_edge(edge) + window(level)
     return steps, time
+
+
+# Levels are dealt out longest window first, each to the part with the least
+# time so far, so the parts end within a level of each other.
+def split(levels, count):
+    loads = [0.0] * count
+    shares = [[] for _ in range(count)]
+    for level in sorted(levels, key=window, reverse=True):
+        index = loads.index(min(loads))
+        shares[index].append(level)
+        loads[index] += window(level)
+    return [sorted(share) for share in shares]
+
+
+def parts(levels, count=PARTS):
+    if count < 1:
+        raise ValueError("the sweep needs at least one part")
+    if len(levels) < count:
+        raise ValueError(f"{len(levels)} levels cannot fill {count} parts")
+    return [Part(number, *schedule(share))
+            for number, share in enumerate(split(levels, count), 1)]
+
+
+def deck_path(number):
+    return ROOT / "benches" / f"topsweep_{number}.sp"
 
 
 # ==============================================================================
@@ -97,11 +138,11 @@ def pwl(pairs, first, indent):
 
 
 def vctrl_pairs(steps):
-    pairs = [(0.0, f"{steps[0][0]:.3f}")]
-    previous = steps[0][0]
-    for level, time, _ in steps[1:]:
-        pairs += [(time, f"{previous:.3f}"), (time + EDGE, f"{level:.3f}")]
-        previous = level
+    pairs = [(0.0, f"{steps[0].level:.3f}")]
+    previous = steps[0].level
+    for step in steps[1:]:
+        pairs += [(step.time, f"{previous:.3f}"), (step.time + EDGE, f"{step.level:.3f}")]
+        previous = step.level
     return pairs
 
 
@@ -109,23 +150,24 @@ def request_pairs(steps):
     # The request is placed between clock edges, one full period wide, so
     # exactly one rising edge samples it with half a period of setup and hold.
     pairs = [(0.0, "0")]
-    for _, _, edge in steps:
-        rise = clock_edge(edge) - PERIOD / 2
-        fall = clock_edge(edge) + PERIOD / 2
+    for step in steps:
+        rise = clock_edge(step.edge) - PERIOD / 2
+        fall = clock_edge(step.edge) + PERIOD / 2
         pairs += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
     return pairs
 
 
-def deck(steps, stop):
+def deck(part, count):
+    steps, stop = part.steps, part.stop
     vctrl = pwl(vctrl_pairs(steps), "alter @vvctrl[pwl] = [ ", "+ ") + " ]"
     request = pwl(request_pairs(steps), "vton ton_src 0 pwl(", "+ ") + ")"
-    levels = ", ".join(f"{level:.3f}" for level, _, _ in steps)
+    levels = ", ".join(f"{step.level:.3f}" for step in steps)
     levels = "\n".join("* " + line for line in textwrap.wrap(levels, 76))
     clock = " ".join(nanoseconds(time) for time in
                      (CLOCK_DELAY, EDGE, EDGE, PERIOD / 2 - EDGE, PERIOD))
 
     return f"""\
-* topsweep.sp   Whole-circuit off-time sweep, weimod
+* topsweep_{part.number}.sp   Whole-circuit off-time sweep, part {part.number} of {count}, weimod
 * ----------------------------------------------------------------------------
 * Generated by scripts/topsweep_schedule.py, do not edit.
 * {len(steps)} levels in V, one requested off-time each:
@@ -160,10 +202,15 @@ save v(gate) v(vctrl)
 {vctrl}
 
 tran 1n {nanoseconds(stop)} 0 {nanoseconds(MAX_STEP)}
-wrdata topsweep.txt v(gate) v(vctrl)
+wrdata topsweep_{part.number}.txt v(gate) v(vctrl)
 .endc
 .end
 """
+
+
+def decks(levels=None, count=PARTS):
+    built = parts(levels or sweep_levels(), count)
+    return [(deck_path(part.number), part, deck(part, count)) for part in built]
 
 
 # ==============================================================================
@@ -181,18 +228,24 @@ def level_list(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the whole-circuit sweep deck.")
-    parser.add_argument("--output", type=Path, default=DECK)
+    parser = argparse.ArgumentParser(description="Write the whole-circuit sweep decks.")
+    parser.add_argument("--output", type=Path,
+                        help="folder for the decks, benches/ by default")
     parser.add_argument("--levels", type=level_list,
                         help="comma-separated levels in V, for a short trial")
+    parser.add_argument("--parts", type=int, default=PARTS)
     args = parser.parse_args(argv)
 
-    levels = args.levels or sweep_levels()
+    try:
+        written = decks(args.levels, args.parts)
+    except ValueError as exc:
+        parser.error(str(exc))
 
-    steps, stop = schedule(levels)
-    with open(args.output, "w") as handle:
-        handle.write(deck(steps, stop))
-    print(f"{args.output}: {len(steps)} levels, {stop * 1e6:.1f} us")
+    for path, part, text in written:
+        if args.output:
+            path = args.output / path.name
+        path.write_text(text)
+        print(f"{path}: {len(part.steps)} levels, {part.stop * 1e6:.1f} us")
     return 0
 
 

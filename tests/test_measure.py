@@ -410,9 +410,19 @@ def staircase(table, drifting=()):
 
 
 def topsweep(tmp_path, periods, expect):
-    gate, vctrl, _ = bench(periods)
-    path = write_wave(tmp_path / "top.txt", [gate, vctrl])
-    return "topsweep", path, "--names", "gate,vctrl", "--vdd", VDD, "--expect", expect
+    return topsweep_parts(tmp_path, [periods], [expect])
+
+
+def topsweep_parts(tmp_path, parts, expects):
+    paths = []
+    for number, periods in enumerate(parts, 1):
+        gate, vctrl, _ = bench(periods)
+        paths.append(write_wave(tmp_path / f"top_{number}.txt", [gate, vctrl]))
+    return ("topsweep", *paths, "--names", "gate,vctrl", "--vdd", VDD, "--expect", *expects)
+
+
+def dealt(table, count):
+    return [table[number::count] for number in range(count)]
 
 
 def test_topsweep_matches_the_table(tmp_path):
@@ -426,12 +436,86 @@ def test_topsweep_matches_the_table(tmp_path):
     assert figures["span_mv"] == pytest.approx(span, abs=0.5)
 
 
-def test_topsweep_counts_missing_levels(tmp_path):
+def test_topsweep_merges_parts(tmp_path):
+    table = square_table()
+    parts = dealt(table, 4)
+    figures = measure(*topsweep_parts(tmp_path, [staircase(part) for part in parts],
+                                      [len(part) for part in parts]))
+    reference = sweep(tmp_path, table)
+
+    assert figures.pop("levels") == len(table)
+    assert figures == pytest.approx(reference, rel=1e-6, abs=1e-9)
+
+
+def test_topsweep_parts_in_either_order(tmp_path):
+    parts = [square_table(low=0.0, high=0.9), square_table(low=0.905, high=1.2)]
+    forward = topsweep_parts(tmp_path, [staircase(part) for part in parts],
+                             [len(part) for part in parts])
+    figures = measure(*forward)
+    files, options = forward[1:3], forward[3:-3]
+    backward = measure("topsweep", *reversed(files), *options, "--expect",
+                       len(parts[1]), len(parts[0]))
+    assert backward == figures
+    assert figures["levels"] == len(parts[0]) + len(parts[1])
+    assert figures["drops"] == 0
+
+
+def test_topsweep_drop_across_parts(tmp_path):
+    table = square_table()
+    index = next(index for index, (vctrl, _) in enumerate(table) if vctrl >= 0.9)
+    table[index] = (table[index][0], 0.99 * table[index - 1][1])
+    parts = dealt(table, 3)
+    figures = measure(*topsweep_parts(tmp_path, [staircase(part) for part in parts],
+                                      [len(part) for part in parts]))
+    assert figures["drops"] == 1
+
+
+def test_topsweep_fails_on_missing_levels(tmp_path):
     table = square_table()
     args = topsweep(tmp_path, staircase(table, drifting=(220, 221)), len(table) + 1)
-    figures = measure(*args)
+    result = run(*args)
+    assert result.returncode == 1
+    assert "3 scheduled levels have no steady off-time" in result.stderr
+    figures = figures_of(result.stdout)
     assert (figures["levels"], figures["misses"], figures["wide_steps"]) == (len(table) - 2, 3, 1)
     assert "more than" in assert_fails(*args[:-1], len(table) - 3)
+
+
+def test_topsweep_fails_on_a_missing_level_in_one_part(tmp_path):
+    parts = dealt(square_table(), 2)
+    args = topsweep_parts(tmp_path, [staircase(parts[0]), staircase(parts[1], drifting=(5,))],
+                          [len(parts[0]), len(parts[1])])
+    result = run(*args)
+    assert result.returncode == 1
+    assert figures_of(result.stdout)["misses"] == 1
+
+
+def test_topsweep_counts_each_part(tmp_path):
+    parts = dealt(square_table(), 2)
+    args = topsweep_parts(tmp_path, [staircase(part) for part in parts],
+                          [len(parts[0]) - 1, len(parts[1]) + 1])
+    assert "more than" in assert_fails(*args)
+    assert "2 files" in assert_fails(*args[:-1])
+    assert "at least 1" in assert_fails(*args[:-2], 0, len(parts[1]))
+
+
+def test_topsweep_level_in_two_parts(tmp_path):
+    table = square_table(step=0.05)
+    parts = [table[:12], table[11:]]
+    args = topsweep_parts(tmp_path, [staircase(part) for part in parts],
+                          [len(part) for part in parts])
+    assert "swept twice" in assert_fails(*args)
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "empty.txt", "wave_garbled.txt",
+                                  "wave_three_columns.txt"])
+def test_topsweep_bad_part(tmp_path, name):
+    table = square_table(step=0.05)
+    gate, vctrl, _ = bench(staircase(table))
+    good = write_wave(tmp_path / "good.txt", [gate, vctrl])
+    for files in ((good, CASES / name), (CASES / name, good)):
+        assert_fails("topsweep", *files, "--names", "gate,vctrl", "--vdd", VDD,
+                     "--expect", len(table), 3)
 
 
 def test_topsweep_keeps_the_last_offtime(tmp_path):

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# topsweep_run.py  Whole-circuit sweep parts, run side by side
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parent.parent
+MEASURE   = ROOT / "measure" / "weimod_measure.py"
+STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SETTINGS  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "PDK_ROOT", "PDK")
+
+# ngspice can end with status 0 after an error or an aborted analysis, so its
+# log is read as well.
+FAILURES  = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small",
+                       re.IGNORECASE | re.MULTILINE)
+
+
+def load_schedule():
+    path = ROOT / "scripts" / "topsweep_schedule.py"
+    spec = importlib.util.spec_from_file_location("topsweep_schedule", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SCHEDULE = load_schedule()
+
+
+class RunError(Exception):
+    pass
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def settings(environ):
+    missing = [name for name in SETTINGS if not environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set; run this bench through signoff")
+    found = {name: environ[name] for name in SETTINGS}
+    found["STD_CELLS"] = str(Path(found["PDK_ROOT"]) / found["PDK"] / STD_CELLS)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "STD_CELLS"):
+        if not Path(found[name]).is_file():
+            raise RunError(f"{name} names no file: {found[name]}")
+    return found
+
+
+def absolute_includes(text):
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
+            line = f".include {ROOT / fields[1]}"
+        lines.append(line)
+    return lines
+
+
+# The header and the cells come last, so that the corner's vdd overrides the
+# deck's own default.
+def run_deck(text, found):
+    lines = absolute_includes(text)
+    if lines[-1].strip().lower() != ".end":
+        raise RunError("the deck does not end with .end")
+    includes = [f".include {found[name]}"
+                for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "STD_CELLS")]
+    return "\n".join(lines[:-1] + includes + [".end", ""])
+
+
+def committed_deck(path, text):
+    try:
+        committed = path.read_text()
+    except OSError as exc:
+        raise RunError(f"cannot read {path}: {exc.strerror}") from None
+    if committed != text:
+        raise RunError(f"{path.relative_to(ROOT)} is stale, rerun scripts/topsweep_schedule.py")
+    return committed
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def last_time(path):
+    try:
+        lines = path.read_text().split("\n")
+    except OSError:
+        return None
+    for line in reversed(lines):
+        fields = line.split()
+        if fields:
+            try:
+                return float(fields[0])
+            except ValueError:
+                return None
+    return None
+
+
+def check_part(part, status, log, wave):
+    problems = []
+    if status != 0:
+        problems.append(f"ngspice ended with status {status}")
+    try:
+        failure = FAILURES.search(log.read_text(errors="replace"))
+    except OSError:
+        failure = None
+        problems.append("no log")
+    if failure:
+        problems.append(f"its log reports '{failure.group(0).strip()}'")
+    end = last_time(wave)
+    if end is None:
+        problems.append(f"no waveform in {wave.name}")
+    elif end < part.stop - 1e-12:
+        problems.append(f"the waveform stops at {end * 1e6:.3f} us of {part.stop * 1e6:.3f} us")
+    return problems
+
+
+def run_parts(jobs, folder):
+    """Every part at once; returns the exit status and CPU seconds of each."""
+    children = {}
+
+    def stop_children(signum, frame):
+        for _, process in children.values():
+            process.kill()
+        sys.exit(128 + signum)
+
+    handlers = {number: signal.signal(number, stop_children)
+                for number in (signal.SIGTERM, signal.SIGINT)}
+    try:
+        for index, (_, deck, log) in enumerate(jobs):
+            with open(log, "w") as handle:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                           stdout=handle, stderr=subprocess.STDOUT)
+            children[process.pid] = (index, process)
+
+        results = [None] * len(jobs)
+        while children:
+            pid, status, usage = os.wait4(-1, 0)
+            if pid in children:
+                index, _ = children.pop(pid)
+                results[index] = (os.waitstatus_to_exitcode(status),
+                                  usage.ru_utime + usage.ru_stime)
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+    return results
+
+
+def main():
+    try:
+        found = settings(os.environ)
+        folder = Path(found["SIGNOFF_DIR"])
+        jobs = []
+        for path, part, text in SCHEDULE.decks():
+            committed_deck(path, text)
+            deck = folder / path.name
+            deck.write_text(run_deck(text, found))
+            jobs.append((part, deck, deck.with_suffix(".log")))
+    except RunError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+
+    start = time.monotonic()
+    results = run_parts(jobs, folder)
+    print(f"# {len(jobs)} parts in {time.monotonic() - start:.0f} s")
+
+    failed = False
+    for (part, deck, log), (status, cpu) in zip(jobs, results):
+        wave = folder / f"topsweep_{part.number}.txt"
+        print(f"# part {part.number}: {len(part.steps)} levels, "
+              f"{part.stop * 1e6:.1f} us, {cpu:.0f} s CPU")
+        for problem in check_part(part, status, log, wave):
+            print(f"error: part {part.number}: {problem}, see {log.name}", file=sys.stderr)
+            failed = True
+    sys.stdout.flush()
+    if failed:
+        return 1
+
+    command = [sys.executable, str(MEASURE), "topsweep"]
+    command += [str(folder / f"topsweep_{part.number}.txt") for part, _, _ in jobs]
+    command += ["--names", "gate,vctrl", "--vdd", found["SIGNOFF_VDD"], "--expect"]
+    command += [str(len(part.steps)) for part, _, _ in jobs]
+    return subprocess.run(command).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
