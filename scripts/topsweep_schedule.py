@@ -35,13 +35,14 @@ WINDOW_TAIL   = 0.15e-6
 MAX_STEP      = 2e-9
 
 # Off-time equation at tt
-# KNEE and FULL are fitted to the core sweep points rather than taken from its
-# 5 % figures (0.620 V and 0.979 V), because those underestimate the off-time
-# by up to 40 % between 0.94 V and 0.97 V and the window would cut it short.
-FLOOR         = 169.6e-9
-PLATEAU       = 4.79e-6
-KNEE          = 0.52
-FULL          = 0.972
+# KNEE and FULL are fitted to the core sweep at tt with the drawn cells
+# extracted: the estimate lies between 1 % under and 23 % over every point,
+# and the windows still hold the trips of a curve 3 mV further left.
+# PLATEAU is 3 % above that sweep's, for the comparator's own extraction.
+FLOOR         = 175.5e-9
+PLATEAU       = 5.2e-6
+KNEE          = 0.51
+FULL          = 0.878
 RAMP_TIME     = (PLATEAU - FLOOR) * 31 / 30
 DRIVER_DELAY  = FLOOR - RAMP_TIME / 31
 
@@ -62,12 +63,12 @@ def millivolts(start, stop, step):
     return list(range(start, stop + 1, step))
 
 
-# The plateau is flat from 0.98 V at tt, so above the fine region only the
-# probe level and the top of the range are kept.
+# The plateau is flat from 0.89 V at tt, so above the fine region only three
+# levels are kept, up to the top of the range.
 def sweep_levels():
-    coarse = millivolts(0, 800, 50)
-    steep = millivolts(840, 990, 5)
-    plateau = [1100, 1200]
+    coarse = millivolts(0, 700, 50)
+    steep = millivolts(750, 890, 5)
+    plateau = [1000, 1100, 1200]
     return [level / 1000 for level in coarse + steep + plateau]
 
 

@@ -15,9 +15,9 @@ SCHEDULE = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(SCHEDULE)
 
 # Core sweep at tt, VCTRL in V and off-time in s
-CORE_POINTS = [(0.60, 175.4e-9), (0.73, 210.9e-9), (0.79, 253.0e-9), (0.85, 338.3e-9),
-               (0.88, 420.2e-9), (0.91, 571.3e-9), (0.94, 939.1e-9), (0.95, 1.214e-6),
-               (0.96, 1.734e-6), (0.97, 3.066e-6), (0.98, 4.794e-6), (1.00, 4.794e-6)]
+CORE_POINTS = [(0.60, 184.6e-9), (0.70, 226.8e-9), (0.75, 281.4e-9), (0.80, 406.2e-9),
+               (0.83, 590.3e-9), (0.85, 881.0e-9), (0.86, 1.189e-6), (0.87, 1.857e-6),
+               (0.88, 4.259e-6), (0.89, 5.036e-6), (1.00, 5.036e-6)]
 
 
 def sampled_edges(steps):
@@ -47,8 +47,8 @@ def test_levels_cover_the_steep_region():
     assert levels == sorted(set(levels))
     assert levels[0] == 0.0 and levels[-1] == 1.2
     assert 0.15 in levels and 1.1 in levels
-    steep = [level for level in levels if 0.84 <= level <= 0.99]
-    assert steep[0] == 0.84 and steep[-1] == 0.99
+    steep = [level for level in levels if 0.75 <= level <= 0.89]
+    assert steep[0] == 0.75 and steep[-1] == 0.89
     assert max(b - a for a, b in zip(steep, steep[1:])) <= 0.005 + 1e-9
     assert max(b - a for a, b in zip(levels, levels[1:])) <= 0.11 + 1e-9
 
