@@ -19,6 +19,8 @@ set PAD_HALF      0.115   ;# half height of a poly contact's metal1 pad
 set PAD_TRIM      0.02    ;# pad end short of the gate end, for L >= 0.33
 set PAD_MIN_WIDTH 0.29    ;# pad on a shorter gate
 set PAD_MIN_AREA  0.083   ;# metal1 minimum area (met1.6)
+set FINGER_MIN_L  0.185   ;# fingers of a shorter gate keep this pitch
+set SPLIT_PAD_L   0.26    ;# fingers of a shorter gate get one pad each
 set STUB          0.13    ;# half width of a via1 pad and its metal2 stub
 set TIE_OVERLAP   0.3     ;# a dummy's gate tie onto its strip and its pad
 
@@ -169,11 +171,32 @@ proc guard_ring {kind x0 y0 x1 y1} {
     }
 }
 
+# Finger pitch of a device with more than one finger
+proc finger_pitch {l} {
+    global FINGER_MIN_L SD_OFFSET
+    return [expr {max($l, $FINGER_MIN_L) + 2 * $SD_OFFSET}]
+}
+
+proc pad_width {l} {
+    global PAD_TRIM PAD_MIN_WIDTH
+    return [expr {max($l - 2 * $PAD_TRIM, $PAD_MIN_WIDTH)}]
+}
+
+# Poly contact rows of finger FINGER (from 0 on the left) of a device with
+# FINGERS fingers.  Below SPLIT_PAD_L the generator alternates a single pad,
+# bottom on the first finger, because two pads side by side break poly
+# spacing.
+proc pad_rows {l fingers finger} {
+    global SPLIT_PAD_L
+    if {$fingers == 1 || $l >= $SPLIT_PAD_L} {return {top bottom}}
+    return [expr {$finger % 2 ? "top" : "bottom"}]
+}
+
 # Widens the metal1 of a short gate's poly contact where it alone is under
 # the minimum area; UP is 1 to grow it upwards, -1 downwards.
 proc gate_pad {x y l up} {
-    global PAD_HALF PAD_TRIM PAD_MIN_AREA PAD_MIN_WIDTH
-    set width [expr {max($l - 2 * $PAD_TRIM, $PAD_MIN_WIDTH)}]
+    global PAD_HALF PAD_MIN_AREA
+    set width [pad_width $l]
     if {$width * 2 * $PAD_HALF >= $PAD_MIN_AREA} {return}
     # two grid steps over, against rounding
     set height [expr {$PAD_MIN_AREA / $width + 0.01}]
