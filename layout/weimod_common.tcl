@@ -29,6 +29,10 @@ set RING_M1_WIDTH 0.29    ;# metal1 over it, 0.06 past the mcon each side
 set RING_HALF     [expr {$RING_M1_WIDTH / 2.0}]
 set CORNER_INSET  0.35    ;# ring corner to the end of its contacts
 
+set BUS_WIDTH      0.4
+set BUS_PITCH      0.8
+set CHANNEL_MARGIN 0.6    ;# poly contact or ring to the nearest bus
+
 # ============================================================================
 # Cell set-up and output
 # ============================================================================
@@ -116,6 +120,31 @@ proc stack {x y bottom top} {
     }
 }
 
+# Metal3 bus at height Y from X0 to X1
+proc bus {y x0 x1} {
+    global BUS_WIDTH
+    rect metal3 $x0 [expr {$y - $BUS_WIDTH / 2.0}] $x1 [expr {$y + $BUS_WIDTH / 2.0}]
+}
+
+# Metal2 stub from a via1 at (X, Y0) to a via2 on a bus at Y1
+proc stub {x y0 y1 {along v}} {
+    global STUB
+    via1 $x $y0 $along
+    rect metal2 [expr {$x - $STUB}] $y0 [expr {$x + $STUB}] $y1
+    via2 $x $y1
+}
+
+# Gives each of NETS a bus height in track(KEY,net), from the cursor down
+proc channel {nets key} {
+    global cursor BUS_PITCH CHANNEL_MARGIN track
+    set cursor [expr {$cursor - $CHANNEL_MARGIN}]
+    foreach net $nets {
+        set track($key,$net) $cursor
+        set cursor [expr {$cursor - $BUS_PITCH}]
+    }
+    set cursor [expr {$cursor + $BUS_PITCH - $CHANNEL_MARGIN}]
+}
+
 # ============================================================================
 # Devices, taps and ports
 # ============================================================================
@@ -124,9 +153,26 @@ proc stack {x y bottom top} {
 # the box's width and height.  With both poly contacts the generator draws
 # a transistor symmetric, so its gate centre is at (x, y) too.
 proc device {model name x y args} {
+    global generated
+
+    # Magic names a generated cell by a hash of its parameter values, and
+    # two devices can hash alike (pfet 4/1 and two fingers of 8/1 do), so the
+    # second would redraw the first.  The width then gets another trailing
+    # zero, which changes the name and not the device.
+    set parameters [dict create {*}$args]
+    while 1 {
+        set full [magic::gencell_defaults sky130_fd_pr__$model sky130 $parameters]
+        set full [sky130::sky130_fd_pr__${model}_check $full]
+        set cell sky130_fd_pr__${model}_[magic::get_gencell_hash $full]
+        if {![info exists generated($cell)] || $generated($cell) eq $full} break
+        dict set parameters w "[dict get $parameters w]0"
+    }
+    set generated($cell) $full
+
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
     select cell $name
+    if {[instance list celldef] ne $cell} {error "$name: drawn as [instance list celldef], not $cell"}
     set bounds [box values]
     move [on_grid [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]] \
          [on_grid [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]
@@ -171,9 +217,10 @@ proc guard_ring {kind x0 y0 x1 y1} {
     }
 }
 
-# Finger pitch of a device with more than one finger
-proc finger_pitch {l} {
+# Source to drain pitch of a device with FINGERS fingers
+proc finger_pitch {l {fingers 2}} {
     global FINGER_MIN_L SD_OFFSET
+    if {$fingers == 1} {return [expr {$l + 2 * $SD_OFFSET}]}
     return [expr {max($l, $FINGER_MIN_L) + 2 * $SD_OFFSET}]
 }
 

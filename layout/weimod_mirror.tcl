@@ -36,9 +36,6 @@ set DUMMIES 1          ;# at each end of every row
 
 set UNIT_GAP       1.0   ;# diffusion to diffusion between units
 set DEVICE_GAP     1.0   ;# between the boxes of the other devices
-set BUS_WIDTH      0.4
-set BUS_PITCH      0.8
-set CHANNEL_MARGIN 0.6   ;# poly contact or ring to the nearest bus
 set RING_CLEARANCE 1.0   ;# device box to its ring centreline
 set WELL_MARGIN    0.5   ;# n-well past the n-tap ring centreline
 set GROUP_GAP      2.5   ;# between the two rings of the bias row
@@ -50,31 +47,6 @@ start_cell weimod_mirror
 
 array set NET {I x R xr J y B nb C icmp}
 set half_bus [expr {$BUS_WIDTH / 2.0}]
-
-# Metal3 bus at height Y from X0 to X1
-proc bus {y x0 x1} {
-    global half_bus
-    rect metal3 $x0 [expr {$y - $half_bus}] $x1 [expr {$y + $half_bus}]
-}
-
-# Metal2 stub from a via1 at (X, Y0) to a via2 on a bus at Y1
-proc stub {x y0 y1 {along v}} {
-    global STUB
-    via1 $x $y0 $along
-    rect metal2 [expr {$x - $STUB}] $y0 [expr {$x + $STUB}] $y1
-    via2 $x $y1
-}
-
-# Gives each of NETS a bus height in track(KEY,net), from the cursor down
-proc channel {nets key} {
-    global cursor BUS_PITCH CHANNEL_MARGIN track
-    set cursor [expr {$cursor - $CHANNEL_MARGIN}]
-    foreach net $nets {
-        set track($key,$net) $cursor
-        set cursor [expr {$cursor - $BUS_PITCH}]
-    }
-    set cursor [expr {$cursor + $BUS_PITCH - $CHANNEL_MARGIN}]
-}
 
 # ============================================================================
 # Unit array

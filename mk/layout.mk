@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := weimod_tcap weimod_steer weimod_mirror
+LAYOUT_CELLS := weimod_tcap weimod_steer weimod_mirror weimod_comp
 LAYOUT_DIR   := build/layout
 LAYOUTS      := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
