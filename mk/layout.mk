@@ -6,8 +6,9 @@ MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := weimod_tcap weimod_steer weimod_mirror weimod_comp
 LAYOUT_DIR   := build/layout
 LAYOUTS      := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+LAYOUT_PY    ?= $(PYTHON_EXE)
 
-.PHONY: layout
+.PHONY: layout layout-png
 all: layout
 layout: $(LAYOUTS)
 
@@ -21,3 +22,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/weimod_common.tcl
 	    >$(LAYOUT_DIR)/$*.log 2>$(LAYOUT_DIR)/$*.err
 	@if [ -s $(LAYOUT_DIR)/$*.err ]; then cat $(LAYOUT_DIR)/$*.err >&2; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "$@: no GDS written, see $(LAYOUT_DIR)/$*.log" >&2; exit 1; }
+
+# The datasheet's layout picture, from the layouts just built.  It needs a
+# Python with the klayout module, which the virtual environment lacks.
+layout-png: layout
+	@test -n "$(LAYOUT_PY)" || { echo "layout-png: set LAYOUT_PY to a Python with klayout" >&2; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_PY) scripts/layout_png.py doc/layout.png \
+	    --run "make layout at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout || echo ', layout scripts changed since')"
