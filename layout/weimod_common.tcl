@@ -19,6 +19,8 @@ set PAD_HALF      0.115   ;# half height of a poly contact's metal1 pad
 set PAD_TRIM      0.02    ;# pad end short of the gate end, for L >= 0.33
 set PAD_MIN_WIDTH 0.29    ;# pad on a shorter gate
 set PAD_MIN_AREA  0.083   ;# metal1 minimum area (met1.6)
+set FINGER_MIN_L  0.185   ;# fingers of a shorter gate keep this pitch
+set SPLIT_PAD_L   0.26    ;# fingers of a shorter gate get one pad each
 set STUB          0.13    ;# half width of a via1 pad and its metal2 stub
 set TIE_OVERLAP   0.3     ;# a dummy's gate tie onto its strip and its pad
 
@@ -26,6 +28,10 @@ set TAP_WIDTH     0.17    ;# tap contact strip of a guard ring
 set RING_M1_WIDTH 0.29    ;# metal1 over it, 0.06 past the mcon each side
 set RING_HALF     [expr {$RING_M1_WIDTH / 2.0}]
 set CORNER_INSET  0.35    ;# ring corner to the end of its contacts
+
+set BUS_WIDTH      0.4
+set BUS_PITCH      0.8
+set CHANNEL_MARGIN 0.6    ;# poly contact or ring to the nearest bus
 
 # ============================================================================
 # Cell set-up and output
@@ -114,6 +120,31 @@ proc stack {x y bottom top} {
     }
 }
 
+# Metal3 bus at height Y from X0 to X1
+proc bus {y x0 x1} {
+    global BUS_WIDTH
+    rect metal3 $x0 [expr {$y - $BUS_WIDTH / 2.0}] $x1 [expr {$y + $BUS_WIDTH / 2.0}]
+}
+
+# Metal2 stub from a via1 at (X, Y0) to a via2 on a bus at Y1
+proc stub {x y0 y1 {along v}} {
+    global STUB
+    via1 $x $y0 $along
+    rect metal2 [expr {$x - $STUB}] $y0 [expr {$x + $STUB}] $y1
+    via2 $x $y1
+}
+
+# Gives each of NETS a bus height in track(KEY,net), from the cursor down
+proc channel {nets key} {
+    global cursor BUS_PITCH CHANNEL_MARGIN track
+    set cursor [expr {$cursor - $CHANNEL_MARGIN}]
+    foreach net $nets {
+        set track($key,$net) $cursor
+        set cursor [expr {$cursor - $BUS_PITCH}]
+    }
+    set cursor [expr {$cursor + $BUS_PITCH - $CHANNEL_MARGIN}]
+}
+
 # ============================================================================
 # Devices, taps and ports
 # ============================================================================
@@ -122,9 +153,26 @@ proc stack {x y bottom top} {
 # the box's width and height.  With both poly contacts the generator draws
 # a transistor symmetric, so its gate centre is at (x, y) too.
 proc device {model name x y args} {
+    global generated
+
+    # Magic names a generated cell by a hash of its parameter values, and
+    # two devices can hash alike (pfet 4/1 and two fingers of 8/1 do), so the
+    # second would redraw the first.  The width then gets another trailing
+    # zero, which changes the name and not the device.
+    set parameters [dict create {*}$args]
+    while 1 {
+        set full [magic::gencell_defaults sky130_fd_pr__$model sky130 $parameters]
+        set full [sky130::sky130_fd_pr__${model}_check $full]
+        set cell sky130_fd_pr__${model}_[magic::get_gencell_hash $full]
+        if {![info exists generated($cell)] || $generated($cell) eq $full} break
+        dict set parameters w "[dict get $parameters w]0"
+    }
+    set generated($cell) $full
+
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
     select cell $name
+    if {[instance list celldef] ne $cell} {error "$name: drawn as [instance list celldef], not $cell"}
     set bounds [box values]
     move [on_grid [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]] \
          [on_grid [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]
@@ -169,11 +217,33 @@ proc guard_ring {kind x0 y0 x1 y1} {
     }
 }
 
+# Source to drain pitch of a device with FINGERS fingers
+proc finger_pitch {l {fingers 2}} {
+    global FINGER_MIN_L SD_OFFSET
+    if {$fingers == 1} {return [expr {$l + 2 * $SD_OFFSET}]}
+    return [expr {max($l, $FINGER_MIN_L) + 2 * $SD_OFFSET}]
+}
+
+proc pad_width {l} {
+    global PAD_TRIM PAD_MIN_WIDTH
+    return [expr {max($l - 2 * $PAD_TRIM, $PAD_MIN_WIDTH)}]
+}
+
+# Poly contact rows of finger FINGER (from 0 on the left) of a device with
+# FINGERS fingers.  Below SPLIT_PAD_L the generator alternates a single pad,
+# bottom on the first finger, because two pads side by side break poly
+# spacing.
+proc pad_rows {l fingers finger} {
+    global SPLIT_PAD_L
+    if {$fingers == 1 || $l >= $SPLIT_PAD_L} {return {top bottom}}
+    return [expr {$finger % 2 ? "top" : "bottom"}]
+}
+
 # Widens the metal1 of a short gate's poly contact where it alone is under
 # the minimum area; UP is 1 to grow it upwards, -1 downwards.
 proc gate_pad {x y l up} {
-    global PAD_HALF PAD_TRIM PAD_MIN_AREA PAD_MIN_WIDTH
-    set width [expr {max($l - 2 * $PAD_TRIM, $PAD_MIN_WIDTH)}]
+    global PAD_HALF PAD_MIN_AREA
+    set width [pad_width $l]
     if {$width * 2 * $PAD_HALF >= $PAD_MIN_AREA} {return}
     # two grid steps over, against rounding
     set height [expr {$PAD_MIN_AREA / $width + 0.01}]
