@@ -1,15 +1,11 @@
 * mirror.sp   I1 to I2 ratio, weimod_mirror
 * ----------------------------------------------------------------------------
 
-.param vdd=1.8
+.param vdd=1.8 vc=0
 
-* supply
-vdd vdd 0 {vdd}
-
-* bias generator as in the core benches: nfet_01v8 sink of 2 uA
-iref   vdd nref 2u
-xnref  nref  nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsink ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* supply and the bias branch of the core benches; vctrl and vref are left
+* unconnected here
+.include benches/common.spice
 
 * pd through a kit buffer, released after 1 us
 vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
