@@ -51,7 +51,8 @@ alter @vclk[pwl] = wave
 * VCTRL steps from 0.15 V to 1.1 V at 4.6 us
 alter @vvctrl[pwl] = [ 0 0.15 4.6u 0.15 4.61u 1.1 ]
 
-tran 0.1n 28u 0 2n
+* The time step is capped at 1 ns, as in the wake bench (design notes, 19).
+tran 0.1n 28u 0 1n
 wrdata loop.txt v(gate) v(vctrl) v(xdut.trip)
 rusage totalcputime
 .endc

@@ -29,10 +29,12 @@ LEVEL_SETTLE  = 0.2e-6
 WINDOW_MARGIN = 1.1
 WINDOW_TAIL   = 0.15e-6
 
-# Against a 0.5 ns ceiling, 2 ns moves the off-time by at most 0.01 % (floor,
-# 0.9 V and plateau) and takes a tenth fewer Newton iterations than 1 ns. 4 ns
-# saves only 5 % more, and 3 ns once moved the plateau by 2.5 ns.
-MAX_STEP      = 2e-9
+# Against a 0.5 ns ceiling, 2 ns moved the off-time by at most 0.01 % (floor,
+# 0.9 V and plateau) and took a tenth fewer Newton iterations than 1 ns, but
+# with a 2 ns ceiling a flip-flop of the controller flipped with its clock
+# low in the wake bench at fs, 1.62 V, 85 C, so every bench with the
+# controller in it keeps to 1 ns (design notes, 19).
+MAX_STEP      = 1e-9
 
 # Off-time equation at tt
 # KNEE and FULL are fitted to the core sweep at tt with the drawn cells

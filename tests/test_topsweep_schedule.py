@@ -105,7 +105,7 @@ def test_deck_names_its_part_and_output():
     assert text.startswith("* topsweep_3.sp ")
     assert f"part 3 of {SCHEDULE.PARTS}" in text.splitlines()[0]
     assert "wrdata topsweep_3.txt v(gate) v(vctrl)" in text
-    assert f"tran 1n {SCHEDULE.nanoseconds(part.stop)} 0 2.0n" in text
+    assert f"tran 1n {SCHEDULE.nanoseconds(part.stop)} 0 1.0n" in text
     assert text.endswith(".end\n")
 
 
