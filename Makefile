@@ -58,7 +58,7 @@ sim: all venv
 	$(SIGNOFF) sim signoff/weimod.toml sweep --corner tt --samples 0
 	@mkdir -p $(PLOT_DIR)
 	$(VENV_PY) scripts/plot_sweep.py $(SIM_DIR)/sweep.txt $(PLOT_DIR)/offtime_tt.png \
-	    --run "signoff sim signoff/weimod.toml sweep --corner tt, schematic"
+	    --run "signoff sim signoff/weimod.toml sweep --corner tt, drawn core cells extracted"
 
 # The datasheet's plot, from the run of make sim
 plots: sim
@@ -76,10 +76,11 @@ signoff: all
 
 # Every process corner at both supply ends and both temperature ends, and the
 # passives crossed against the transistors, then 30 mismatch samples of the
-# sweep at the lowest-span and highest-span points of the nominal run.
+# sweep at the two lowest-span and the two highest-span points of the nominal
+# run (design notes, 18: 56.5 and 56.5 mV, 99.8 and 99.6 mV, extracted core).
 RANGE_CONFIG  := signoff/range/weimod_range.toml
 RANGE_CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(RANGE_CONFIG) | paste -sd, -)
-RANGE_ENDS    := ff_1v62_cold,ss_1v62_hot
+RANGE_ENDS    := ff_1v98_cold,ff_1v62_cold,ss_1v62_hot,ss_1v98_hot
 RANGE_JOBS    ?= 2
 
 range: all

@@ -6,11 +6,14 @@
 Weimod design notes
 ====================
 
-Each note below is a failure met while sizing the first cut, with its cause and
-the fix now in the schematics. Figures name the bench and corner that showed
-them. All runs are on the schematic with estimated wire loads. Notes 1 to 5
-come from runs under the trapezoidal rule, before the change of note 6; the
-README's table holds the figures of the current configuration.
+Each note below is a failure met while sizing and drawing the core, with its
+cause and the fix now in the schematics and layouts. Figures name the bench,
+the corner and the view that showed them. Notes 1 to 8 come from runs on the
+schematic with estimated wire loads, notes 1 to 5 under the trapezoidal rule,
+before the change of note 6. Notes 9 to 17 come from the second cut, whose
+four core cells are drawn in Magic; where a note says extracted, the bench
+ran the cell's extracted netlist. The README's table holds the figures of the
+current configuration.
 
 1. Lumped mirror gave a false I1/I2 ratio
 =========================================
@@ -63,7 +66,7 @@ in the first cut. The candidate is a vss-referenced cascode on the ibias path
 inside the macro, which holds the sink's drain still. The row stays open.
 
 6. A flip-flop flips between time steps
-======================================
+=======================================
 
 The wake bench at tt, with the controller's gate netlist, showed gate rising
 1.2 ns before trip at the end of the first off-time after the pd release. A
@@ -128,8 +131,416 @@ ideal 2 µA sink in its place, 1.0 % and 3.6 %. The 30 I1 units and the 9
 reference units average out as intended, and the spread of the whole run is
 mostly the bench sink's own mismatch, which moves ibias itself.
 
-The macro's own share at VCTRL 0.15 V is therefore about 1 % from the mirror
-plus the comparator's offset and delay. The row stays open: whether it counts
-the mismatch of the chip's bias generator, and how that generator is sized,
-is a question for the specification, and the bench sink has not been changed.
+The macro's own share at VCTRL 0.15 V was therefore about 1 % from the mirror
+plus the comparator's offset and delay. Note 9 gives the fix.
 
+9. The bench sink stands for one branch of the chip's bias distribution
+=======================================================================
+
+The specification feeds the mirror from a bench reference current, so the
+bench's sink stands for one output branch of the chip's bias distribution,
+and it is now sized as such a branch would be (``benches/common.spice``): a
+sink pair of nfet_01v8 at W/L 6/12, long so that its mismatch stays small,
+under L = 1 µm cascodes at W = 8 µm, biased by a W/L 1/12 diode fed 0.5 µA.
+Its own spread, from a DC run of the branch alone with the pin held at 0.9 V
+over 30 samples at tt (a scratch deck, not part of the project), is 0.56 % of
+ibias, against 3.9 % for the old 1:1 sink at W/L 2/2 in an earlier run of the
+same kind.
+
+With this sink alone, and the macro unchanged, the off-time sigma/mean at
+VCTRL 0.15 V fell from 5.06 % to 2.14 % (``signoff sim signoff/weimod.toml
+offtime --corner tt``, 30 samples, schematic); with an ideal sink the same
+run gave 0.96 %. With the drawn cells extracted and the comparator of note 10
+the whole run at commit 52d36fe gives 1.36 %, and the same offtime run in a
+scratch copy with an ideal 2 µA sink in place of the branch gives 0.84 %. The
+off-time at 0.15 V goes nearly as 1/ibias (the comparator's delay is about a
+tenth of it), so the sink's 0.56 % of ibias should add about 0.5 % in
+quadrature; the difference of the two runs, 1.07 % in quadrature, is larger,
+but a sigma from 30 samples is itself uncertain by about 13 %, so the two
+agree only roughly. The macro thus assumes an ibias accurate to about 0.5 %
+(one sigma) from branch to branch; a less accurate bias generator adds its
+own sigma to the off-time almost one for one.
+
+The cascode also serves the supply-step row (note 5). The ibias current of
+the old sink moved by 0.72 % for 100 mV of supply; with the cascode it moves
+by 0.44 % when the pin goes from 0.4 to 0.9 V, and psrr.shift_pct fell from
+3.26 % to 1.85 % at tt (schematic).
+
+10. Comparator offset sigma of 6 mV
+===================================
+
+The offset bench gave a sigma of 6.13 mV over 30 samples at tt, against the
+3 mV stretch limit, and the offset feeds the off-time spread at 0.15 V. From
+single-device runs the lvt pair at W/L 8/1 has σVgs 3.68 mV (Avt about
+10.5 mV·µm) and the nfet load at 2/1 3.0 mV; both need about four times their
+area. A trial with the pair at 20/2 and the loads at 4/2 (tail 12/1) gave
+2.96 mV, but the bigger pair's capacitance slowed the trip: the off-time at
+0.15 V became 205 ns at tt and 228.8 ns at ss_cold, over the 220 ns limit.
+A tail of 24/1 and a second stage MP6 of 16/1 brought it back to 183 ns and
+204 ns. The pair's gate capacitance now loads the ramp, so the MIM plates
+were cut to 14.8 µm to hold the ramp at 2 pF: 167.3 ns and 4.794 µs at tt,
+186.4 ns at ss_cold, offset sigma 2.89 mV (mean −0.32 mV), off-time
+sigma/mean 1.40 % (schematic). In the drawing the pair became four 5/2 units
+a side and the loads two 2/2 units a side, in common centroid.
+
+11. The span crossed the band over temperature
+==============================================
+
+With M1 at W/L 2.5/8 the sweep over the whole specified range (outside CI,
+``make range``) gave a span from 64.9 mV (ff, 1.98 V, −40 °C) to 124.0 mV (ss,
+1.62 V, 85 °C) on the schematic, and in the first circuit's review 4 of 40
+mismatch samples at the high end crossed 130 mV. V_full − V_T follows M1's
+mobility, so the span grows with temperature and with a slow process. M1 at
+W/L 4/8 moves the whole range down by a quarter, to 50.1 mV … 90.6 mV on the
+schematic, which sits near the centre of the 35 to 130 mV band at both ends
+(note 18 gives the figures with the cells drawn and extracted). The overdrive
+at full diversion then falls to 0.24 V at the cold corners, below the first
+plan's 0.25 V budget (note 4), but that budget was set only to keep the span
+above 35 mV, and the span row itself is the criterion: it keeps 15 mV or more
+over its lower limit.
+
+12. Splitting M1 in two moved V_full by 18 mV
+=============================================
+
+M1 is drawn as two units of W/L 2/8 between dummies. The first schematic kept
+one 4/8 device, and the extracted sweep showed V_full 18 mV higher than the
+schematic. The kit's models are binned by W, and a 2 µm unit falls in another
+bin than a 4 µm device, with another threshold. The schematic now draws M1 as
+the same two units, so schematic and layout use the same bin.
+
+13. The MIM plates couple to the metal below
+============================================
+
+The extracted tcap carries about 22 fF per plate more than the schematic,
+coupling from the plate's bottom metal (m3 under m4) to the wiring below, which
+the kit's extraction rules hold. It is about 4.5 % of the rise of the off-time
+at 0.15 V and is kept: the plate size of note 10 holds the limits with it, and
+the extracted runs at every corner include it.
+
+14. The whole-circuit sweep split into four runs
+================================================
+
+The topsweep ran 53 levels of the whole circuit as one transient of 125 µs
+with a 1 ns step ceiling, on one thread: 981 s of CPU and 16:56 of wall time
+on this machine, and 1214 s on another, at the edge of signoff's 30 minute
+time-out. The schedule (``scripts/topsweep_schedule.py``) now steps finely only
+where the curve is steep (0.75 to 0.89 V at tt, from the extracted core
+sweep), 47 levels in all, and the bench runs them as four one-thread decks
+side by side. At tt with the extracted cells it took 244 s of wall time and
+949 s of CPU time, and 361 s and 1133 s in the whole run at commit 52d36fe,
+with the 1 ns step ceiling of note 19 and the other benches sharing the
+cores. Each level still ends on a real trip, with the same rows.
+
+15. The ramp seemed to run down at VCTRL = vdd
+==============================================
+
+The sweep bench's rundown figure, the fall of the ramp after the trip with
+VCTRL at vdd, read 0.12 to 0.13 mV on the extracted cells, where the
+schematic gave 0. The waveform shows a single step at the trip, not a slope:
+it is the comparator's kickback through the pair's gate-drain capacitance,
+which the drawn pair carries more of. M1 does not discharge the ramp.
+
+16. Magic can reuse one generated cell for two devices
+======================================================
+
+Magic's device generator names each generated cell by a hash of its
+parameter values, and two of the comparator's devices, a pfet of W/L 4/1 and
+one of two fingers at 8/1, hash to the same name. Placed one after the other,
+the second would have drawn the first device again. The device helper in
+``layout/weimod_common.tcl`` keeps the parameters of each name it has made,
+and when a name is already taken by other parameters it writes the width with
+one more trailing zero, which changes the name and not the device.
+
+17. Device margins are read from replicas
+=========================================
+
+The sweep bench read the top-device and comparator tail margins from the
+devices' own operating points by instance name. The extracted netlists number
+their devices anew, so those names were gone. The bench now builds replicas
+of the two devices beside the core, biased from the same nodes, and reads the
+margins from them, on the schematic and the extracted netlists alike.
+
+18. The whole specified range
+=============================
+
+``make range`` (``signoff/range/weimod_range.toml``, outside CI) ran the
+sweep, offtime and wake benches with the four drawn cells extracted at every
+combination of ss, ff, sf and fs with 1.62 and 1.98 V and −40 and 85 °C, at
+the two crossings of passives against transistors (ss with res and cap low,
+ff with res and cap high) and at the three CI corners, without mismatch. RC
+names the res and cap corner of each point; sf and fs run with typical
+passives. The sweep and offtime benches ran at commit 3b4e6d7, the wake
+bench after the change of note 19 (commit 52d36fe); the wake bench of the
+first run, with a 2 ns step ceiling, gave the same times within 1 ns and the
+stray rise that note 19 explains. Every point met the specification's rows:
+no falling sweep step and no missed trip anywhere, the off-time at 0.15 V at
+most 199.1 ns, at 1.1 V at least 4.60 µs, the wake-up at most 1.56 µs, and
+no rise of gate without a trip before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - span (mV)
+     - V_full (V)
+     - V_full − V_T (V)
+     - top margin (mV)
+     - tail margin (mV)
+     - delay (ns)
+     - t015 (ns)
+     - t110 (µs)
+     - wake (µs)
+   * - tt, 1.8 V, 27 °C
+     - 77.0
+     - 0.887
+     - 0.293
+     - 182
+     - 600
+     - 17.7
+     - 179.7
+     - 5.09
+     - 1.46
+   * - ss, 1.62 V, −40 °C, RC high
+     - 73.4
+     - 0.901
+     - 0.246
+     - 127
+     - 249
+     - 19.6
+     - 199.1
+     - 5.64
+     - 0.91
+   * - ff, 1.98 V, 85 °C, RC low
+     - 75.8
+     - 0.863
+     - 0.321
+     - 205
+     - 944
+     - 15.3
+     - 161.7
+     - 4.60
+     - 1.41
+   * - ss, 1.62 V, 85 °C, RC high
+     - 99.8
+     - 0.909
+     - 0.330
+     - 251
+     - 416
+     - 18.6
+     - 196.6
+     - 5.61
+     - 1.46
+   * - ss, 1.98 V, −40 °C, RC high
+     - 73.3
+     - 0.899
+     - 0.245
+     - 136
+     - 603
+     - 19.1
+     - 198.3
+     - 5.62
+     - 1.51
+   * - ss, 1.98 V, 85 °C, RC high
+     - 99.6
+     - 0.909
+     - 0.330
+     - 261
+     - 770
+     - 18.5
+     - 196.4
+     - 5.60
+     - 1.46
+   * - ff, 1.62 V, −40 °C, RC low
+     - 56.5
+     - 0.859
+     - 0.239
+     - 116
+     - 420
+     - 17.1
+     - 164.6
+     - 4.63
+     - 1.51
+   * - ff, 1.62 V, 85 °C, RC low
+     - 75.9
+     - 0.865
+     - 0.322
+     - 198
+     - 590
+     - 15.2
+     - 161.9
+     - 4.61
+     - 1.41
+   * - ff, 1.98 V, −40 °C, RC low
+     - 56.5
+     - 0.859
+     - 0.240
+     - 124
+     - 774
+     - 16.8
+     - 163.9
+     - 4.61
+     - 1.21
+   * - sf, 1.62 V, −40 °C, RC typical
+     - 64.7
+     - 0.849
+     - 0.241
+     - 123
+     - 209
+     - 20.7
+     - 183.4
+     - 5.11
+     - 1.56
+   * - sf, 1.62 V, 85 °C, RC typical
+     - 87.9
+     - 0.858
+     - 0.326
+     - 229
+     - 381
+     - 20.5
+     - 181.7
+     - 5.09
+     - 1.46
+   * - sf, 1.98 V, −40 °C, RC typical
+     - 64.6
+     - 0.849
+     - 0.242
+     - 133
+     - 563
+     - 20.2
+     - 182.4
+     - 5.09
+     - 1.26
+   * - sf, 1.98 V, 85 °C, RC typical
+     - 87.7
+     - 0.858
+     - 0.327
+     - 238
+     - 735
+     - 20.3
+     - 181.3
+     - 5.08
+     - 1.46
+   * - fs, 1.62 V, −40 °C, RC typical
+     - 63.7
+     - 0.909
+     - 0.243
+     - 117
+     - 461
+     - 15.4
+     - 178.9
+     - 5.12
+     - 1.46
+   * - fs, 1.62 V, 85 °C, RC typical
+     - 87.0
+     - 0.918
+     - 0.329
+     - 212
+     - 616
+     - 14.6
+     - 177.3
+     - 5.14
+     - 1.41
+   * - fs, 1.98 V, −40 °C, RC typical
+     - 63.7
+     - 0.909
+     - 0.244
+     - 124
+     - 815
+     - 15.1
+     - 178.3
+     - 5.11
+     - 1.46
+   * - fs, 1.98 V, 85 °C, RC typical
+     - 87.1
+     - 0.918
+     - 0.329
+     - 220
+     - 970
+     - 14.9
+     - 177.4
+     - 5.13
+     - 1.41
+   * - ss, 1.62 V, −40 °C, RC low
+     - 57.8
+     - 0.901
+     - 0.246
+     - 125
+     - 248
+     - 18.3
+     - 165.3
+     - 4.62
+     - 1.51
+   * - ff, 1.98 V, 85 °C, RC high
+     - 96.0
+     - 0.863
+     - 0.321
+     - 207
+     - 946
+     - 16.3
+     - 195.1
+     - 5.61
+     - 1.41
+
+The span runs from 56.5 mV (ff, 1.98 V, −40 °C) to 99.8 mV (ss, 1.62 V,
+85 °C), inside 35 to 130 mV with 21 mV and 30 mV to spare. The second part
+of ``make range`` ran the sweep with 30 mismatch samples at the two points
+nearest each end of the band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - least span (mV)
+     - greatest span (mV)
+     - mean (mV)
+     - sigma (mV)
+   * - ff, 1.98 V, −40 °C, RC low
+     - 54.5
+     - 58.8
+     - 56.6
+     - 1.07
+   * - ff, 1.62 V, −40 °C, RC low
+     - 54.8
+     - 59.1
+     - 56.7
+     - 1.08
+   * - ss, 1.62 V, 85 °C, RC high
+     - 97.2
+     - 102.4
+     - 100.0
+     - 1.01
+   * - ss, 1.98 V, 85 °C, RC high
+     - 97.1
+     - 102.2
+     - 99.8
+     - 1.00
+
+All 120 samples trip at every level with no falling step, and the span stays
+between 54.5 and 102.4 mV, so the band keeps 19.5 mV below and 27.6 mV
+above.
+
+One figure misses its budget, not a row. The delay from the ramp crossing
+vref to trip, whose plan budget is 20 ns, is 20.2 to 20.7 ns at the four sf
+points (slow nfet, fast pfet), and under it at every other point; its
+cause at sf has not been traced. The off-time rows it serves still hold at those
+points (at most 183.4 ns at 0.15 V), and the comparator's own row, held at
+the CI corners, gives 19.66 ns at ss_cold. The miss is listed in
+``signoff/pending``.
+
+19. A flip-flop flipped between time steps again, at fs, 1.62 V, 85 °C
+======================================================================
+
+The wake bench over the whole range (note 18) counted one rise of gate with
+no trip before it at fs, 1.62 V, 85 °C (wake.stray_rises = 1), and none at
+the other 18 points. The first off-time after the pd release ended with gate
+rising at 1105.13 ns and trip rising only at 1105.85 ns. A rerun of the same
+deck that saved the controller's nodes showed the off flip-flop's output
+falling from 1.62 V to 0.78 V within one time step of 0.22 ns, at 1104.9 ns,
+while its clock was low (the last rising edge at 1060.3 ns, the next at
+1110.3 ns), its D input high and its active-low reset still high: the failure of
+note 6, on another node. The step before it was 2 ns long, the bench's
+ceiling. With the ceiling at 1 ns the same deck gives trip at 1105.91 ns, the
+flip-flop's reset at 1105.99 ns, its output at 1106.19 ns and gate at
+1106.43 ns, in the order the logic gives. The wake, loop and topsweep
+benches, the three that carry the controller's gate netlist, now cap the
+time step at 1 ns.
