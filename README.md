@@ -167,7 +167,11 @@ The topsweep, 47 levels of the whole circuit with the controller in the loop,
 runs as four one-thread ngspice decks side by side: 273, 278, 291 and 291 s of
 CPU (1133 s in all) and 361 s of wall time at tt in the run above, with the
 time step capped at 1 ns (design notes, 19). The loop bench took 471 to 510 s
-a corner as ngspice reports it. CI_TIME_LINE
+a corner as ngspice reports it. `.ci/run` on a clean clone of commit
+24c6dda with an empty HOME took 821 s (13.7 minutes) on 8 cores: `make test`
+(112 passed), `make sim`, SIGNOFF OPEN on `signoff/weimod.toml` with only the
+rows of `signoff/pending` open, and SIGNOFF PASS on the four cells'
+configurations; its topsweep took 1031 s of CPU and 317 s of wall time.
 
 The model rows, the controller's bench, reset test and flow rows, the rest of
 the controller and the datasheet are not built yet; `signoff/pending` lists
