@@ -18,3 +18,7 @@ datasheet-runs: all
 	$(SIGNOFF) sim signoff/weimod.toml offtime --corner tt --samples 30 \
 	    -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/spread
 	git rev-parse --short HEAD > $(DATASHEET_RUNS)/commit
+
+# The curves, from the runs above
+datasheet-plots: venv
+	$(VENV_PY) scripts/datasheet_plots.py $(DATASHEET_RUNS) doc
