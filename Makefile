@@ -89,5 +89,26 @@ range: all
 	$(SIGNOFF) sim $(RANGE_CONFIG) sweep --corner $(RANGE_ENDS) --samples 30 -j $(RANGE_JOBS) \
 	    --out build/range/mismatch
 
+# =============================================================================
+# Model sweep, outside CI
+# =============================================================================
+
+# The model bench at each CI corner, then a summary of the model's off-time
+# from 0 to vdd in 1 mV steps, its parameters from that corner's block runs.
+.PHONY: model-sweep
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_DIR     := build/model
+
+model-sweep: all
+	@mkdir -p $(MODEL_DIR)
+	@for corner in $(MODEL_CORNERS); do \
+	    echo "model bench at $$corner"; \
+	    $(SIGNOFF) sim signoff/weimod.toml model --corner $$corner --samples 0 -j 1 \
+	        --out $(MODEL_DIR)/$$corner > $(MODEL_DIR)/$$corner.log 2>&1 \
+	        || { cat $(MODEL_DIR)/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) benches/model_run.py --summary \
+	    $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/model_sweep.txt)
+
 clean:
 	rm -rf build
