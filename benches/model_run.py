@@ -28,7 +28,7 @@ MAX_STEP    = 1e-9
 SWEEP_STEP  = 1e-3
 SEARCH_RUNS = 3
 DROP_FRACTION = 1e-3
-TARGETS     = (("dv300_mv", 300e-9), ("dv1u_mv", 1e-6), ("dv2u5_mv", 2.5e-6))
+TARGETS     = (("dv300_mv", "300ns", 300e-9), ("dv1u_mv", "1us", 1e-6), ("dv2u5_mv", "2u5s", 2.5e-6))
 PROBES      = (("dt015_pct", 0.15), ("dt110_pct", 1.1))
 
 # ngspice can end with status 0 after an error, an aborted analysis or a
@@ -328,10 +328,10 @@ def fit_ramp(points):
     if spread <= 0:
         raise RunError("the ramp runs share one current")
     capacitance = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    release = mean_y - capacitance * mean_x
+    start = mean_y - capacitance * mean_x
     if not capacitance > 0:
         raise RunError(f"the ramp fit gives C = {capacitance:.3g} F")
-    return capacitance, release
+    return capacitance, start
 
 
 def secant_step(points, target, gradient):
@@ -401,11 +401,11 @@ def summary(sweep):
 # Model table and Icarus runs
 # ==============================================================================
 
-def write_params(path, capacitance, release, trip_fall, delays, table):
+def write_params(path, capacitance, start, trip_fall, delays, table):
     lines = ["# weimod_core_model parameters, from the model bench's block runs",
              f"vref        {VREF:.6g}",
              f"capacitance {capacitance:.6e}",
-             f"start_delay {release:.6e}",
+             f"start_delay {start:.6e}",
              f"trip_fall   {trip_fall:.6e}"]
     lines += [f"delay       {slope:.6e} {delay:.6e}" for slope, delay in sorted(delays)]
     lines += [f"current     {volts:.6f} {amps:.6e}" for volts, amps in table]
@@ -481,52 +481,52 @@ def bench(found):
     def characterise(name):
         points = [(charge_at(table, level), edges["ramp_cross"] - edges["rst_fall"])
                   for level, edges in ramps.items()]
-        capacitance, release = fit_ramp(points)
+        capacitance, start = fit_ramp(points)
         delays = [(charge_at(table, level) / capacitance, edges["trip_rise"] - edges["ramp_cross"])
                   for level, edges in ramps.items()]
         params = folder / f"{name}.params"
-        write_params(params, capacitance, release, trip_fall, delays, table)
-        return capacitance, release, delays, params
+        write_params(params, capacitance, start, trip_fall, delays, table)
+        return capacitance, start, delays, params
 
     # slopes of the three target points, found on a first model
     _, _, _, params = characterise("first")
     sweep = run_model(folder, params, vdd, "first_sweep")
-    guesses = {name: round(crossing(sweep, target), 6) for name, target in TARGETS}
-    expected = {**{guesses[name]: target for name, target in TARGETS}, 0.15: 200e-9, 1.1: 6e-6}
+    guesses = {name: round(crossing(sweep, target), 6) for name, _, target in TARGETS}
+    expected = {**{guesses[name]: target for name, _, target in TARGETS}, 0.15: 200e-9, 1.1: 6e-6}
     decks = []
-    for name, _ in TARGETS:
-        decks.append(ramp_runs(found, f"ramp_{name[2:-3]}", (guesses[name],), expected))
-    decks.append(core_runs(found, "core_1", [guesses[name] for name, _ in TARGETS] + [0.15, 1.1],
+    for name, label, _ in TARGETS:
+        decks.append(ramp_runs(found, f"ramp_{label}", (guesses[name],), expected))
+    decks.append(core_runs(found, "core_1", [guesses[name] for name, _, _ in TARGETS] + [0.15, 1.1],
                            expected))
     run_decks(decks, folder)
-    for name, _ in TARGETS:
-        ramps.update(timing_rows(folder / f"ramp_{name[2:-3]}.txt", "ramp"))
+    for _, label, _ in TARGETS:
+        ramps.update(timing_rows(folder / f"ramp_{label}.txt", "ramp"))
     core = off_times(folder / "core_1.txt")
 
     # final model
-    capacitance, release, delays, params = characterise("weimod_core_model")
+    capacitance, start, delays, params = characterise("weimod_core_model")
     sweep = run_model(folder, params, vdd, "model_sweep")
-    model_volts = {name: crossing(sweep, target) for name, target in TARGETS}
+    model_volts = {name: crossing(sweep, target) for name, _, target in TARGETS}
 
     # transistor search, a fixed count of runs per target
-    searched = {name: [(guesses[name], core[guesses[name]])] for name, _ in TARGETS}
+    searched = {name: [(guesses[name], core[guesses[name]])] for name, _, _ in TARGETS}
     for round_number in range(2, SEARCH_RUNS + 1):
         steps = {}
-        for name, target in TARGETS:
+        for name, _, target in TARGETS:
             gradient = gradient_at(sweep, min(max(searched[name][-1][0], 0.0), vdd - SWEEP_STEP))
             steps[name] = round(secant_step(searched[name], target, gradient), 6)
-        expected = {level: target for (name, target) in TARGETS for level in [steps[name]]}
-        run_decks([core_runs(found, f"core_{round_number}_{name[2:-3]}", [steps[name]], expected)
-                   for name, _ in TARGETS], folder)
-        for name, _ in TARGETS:
-            result = off_times(folder / f"core_{round_number}_{name[2:-3]}.txt")
+        expected = {level: target for (name, _, target) in TARGETS for level in [steps[name]]}
+        run_decks([core_runs(found, f"core_{round_number}_{label}", [steps[name]], expected)
+                   for name, label, _ in TARGETS], folder)
+        for name, label, _ in TARGETS:
+            result = off_times(folder / f"core_{round_number}_{label}.txt")
             searched[name] += list(result.items())
 
     figures = {}
-    for name, target in TARGETS:
+    for name, label, target in TARGETS:
         transistor = secant_step(searched[name], target, gradient_at(sweep, model_volts[name]))
         figures[name] = abs(model_volts[name] - transistor) * 1e3
-        print(f"# {name[2:-3]}: model {model_volts[name]:.5f} V, transistors {transistor:.5f} V "
+        print(f"# {label}: model {model_volts[name]:.5f} V, transistors {transistor:.5f} V "
               f"({', '.join(f'{v:.5f} V {t * 1e9:.2f} ns' for v, t in searched[name])})")
     for name, level in PROBES:
         model_toff = at_level(sweep, level)
@@ -534,12 +534,12 @@ def bench(found):
         print(f"# {level:.2f} V: model {model_toff * 1e9:.2f} ns, transistors {core[level] * 1e9:.2f} ns")
 
     print(f"c_eff_pf = {capacitance * 1e12:.4f}")
-    print(f"start_delay_ns = {release * 1e9:.3f}")
+    print(f"start_delay_ns = {start * 1e9:.3f}")
     for slope, delay in sorted(delays):
         print(f"# delay {delay * 1e9:.2f} ns at {slope * 1e-6:.4f} V/us")
     for name, value in summary(sweep).items():
         print(f"model_{name} = {value:.4g}")
-    for name, _ in TARGETS:
+    for name, _, _ in TARGETS:
         print(f"{name} = {figures[name]:.4f}")
     for name, _ in PROBES:
         print(f"{name} = {figures[name]:.4f}")
