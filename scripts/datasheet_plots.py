@@ -18,6 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 LOW     = 400e-9
 HIGH    = 2.5e-6
 SIZE    = (5.0, 3.4)
+PROCESS = {"tt": "tt, 1.8 V", "ss_cold": "ss, 1.62 V, RC high", "ff_hot": "ff, 1.98 V, RC low"}
 
 
 class PlotError(Exception):
@@ -161,7 +162,7 @@ def plot_span(runs, note, path):
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     for corner, points in spans.items():
         axes.plot([point[0] for point in points], [point[1] for point in points],
-                  marker="o", markersize=3, label=corner)
+                  marker="o", markersize=3, label=PROCESS.get(corner, corner))
     for level in (35, 130):
         axes.axhline(level, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("temperature (°C)")
