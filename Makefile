@@ -20,6 +20,7 @@ all: netlist ctrl
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # =============================================================================
 # Leaf-cell netlists
