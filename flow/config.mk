@@ -27,13 +27,17 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan
 # =============================================================================
 
-# The die holds one met4 and one met5 strap of the stock power grid.
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5 5 55 55
+# The core leaves room for about 200 cells and holds two straps of the stock
+# power grid in each direction.
+export DIE_AREA      = 0 0 70 70
+export CORE_AREA     = 5 5 65 65
 export PLACE_DENSITY = 0.5
 
 # =============================================================================
-# Final report
+# Step hooks
 # =============================================================================
 
+export PRE_DETAIL_PLACE_TCL  = $(WEIMOD_ROOT)/flow/conb_padding.tcl
+export PRE_CTS_TCL           = $(WEIMOD_ROOT)/flow/conb_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(WEIMOD_ROOT)/flow/conb_padding.tcl
 export POST_FINAL_REPORT_TCL = $(WEIMOD_ROOT)/flow/corner_slack.tcl

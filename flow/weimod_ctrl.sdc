@@ -29,7 +29,8 @@ set_output_delay -clock clk -min 0 [get_ports {ready tmax}]
 # trip (from the comparator) and pd arrive at any phase of clk. They reach the
 # flops only at a synchroniser's first stage or at an asynchronous set or
 # clear, so their hold and removal checks are cut, and a 5 ns bound takes the
-# place of the setup and recovery checks.
+# place of the setup and recovery checks. The zero input delay only gives the
+# bound a start.
 set_input_delay -clock clk 0 [get_ports {trip pd}]
 set_max_delay 5 -ignore_clock_latency -from [get_ports {trip pd}]
 set_false_path -hold -from [get_ports {trip pd}]
