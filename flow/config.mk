@@ -15,13 +15,15 @@ export SDC_FILE      = $(WEIMOD_ROOT)/flow/weimod_ctrl.sdc
 
 # ss_n40C_1v60 is the slower of the two slow views at 1.60 V (cells slow down
 # when cold at this supply), and ff_n40C_1v95 has the shortest clock-to-Q of
-# the fast views, which sets the hold checks.
+# the fast views, which sets the hold checks. The fast view stops at 1.95 V,
+# below the 1.98 V top of the supply range, and the 0.2 ns hold margin also
+# covers that step.
 SC_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES    = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 
 # =============================================================================
 # Floorplan
