@@ -101,9 +101,12 @@ def flow_command(flow_home, work, target):
 
 
 def run_make(command, environ, folder, log):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, env=environ,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, cwd=folder, env=environ,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise FlowError(f"cannot run {command[0]}: {error.strerror}")
     if result.returncode != 0:
         tail = read_text(log).splitlines()[-20:]
         raise FlowError(f"the flow stopped (exit {result.returncode}), see {log}:\n"

@@ -36,7 +36,9 @@ set_max_delay 5 -ignore_clock_latency -from [get_ports {trip pd}]
 set_false_path -hold -from [get_ports {trip pd}]
 
 # Analog outputs
-# gate and rst drive the core's switches, which no clock captures. A 5 ns
-# bound covers both the clock-to-output path and the asynchronous path from
-# trip, and they keep no hold check.
+# gate and rst drive the core's switches, which no clock captures, so they
+# keep no hold check and a 5 ns bound holds their paths from the clock. Paths
+# that pass through an asynchronous set or clear to a flop's output (trip to
+# gate and rst through off, pd through its synchroniser) are not timed,
+# because OpenSTA leaves set and clear arcs out by default.
 set_max_delay 5 -to [get_ports {gate rst}]
