@@ -120,16 +120,18 @@ def run_flow(folder, cdl):
     flow_home = os.environ["FLOW_HOME"]
 
     # The flow skips a step whose log exists, even from a failed run, so every
-    # run starts from an empty folder. Its tools get a HOME of their own there.
+    # run starts from an empty folder. Its tools get a HOME and a runtime
+    # folder of their own there.
     work = folder / "work"
     home = folder / "home"
     shutil.rmtree(work, ignore_errors=True)
     shutil.rmtree(home, ignore_errors=True)
     work.mkdir(parents=True)
-    home.mkdir()
+    home.mkdir(mode=0o700)
 
     environ = {key: value for key, value in os.environ.items() if key not in MAKE_VARIABLES}
-    environ.update(HOME=str(home), WEIMOD_ROOT=str(ROOT), FLOW_HOME=flow_home)
+    environ.update(HOME=str(home), XDG_RUNTIME_DIR=str(home), WEIMOD_ROOT=str(ROOT),
+                   FLOW_HOME=flow_home)
 
     run_make(flow_command(flow_home, work, "finish"), environ, folder, folder / "flow.log")
 
