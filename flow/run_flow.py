@@ -19,6 +19,7 @@ CONFIG    = ROOT / "flow" / "config.mk"
 CORNERS   = ("slow", "fast")
 CHECKS    = ("setup", "hold")
 NUM_CORES = 2
+DESIGN    = Path("sky130hd/weimod_ctrl/base")
 
 # A corner with no timed path reports a slack of about 1e30.
 NO_PATH_NS = 1e20
@@ -138,7 +139,7 @@ def run_flow(folder, cdl):
     # CDL with the kit's SPICE masters in place of the platform's
     if cdl:
         masters = Path(environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        results = work / "results/sky130hd/weimod_ctrl/base"
+        results = work / "results" / DESIGN
         command = flow_command(flow_home, work, str(results / "6_final.cdl"))
         run_make(command + [f"CDL_FILE={masters}"], environ, folder, folder / "cdl.log")
     return work
@@ -163,8 +164,8 @@ def main():
     start = time.monotonic()
     try:
         work = run_flow(folder, args.cdl)
-        reports = work / "reports/sky130hd/weimod_ctrl/base"
-        logs = work / "logs/sky130hd/weimod_ctrl/base"
+        reports = work / "reports" / DESIGN
+        logs = work / "logs" / DESIGN
         setup, hold = worst_slack(reports / "6_corner_slack.rpt")
         violations = route_violations(logs / "5_2_route.json")
     except FlowError as error:
