@@ -21,6 +21,7 @@ all: netlist ctrl
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/datasheet.mk
+include mk/flow.mk
 
 # =============================================================================
 # Leaf-cell netlists
