@@ -48,8 +48,10 @@ while k < edges
 end
 alter @vclk[pwl] = wave
 
-* VCTRL steps from 0.15 V to 1.1 V at 4.6 us
-alter @vvctrl[pwl] = [ 0 0.15 4.6u 0.15 4.61u 1.1 ]
+* VCTRL steps from 0.15 V to 1.1 V at 5.0 us
+* The wake-up count holds the first off-time until about 1.7 us, so the step
+* leaves room for eight cycles at 0.15 V after it at ss_cold.
+alter @vvctrl[pwl] = [ 0 0.15 5.0u 0.15 5.01u 1.1 ]
 
 * The time step is capped at 1 ns, as in the wake bench (design notes, 19).
 tran 0.1n 28u 0 1n

@@ -19,11 +19,11 @@ xontime clk gate ton_end vdd 0 ontime
 
 .control
 set num_threads=1
-save v(gate) v(pd) v(xdut.trip)
+save v(gate) v(pd) v(xdut.trip) v(ready)
 * The time step is capped at 1 ns: at fs, 1.62 V, 85 C with a 2 ns cap the
 * off flip-flop's slave latch flipped with its clock low, 0.7 ns before the
 * trip that should have cleared it (design notes, 19).
 tran 0.1n 4.5u 0 1n
-wrdata wake.txt v(gate) v(pd) v(xdut.trip)
+wrdata wake.txt v(gate) v(pd) v(xdut.trip) v(ready)
 .endc
 .end

@@ -269,14 +269,33 @@ def stray_rises(time, gate, trip, level, after, window):
     return count
 
 
-def wake_figures(time, gate, pd, trip, level, tolerance, window):
+def first_offtime(time, gate, ready, level, wake):
+    """The off-time that starts with the rise of ready, gate being held low."""
+    rises = [edge for edge in crossings(time, ready, level) if edge[1] and edge[0] > wake]
+    falls = [edge for edge in crossings(time, ready, level) if not edge[1] and edge[0] > wake]
+    if len(rises) != 1 or falls:
+        raise MeasureError(f"ready must rise once after the pd fall and stay high, found "
+                           f"{len(rises)} rising and {len(falls)} falling edges")
+    start, _, index, fraction = rises[0]
+    if gate[index - 1] + fraction * (gate[index] - gate[index - 1]) > level:
+        raise MeasureError("gate is high when ready rises, so the first off-time has no start")
+    ends = [edge[0] for edge in crossings(time, gate, level) if edge[1] and edge[0] > start]
+    if not ends:
+        raise MeasureError("gate never rises after ready")
+    return OffTime(start, ends[0], ends[0] - start, None, None, None)
+
+
+def wake_figures(time, gate, pd, trip, ready, level, tolerance, window):
     falls = [edge for edge in crossings(time, pd, level) if not edge[1]]
     if len(falls) != 1:
         raise MeasureError(f"pd must fall exactly once, found {len(falls)} falling edges")
     wake = falls[0][0]
 
-    following = [offtime for offtime in find_offtimes(time, gate, level)
-                 if offtime.start > wake]
+    # The first off-time starts at the edge where ready rises, with gate held
+    # at 0 since power-down, so gate alone shows no start for it.
+    first = first_offtime(time, gate, ready, level, wake)
+    following = [first] + [offtime for offtime in find_offtimes(time, gate, level)
+                           if offtime.start > first.start]
     if len(following) < SETTLED_LAST + 1:
         raise MeasureError(f"only {len(following)} off-times follow the pd fall, "
                            f"at least {SETTLED_LAST + 1} are needed")
@@ -292,6 +311,7 @@ def wake_figures(time, gate, pd, trip, level, tolerance, window):
 
     return {
         "t_us":       (settling.start - wake) * 1e6,
+        "ready_us":   (first.start - wake) * 1e6,
         "settled_ns": settled * 1e9,
         "count":      len(following),
         "stray_rises": stray_rises(time, gate, trip, level, wake, window),
@@ -406,10 +426,10 @@ def run_topsweep(args):
 
 
 def run_wake(args):
-    time, signals = load_wave(args, ("gate", "pd", "trip"))
+    time, signals = load_wave(args, ("gate", "pd", "trip", "ready"))
     if args.tolerance <= 0:
         raise MeasureError("--tolerance must be positive")
-    emit(wake_figures(time, signals["gate"], signals["pd"], signals["trip"],
+    emit(wake_figures(time, signals["gate"], signals["pd"], signals["trip"], signals["ready"],
                       args.vdd / 2, args.tolerance, args.window))
     return 0
 
@@ -487,7 +507,7 @@ def build_parser():
     levels(sub)
 
     sub = command("wake", run_wake)
-    gate(sub, "pd,trip")
+    gate(sub, "pd,trip,ready")
     sub.add_argument("--tolerance", type=float, default=0.05)
     window(sub)
 

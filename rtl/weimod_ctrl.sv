@@ -2,7 +2,16 @@
 // weimod_ctrl.sv    Weimod off-time cycle controller
 // -----------------------------------------------------------------------------
 
-module weimod_ctrl (
+module weimod_ctrl #(
+    // Wake-up count, clocks from the pd synchroniser's release to the first
+    // off-time. With the two synchroniser edges the first off-time starts
+    // 1.45 to 1.5 us after pd falls, past the core's analog settling.
+    parameter int WAKE_CLOCKS = 28,
+    // Off-time guard, 8.0 us. The slowest plateau at ss_cold, extracted,
+    // with VCTRL at vdd was 6.06 us in 30 mismatch samples (sigma 0.17 us),
+    // so the guard sits 32 % above it and acts only on a failed ramp.
+    parameter int MAX_CLOCKS  = 160
+) (
     input  logic clk,
     input  logic ton_end,
     input  logic trip,
@@ -14,46 +23,100 @@ module weimod_ctrl (
     output logic tmax
 );
 
-    logic pd_meta, pd_sync, pd_hold;
+    localparam int WAKE_BITS = $clog2(WAKE_CLOCKS + 1);
+    localparam int MAX_BITS  = $clog2(MAX_CLOCKS + 1);
+
+    logic pd_meta, pd_sync;
     logic trip_meta, trip_sync;
     logic hold_first, hold_done;
     logic off, off_clear, off_next;
     logic pending, start, idle;
+    logic [WAKE_BITS-1:0] wake_left;
+    logic wake_end, armed;
+    logic min_first, min_done;
+    logic [MAX_BITS-1:0] off_count;
+    logic timeout;
 
     // Power-down synchroniser
     // The release of pd can fall near a clock edge while pd_meta shifts in 0,
     // so pd_meta may go metastable. That is the one exception to clean async
     // release in this block, and pd_sync gives it a full period to settle.
     always_ff @(posedge clk or posedge pd)
-        if (pd) {pd_meta, pd_sync, pd_hold} <= 3'b111;
-        else    {pd_meta, pd_sync, pd_hold} <= {1'b0, pd_meta, pd_sync};
+        if (pd) {pd_meta, pd_sync} <= 2'b11;
+        else    {pd_meta, pd_sync} <= {1'b0, pd_meta};
 
     // Trip synchroniser
     always_ff @(posedge clk)
         {trip_meta, trip_sync} <= {trip, trip_meta};
 
+    // Wake-up count
+    // Every pd pulse reloads the count asynchronously, so even a pulse
+    // shorter than a clock restarts the whole wake-up. The last step waits
+    // until the first off-time can start, because the comparator can pulse
+    // trip while its bias settles, and ready must not rise without it.
+    assign wake_end = !pd_sync && wake_left == 1 && hold_done && !trip_sync;
+
+    always_ff @(posedge clk or posedge pd)
+        if (pd)                                       wake_left <= WAKE_BITS'(WAKE_CLOCKS);
+        else if ((!pd_sync && wake_left > 1) || wake_end) wake_left <= wake_left - 1'b1;
+
+    always_ff @(posedge clk or posedge pd)
+        if (pd) ready <= 1'b0;
+        else    ready <= ready | wake_end;
+
+    // Gate enable
+    // armed follows ready one edge late. At the edge where ready rises the
+    // first off-time starts too, and a gate taken from ready could pulse
+    // while the two flops switch. One edge later off is held at 1 by the
+    // minimum off-time, so armed can rise without a hazard.
+    always_ff @(posedge clk or posedge pd)
+        if (pd) armed <= 1'b0;
+        else    armed <= ready;
+
     // Start condition
-    // pd_hold keeps gate low for the edge after pd_sync falls, which is the
-    // first edge at which off can set (its clear is still released then).
-    // The first off-time after wake-up thus follows power-down with no gate
-    // pulse between them. idle is gate without pd_hold.
-    assign idle     = !(off | pd_sync);
-    assign gate     = idle & !pd_hold;
+    assign idle     = !off;
+    assign gate     = idle & armed;
     assign rst      = !off;
-    assign start    = idle & hold_done & !trip_sync & (pending | ton_end);
-    assign off_next = off | start;
+    assign start    = idle & hold_done & !trip_sync & (ready | wake_end) & (pending | ton_end);
+    assign off_next = (off & !timeout) | start;
 
     // Off-time
-    // trip ends the off-time through the clear, without a clock edge. The
-    // clear is taken from pd_sync rather than pd, so off can only fall after
-    // pd_sync has forced gate low and gate cannot pulse at power-down. Every
-    // release of the clear sees off_next at 0, because trip falls well inside
-    // the rst hold and pd_sync only falls at a clock edge.
-    assign off_clear = trip | pd_sync;
+    // trip ends the off-time through the clear, without a clock edge, once
+    // the minimum off-time has passed. The clear is taken from pd_sync rather
+    // than pd, so off can only fall after armed has forced gate low and gate
+    // cannot pulse at power-down. Every release of the clear sees off_next
+    // at 0, because trip falls well inside the rst hold and pd_sync and
+    // min_done only fall at a clock edge.
+    assign off_clear = (trip & min_done) | pd_sync;
 
     always_ff @(posedge clk or posedge off_clear)
         if (off_clear) off <= 1'b0;
         else           off <= off_next;
+
+    // Minimum off-time, two clocks
+    // A trip before min_done is held off the clear and acts when min_done
+    // rises. min_done comes straight from a flop, and neither it nor trip
+    // falls while off is 1, so the clear cannot pulse.
+    always_ff @(posedge clk) begin
+        min_first <= off;
+        min_done  <= off & min_first;
+    end
+
+    // Maximum off-time
+    // off can fall just before an edge, so the count and min_first may
+    // settle late at that edge. Neither matters then, because off stays 0
+    // through the rst hold and both clear at the next edge.
+    always_ff @(posedge clk)
+        if (!off) off_count <= '0;
+        else      off_count <= off_count + 1'b1;
+
+    assign timeout = off && off_count == MAX_CLOCKS - 1;
+
+    // Guard flag, held until the next off-time starts or pd
+    always_ff @(posedge clk or posedge pd)
+        if (pd)           tmax <= 1'b0;
+        else if (timeout) tmax <= 1'b1;
+        else if (start)   tmax <= 1'b0;
 
     // rst hold count
     // hold_first samples rst as it will be after the edge, which rises
@@ -73,9 +136,5 @@ module weimod_ctrl (
     always_ff @(posedge clk or posedge pd)
         if (pd) pending <= 1'b1;
         else    pending <= !start & (pending | (ton_end & gate));
-
-    // Reserved outputs
-    assign ready = 1'b0;
-    assign tmax  = 1'b0;
 
 endmodule

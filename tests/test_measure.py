@@ -545,11 +545,21 @@ def trip_pulses(rises, lead=5e-9, width=20e-9, end=None):
 
 
 def wake_bench(tmp_path, offtimes, invert_gate=False, invert_pd=False, trip_rises=None,
-               glitch=None):
+               glitch=None, ready_shift=0.0, ready=None, names="gate,pd,trip,ready"):
     gate, _, edges = bench([(toff, 0.5, 0.0) for toff in [1e-6, 1e-6] + offtimes])
     wake = edges[1][1] + ON / 2
     end = gate[-1][0]
     pd = [(0.0, VDD), (wake - EDGE / 2, VDD), (wake + EDGE / 2, 0.0), (end, 0.0)]
+
+    # gate held low from before the wake to the end of the first off-time,
+    # which starts with the rise of ready
+    low = wake - ON / 4
+    first_end = edges[2][1]
+    gate = sorted([corner for corner in gate if not low - EDGE <= corner[0] <= first_end]
+                  + [(low - EDGE / 2, VDD), (low + EDGE / 2, 0.0), (first_end - EDGE / 2, 0.0)])
+    if ready is None:
+        rise = edges[2][0] + ready_shift
+        ready = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (end, VDD)]
     if glitch is not None:
         # a 50 ns high pulse of gate inside the off-time that follows the wake
         at = edges[2][0] + glitch
@@ -560,8 +570,8 @@ def wake_bench(tmp_path, offtimes, invert_gate=False, invert_pd=False, trip_rise
                        end=end)
     gate = inverted(gate) if invert_gate else gate
     pd = inverted(pd) if invert_pd else pd
-    path = write_wave(tmp_path / "wake.txt", [gate, pd, trip])
-    return ("wake", path, "--names", "gate,pd,trip", "--vdd", VDD), wake, edges[2:]
+    path = write_wave(tmp_path / "wake.txt", [gate, pd, trip, ready])
+    return ("wake", path, "--names", names, "--vdd", VDD), wake, edges[2:]
 
 
 def test_wake(tmp_path):
@@ -575,13 +585,53 @@ def test_wake(tmp_path):
     assert tight["t_us"] == pytest.approx((edges[4][0] - wake) * 1e6, rel=1e-6)
 
 
-def test_wake_of_an_inverted_gate(tmp_path):
-    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, invert_gate=True)
+def test_wake_first_offtime_starts_with_ready(tmp_path):
+    # the first off-time is settled, so the wake ends where ready rises
+    settled = [1.0e-6, 1.01e-6, 0.99e-6, 1.0e-6, 1.0e-6]
+    args, wake, edges = wake_bench(tmp_path, settled)
     figures = measure(*args)
-    assert figures["settled_ns"] == pytest.approx((ON + EDGE) * 1e9, rel=1e-6)
-    assert figures["count"] == 7
-    # every rise of the inverted gate is a fall of the true one, with no trip
-    assert figures["stray_rises"] == 8
+    assert figures["count"] == 5
+    assert figures["t_us"] == pytest.approx((edges[0][0] - wake) * 1e6, rel=1e-6)
+    assert figures["ready_us"] == pytest.approx((edges[0][0] - wake) * 1e6, rel=1e-6)
+
+    # ready 300 ns late cuts the first off-time to 0.7 us, outside the band
+    args, wake, edges = wake_bench(tmp_path, settled, ready_shift=300e-9)
+    figures = measure(*args)
+    assert figures["ready_us"] == pytest.approx((edges[0][0] + 300e-9 - wake) * 1e6, rel=1e-6)
+    assert figures["t_us"] == pytest.approx((edges[1][0] - wake) * 1e6, rel=1e-6)
+
+
+def test_wake_ready_errors(tmp_path):
+    _, wake, edges = wake_bench(tmp_path, WAKE_OFFTIMES)
+    end = edges[-1][1] + ON
+    never = [(0.0, 0.0), (end, 0.0)]
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, ready=never)
+    assert "ready must rise once" in assert_fails(*args)
+
+    # a ready that falls at the first off-time instead of rising
+    rise = edges[0][0]
+    falling = [(0.0, VDD), (rise - EDGE / 2, VDD), (rise + EDGE / 2, 0.0), (end, 0.0)]
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, ready=falling)
+    assert "ready must rise once" in assert_fails(*args)
+
+    twice = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
+             (rise + 100e-9, VDD), (rise + 100e-9 + EDGE, 0.0),
+             (rise + 200e-9, 0.0), (rise + 200e-9 + EDGE, VDD), (end, VDD)]
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, ready=twice)
+    assert "ready must rise once" in assert_fails(*args)
+
+    # ready rising in the first on-time, with gate high
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, ready_shift=WAKE_OFFTIMES[0] + 100e-9)
+    assert "gate is high" in assert_fails(*args)
+
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, names="gate,pd,trip,x")
+    assert "lacks ready" in assert_fails(*args)
+
+
+def test_wake_of_an_inverted_gate(tmp_path):
+    # the inverted gate is high when ready rises
+    args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES, invert_gate=True)
+    assert "gate is high" in assert_fails(*args)
 
 
 def test_wake_counts_stray_rises(tmp_path):
@@ -617,7 +667,7 @@ def test_wake_stray_window(tmp_path):
 
 def test_wake_needs_trip(tmp_path):
     args, _, _ = wake_bench(tmp_path, WAKE_OFFTIMES)
-    assert "lacks trip" in assert_fails(args[0], args[1], "--names", "gate,pd,x", "--vdd", VDD)
+    assert "lacks trip" in assert_fails(args[0], args[1], "--names", "gate,pd,x,ready", "--vdd", VDD)
 
 
 def test_wake_errors(tmp_path):
