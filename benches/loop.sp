@@ -2,7 +2,6 @@
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8 vc=0.15
-.include build/ctrl/weimod_ctrl.spice
 .include spice/weimod_core.spice
 .include spice/weimod.spice
 .include benches/common.spice
@@ -28,7 +27,7 @@ save v(gate) v(vctrl) v(xdut.trip)
 * The clock is a PWL rather than a behavioural source so that every edge is
 * a breakpoint. The modulation (11 % peak deviation) walks the trip across
 * the clock period from cycle to cycle.
-let edges = 1160
+let edges = 1220
 let index = vector(edges)
 let at = index / 40e6
 let pass = 0
@@ -54,7 +53,7 @@ alter @vclk[pwl] = wave
 alter @vvctrl[pwl] = [ 0 0.15 5.0u 0.15 5.01u 1.1 ]
 
 * The time step is capped at 1 ns, as in the wake bench (design notes, 19).
-tran 0.1n 28u 0 1n
+tran 0.1n 30u 0 1n
 wrdata loop.txt v(gate) v(vctrl) v(xdut.trip)
 rusage totalcputime
 .endc

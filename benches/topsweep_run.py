@@ -55,12 +55,28 @@ def settings(environ):
     return found
 
 
-def absolute_includes(text):
+# A project file that names $ROOT (the controller's logic view) is read
+# through a copy in the run folder with the path filled in, as signoff does
+# for its own decks.
+def project_include(name, folder):
+    path = ROOT / name
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise RunError(f"cannot read {name}: {exc.strerror}") from None
+    if "$ROOT" not in text:
+        return path
+    copy = Path(folder) / path.name
+    copy.write_text(text.replace("$ROOT", str(ROOT)))
+    return copy
+
+
+def absolute_includes(text, folder):
     lines = []
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
-            line = f".include {ROOT / fields[1]}"
+            line = f".include {project_include(fields[1], folder)}"
         lines.append(line)
     return lines
 
@@ -68,7 +84,7 @@ def absolute_includes(text):
 # The header and the cells come last, so that the corner's vdd overrides the
 # deck's own default.
 def run_deck(text, found):
-    lines = absolute_includes(text)
+    lines = absolute_includes(text, found["SIGNOFF_DIR"])
     if lines[-1].strip().lower() != ".end":
         raise RunError("the deck does not end with .end")
     includes = [f".include {found[name]}"

@@ -2,7 +2,6 @@
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8 vc=0.15
-.include build/ctrl/weimod_ctrl.spice
 .include spice/weimod_core.spice
 .include spice/weimod.spice
 .include benches/common.spice

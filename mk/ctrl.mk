@@ -1,22 +1,33 @@
 # -----------------------------------------------------------------------------
-# ctrl.mk    Cycle controller synthesis and gate netlist
+# ctrl.mk    Cycle controller synthesis, routing and logic view
 # -----------------------------------------------------------------------------
 
 CTRL_BUILD      := build/ctrl
 CTRL_LIBERTY    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-CTRL_CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_CELL_V     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CTRL_ROUTED     := build/flow/work/results/sky130hd/weimod_ctrl/base/6_final.v
+CTRL_FLOW_SRC   := rtl/weimod_ctrl.sv flow/run_flow.py flow/config.mk flow/weimod_ctrl.sdc \
+                   flow/conb_padding.tcl flow/corner_slack.tcl
 
 .PHONY: ctrl
-ctrl: $(CTRL_BUILD)/weimod_ctrl.v $(CTRL_BUILD)/weimod_ctrl.spice
+ctrl: $(CTRL_BUILD)/weimod_ctrl.v $(CTRL_BUILD)/weimod_ctrl.vvp
 
-# Mapped netlist
+# Mapped netlist, for the controller's gate-level logic bench
 # PDK_ROOT is passed explicitly because a make variable set with ?= is not
 # exported, and the Yosys script reads it from the environment.
 $(CTRL_BUILD)/weimod_ctrl.v: rtl/weimod_ctrl.sv synth/weimod_ctrl.ys $(CTRL_LIBERTY)
 	@mkdir -p $(CTRL_BUILD)
 	PDK_ROOT='$(PDK_ROOT)' yosys -q -l $(CTRL_BUILD)/weimod_ctrl_yosys.log -s synth/weimod_ctrl.ys
 
-# Gate netlist for ngspice
-$(CTRL_BUILD)/weimod_ctrl.spice: $(CTRL_BUILD)/weimod_ctrl.v scripts/gate_netlist.py $(CTRL_CELL_SPICE)
-	python3 scripts/gate_netlist.py $< $(CTRL_CELL_SPICE) > $@.tmp
-	mv $@.tmp $@
+# Routed netlist
+$(CTRL_BUILD)/weimod_ctrl_routed.v: $(CTRL_FLOW_SRC)
+	@mkdir -p $(CTRL_BUILD)
+	$(FLOW_RUN) > $(CTRL_BUILD)/flow.log 2>&1 || { cat $(CTRL_BUILD)/flow.log; exit 1; }
+	cp $(CTRL_ROUTED) $@
+
+# Logic view for the whole-circuit benches
+# ngspice runs the routed netlist in Icarus through d_cosim, each cell with
+# the kit's functional model and 1 ns of delay.
+$(CTRL_BUILD)/weimod_ctrl.vvp: rtl/weimod_ctrl_cosim.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weimod_ctrl_cosim -o $@ $^ \
+	    $(CTRL_CELL_V)/primitives.v $(CTRL_CELL_V)/sky130_fd_sc_hd.v

@@ -177,7 +177,6 @@ def deck(part, count):
 {levels}
 
 .param vdd=1.8 vc=0
-.include build/ctrl/weimod_ctrl.spice
 .include spice/weimod_core.spice
 .include spice/weimod.spice
 .include benches/common.spice

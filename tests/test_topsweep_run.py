@@ -52,16 +52,23 @@ def test_settings(tmp_path):
 
 def test_run_deck(tmp_path):
     found = RUN.settings(environment(tmp_path))
-    text = "* title\n.include spice/weimod.spice\n.include /abs/lib.spice\nr1 a 0 1k\n.end\n"
+    text = ("* title\n.include spice/weimod_core.spice\n.include spice/weimod.spice\n"
+            ".include /abs/lib.spice\nr1 a 0 1k\n.end\n")
     lines = RUN.run_deck(text, found).splitlines()
     assert lines[0] == "* title"
-    assert lines[1] == f".include {ROOT / 'spice' / 'weimod.spice'}"
-    assert lines[2] == ".include /abs/lib.spice"
+    assert lines[1] == f".include {ROOT / 'spice' / 'weimod_core.spice'}"
+    copy = Path(found["SIGNOFF_DIR"]) / "weimod.spice"
+    assert lines[2] == f".include {copy}"
+    assert "$ROOT" not in copy.read_text()
+    assert f"{ROOT}/build/ctrl/weimod_ctrl.vvp" in copy.read_text()
+    assert lines[3] == ".include /abs/lib.spice"
     assert lines[-4:] == [f".include {found['SIGNOFF_HEADER']}",
                           f".include {found['SIGNOFF_NETLIST']}",
                           f".include {found['STD_CELLS']}", ".end"]
     with pytest.raises(RUN.RunError, match=".end"):
         RUN.run_deck("* title\nr1 a 0 1k\n", found)
+    with pytest.raises(RUN.RunError, match="cannot read"):
+        RUN.run_deck("* title\n.include spice/absent.spice\n.end\n", found)
 
 
 def test_committed_decks_are_run(tmp_path):

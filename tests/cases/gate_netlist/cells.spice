@@ -1,8 +1,0 @@
-* Two cells in the pin order of the kit library
-
-.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
-.ends
-
-.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B
-+ VGND VNB VPB VPWR Q
-.ends

@@ -1,2 +1,0 @@
-* A model file with no subcircuit
-.model nmos_test nmos level=1
