@@ -5,7 +5,9 @@
 module weimod_ctrl #(
     // Wake-up count, clocks from the pd synchroniser's release to the first
     // off-time. With the two synchroniser edges the first off-time starts
-    // 1.45 to 1.5 us after pd falls, past the core's analog settling.
+    // 1.45 to 1.5 us after pd falls. On transistors that off-time was within
+    // 0.12 % of the settled one at VCTRL 0.15 V at tt, ss_cold, ff_hot and
+    // at sf, 1.62 V, -40 C, the slowest point of the earlier wake-up runs.
     parameter int WAKE_CLOCKS = 28,
     // Off-time guard, 8.0 us. The slowest plateau at ss_cold, extracted,
     // with VCTRL at vdd was 6.06 us in 30 mismatch samples (sigma 0.17 us),
