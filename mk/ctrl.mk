@@ -1,23 +1,15 @@
 # -----------------------------------------------------------------------------
-# ctrl.mk    Cycle controller synthesis, routing and logic view
+# ctrl.mk    Cycle controller, routed netlist and logic view
 # -----------------------------------------------------------------------------
 
 CTRL_BUILD      := build/ctrl
-CTRL_LIBERTY    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_CELL_V     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CTRL_ROUTED     := build/flow/work/results/sky130hd/weimod_ctrl/base/6_final.v
 CTRL_FLOW_SRC   := rtl/weimod_ctrl.sv flow/run_flow.py flow/config.mk flow/weimod_ctrl.sdc \
                    flow/conb_padding.tcl flow/corner_slack.tcl
 
 .PHONY: ctrl
-ctrl: $(CTRL_BUILD)/weimod_ctrl.v $(CTRL_BUILD)/weimod_ctrl.vvp
-
-# Mapped netlist, for the controller's gate-level logic bench
-# PDK_ROOT is passed explicitly because a make variable set with ?= is not
-# exported, and the Yosys script reads it from the environment.
-$(CTRL_BUILD)/weimod_ctrl.v: rtl/weimod_ctrl.sv synth/weimod_ctrl.ys $(CTRL_LIBERTY)
-	@mkdir -p $(CTRL_BUILD)
-	PDK_ROOT='$(PDK_ROOT)' yosys -q -l $(CTRL_BUILD)/weimod_ctrl_yosys.log -s synth/weimod_ctrl.ys
+ctrl: $(CTRL_BUILD)/weimod_ctrl_routed.v $(CTRL_BUILD)/weimod_ctrl.vvp
 
 # Routed netlist
 $(CTRL_BUILD)/weimod_ctrl_routed.v: $(CTRL_FLOW_SRC)
