@@ -318,6 +318,48 @@ def wake_figures(time, gate, pd, trip, ready, level, tolerance, window):
     }
 
 
+def value_at(values, index, fraction):
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def pdpulse_figures(time, gate, pd, ton_end, level, ontime):
+    """On-times after a pd pulse inside an on-time, and ton_end pulses while gate is 0."""
+    edges = crossings(time, pd, level)
+    falls = [edge[0] for edge in edges if not edge[1]]
+    if not falls:
+        raise MeasureError("pd is never released")
+    rises = [edge for edge in edges if edge[1] and edge[0] > falls[0]]
+    if len(rises) != 1:
+        raise MeasureError(f"pd must rise exactly once after its release, found {len(rises)} rises")
+    pulse, _, index, fraction = rises[0]
+    ends = [edge[0] for edge in edges if not edge[1] and edge[0] > pulse]
+    if len(ends) != 1:
+        raise MeasureError(f"pd must fall exactly once after the pulse starts, found {len(ends)} falls")
+    if value_at(gate, index, fraction) < level:
+        raise MeasureError("the pd pulse does not fall inside an on-time")
+
+    ontimes = []
+    rise = None
+    for at, rising, _, _ in crossings(time, gate, level):
+        if at <= ends[0]:
+            continue
+        if rising:
+            rise = at
+        elif rise is not None:
+            ontimes.append(at - rise)
+            rise = None
+    if len(ontimes) < 2:
+        raise MeasureError(f"only {len(ontimes)} on-times follow the pd pulse, at least 2 are needed")
+
+    stale = sum(1 for at, rising, index, fraction in crossings(time, ton_end, level)
+                if rising and at > pulse and value_at(gate, index, fraction) < level)
+    return {
+        "short_ontimes": sum(1 for length in ontimes if length < ontime),
+        "ontimes":       len(ontimes),
+        "stale_seen":    stale,
+    }
+
+
 def parse_section(text):
     parts = text.split(":")
     if len(parts) != 6 or not parts[0]:
@@ -434,6 +476,15 @@ def run_wake(args):
     return 0
 
 
+def run_pdpulse(args):
+    time, signals = load_wave(args, ("gate", "pd", "ton_end"))
+    if args.ontime <= 0:
+        raise MeasureError("--ontime must be positive")
+    emit(pdpulse_figures(time, signals["gate"], signals["pd"], signals["ton_end"],
+                         args.vdd / 2, args.ontime))
+    return 0
+
+
 def run_loop(args):
     sections = [parse_section(text) for text in args.section]
     names = [section[0] for section in sections]
@@ -510,6 +561,11 @@ def build_parser():
     gate(sub, "pd,trip,ready")
     sub.add_argument("--tolerance", type=float, default=0.05)
     window(sub)
+
+    sub = command("pdpulse", run_pdpulse)
+    gate(sub, "pd,ton_end")
+    sub.add_argument("--ontime", type=float, required=True,
+                     help="shortest on-time that the timer allows, s")
 
     sub = command("loop", run_loop)
     gate(sub, "vctrl[,trip]")

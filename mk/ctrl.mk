@@ -9,7 +9,7 @@ CTRL_FLOW_SRC   := rtl/weimod_ctrl.sv flow/run_flow.py flow/config.mk flow/weimo
                    flow/conb_padding.tcl flow/corner_slack.tcl
 
 .PHONY: ctrl
-ctrl: $(CTRL_BUILD)/weimod_ctrl_routed.v $(CTRL_BUILD)/weimod_ctrl.vvp
+ctrl: $(CTRL_BUILD)/weimod_ctrl_routed.v $(CTRL_BUILD)/weimod_ctrl.vvp $(CTRL_BUILD)/pdpulse_driver.vvp
 
 # Routed netlist
 $(CTRL_BUILD)/weimod_ctrl_routed.v: $(CTRL_FLOW_SRC)
@@ -22,4 +22,9 @@ $(CTRL_BUILD)/weimod_ctrl_routed.v: $(CTRL_FLOW_SRC)
 # the kit's functional model and 1 ns of delay.
 $(CTRL_BUILD)/weimod_ctrl.vvp: rtl/weimod_ctrl_cosim.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weimod_ctrl_cosim -o $@ $^ \
+	    $(CTRL_CELL_V)/primitives.v $(CTRL_CELL_V)/sky130_fd_sc_hd.v
+
+# Controller with the pdpulse bench's timer and pulse
+$(CTRL_BUILD)/pdpulse_driver.vvp: benches/pdpulse_driver.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pdpulse_driver -o $@ $^ \
 	    $(CTRL_CELL_V)/primitives.v $(CTRL_CELL_V)/sky130_fd_sc_hd.v

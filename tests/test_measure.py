@@ -725,3 +725,68 @@ def test_loop_with_an_empty_section(tmp_path):
     assert result.stderr.startswith("error:") and "late_ns" in result.stderr
     figures = figures_of(result.stdout)
     assert figures == pytest.approx({"fast_ns": 152, "slow_us": 4.5, "missed": 4}, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# pd pulse inside an on-time
+# ------------------------------------------------------------------------------
+
+def pulse_corners(*intervals, end=10e-6):
+    """A 0/VDD signal high over the given (start, stop) intervals."""
+    corners = [(0.0, VDD if intervals and intervals[0][0] == 0.0 else 0.0)]
+    for start, stop in intervals:
+        if start > 0.0:
+            corners += [(start, 0.0), (start + EDGE, VDD)]
+        corners += [(stop, VDD), (stop + EDGE, 0.0)]
+    corners.append((end, 0.0))
+    return corners
+
+
+def pdpulse_bench(tmp_path, gate_high, pd_high, ton_end_at, ontime="1.9e-6"):
+    gate = pulse_corners(*gate_high)
+    pd = pulse_corners(*pd_high)
+    ton_end = pulse_corners(*[(at, at + 50e-9) for at in ton_end_at])
+    path = write_wave(tmp_path / "pdpulse.txt", [gate, pd, ton_end])
+    return ("pdpulse", path, "--names", "gate,pd,ton_end", "--vdd", VDD, "--ontime", ontime)
+
+
+PD_PD   = [(0.0, 0.2e-6), (1.3e-6, 1.33e-6)]
+
+
+def test_pdpulse_counts(tmp_path):
+    # gate falls at the pulse; the timer's ton_end of that on-time arrives
+    # with gate low at 3 us; the next on-times last 2 us and 1.5 us
+    gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
+    figures = measure(*pdpulse_bench(tmp_path, gate, PD_PD, [3e-6, 5.95e-6]))
+    assert figures == {"short_ontimes": 1, "ontimes": 2, "stale_seen": 1}
+
+
+def test_pdpulse_rise_at_start_is_not_the_pulse(tmp_path):
+    # pd rising from mid-supply at power-up counts as neither pulse nor release
+    gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
+    args = list(pdpulse_bench(tmp_path, gate, [(0.01e-6, 0.2e-6), (1.3e-6, 1.33e-6)], [3e-6]))
+    assert measure(*args) == {"short_ontimes": 1, "ontimes": 2, "stale_seen": 1}
+
+
+def test_pdpulse_threshold_and_ton_end_with_gate_high(tmp_path):
+    gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
+    figures = measure(*pdpulse_bench(tmp_path, gate, PD_PD, [5.95e-6], ontime="1.4e-6"))
+    assert figures == {"short_ontimes": 0, "ontimes": 2, "stale_seen": 0}
+
+
+def test_pdpulse_errors(tmp_path):
+    gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
+    # no pulse after the release, and no release
+    assert "exactly once" in assert_fails(*pdpulse_bench(tmp_path, gate, [(0.0, 0.2e-6)], [3e-6]))
+    path = write_wave(tmp_path / "held.txt", [pulse_corners(*gate), [(0.0, VDD), (10e-6, VDD)],
+                                              pulse_corners((3e-6, 3.05e-6))])
+    assert "never released" in assert_fails("pdpulse", path, "--names", "gate,pd,ton_end",
+                                            "--vdd", VDD, "--ontime", "1.9e-6")
+    # the pulse falls in an off-time
+    off = [(0.0, 0.2e-6), (3.5e-6, 3.53e-6)]
+    assert "inside an on-time" in assert_fails(*pdpulse_bench(tmp_path, gate, off, [3e-6]))
+    # one on-time after the pulse
+    assert "at least 2" in assert_fails(*pdpulse_bench(tmp_path, gate[:2], PD_PD, [3e-6]))
+    # a wave without its ton_end column
+    path = write_wave(tmp_path / "short.txt", [pulse_corners(*gate), pulse_corners(*PD_PD)])
+    assert assert_fails("pdpulse", path, "--names", "gate,pd", "--vdd", VDD, "--ontime", "1.9e-6")
