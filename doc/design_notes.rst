@@ -544,3 +544,71 @@ flip-flop's reset at 1105.99 ns, its output at 1106.19 ns and gate at
 1106.43 ns, in the order the logic gives. The wake, loop and topsweep
 benches, the three that carry the controller's gate netlist, now cap the
 time step at 1 ns.
+
+20. The controller's gate netlist made the whole-circuit runs ten times slower
+==============================================================================
+
+With the minimum and maximum off-time guards and the wake-up count, the
+controller's Yosys netlist grew from 23 to 78 cells and the routed one to
+148 instances (46 of them tap cells), and the benches that carried it as kit
+transistors slowed down by far more than the cell count. One microsecond of
+the wake bench at tt took 16 s of CPU with the old netlist, 106 s with the
+new Yosys netlist and 221 s with the routed one (the last 1.4 GB of memory);
+the loop bench at tt passed 20 minutes. ngspice's statistics for the first
+two show about the same number of time points (3269 against 3955) and a
+device load time per iteration of 0.77 ms against 4.3 ms, so the cost sits in
+evaluating the cells' transistors at every step. KLU in place of the sparse
+solver gave the same time. At that rate the loop bench alone would have
+taken over an hour a corner and CI could not finish in 30 minutes.
+
+The whole-circuit benches (wake, loop, topsweep, pdpulse) now run the
+controller's routed netlist in Icarus through ngspice's d_cosim, each cell
+with the kit's functional model and 1 ns of delay (``mk/ctrl.mk``,
+``rtl/weimod_ctrl_cosim.sv``). Its inputs are loaded by one kit cell input
+each, and its outputs leave through kit buffers, so rst reaches the core with
+a cell's own edge. The wake bench at tt now takes 51 s, the topsweep 108 s of
+wall time. The price is that the flip-flops' analog behaviour (the flips of
+notes 6 and 19, metastability) is no longer simulated in these runs, and the
+trip-to-gate delay is the unit-delay one; the flow's static timing and the
+controller's logic bench on the routed netlist stand for it.
+
+21. One ngspice run holds one Icarus simulation
+===============================================
+
+The first pdpulse bench drove ton_end and the pd pulse from a second d_cosim
+instance in Icarus beside the controller's. ngspice loaded both into one
+copy of libvvp and the controller's instance came up with no ports
+("mismatched XSPICE/co-simulator input counts: 4/0"). The bench's timer and
+pulse now sit in the same Icarus simulation as the routed controller
+(``benches/pdpulse_driver.sv``), and reach the core through kit buffers.
+
+22. The loop bench lost a cycle at ss_cold after the longer wake-up
+===================================================================
+
+With the wake-up count the first off-time starts near 1.7 µs, and the VCTRL
+step of the loop bench moved to 5.0 µs to keep eight cycles at 0.15 V. At
+ss_cold the first off-time at 1.1 V then started at 5.017 µs, inside the
+step's settling, and only two clean ones followed before the run ended at
+28 µs, so loop.missed was 1. The run now ends at 30 µs, and the 1.1 V
+section with it; ss_cold gives three clean cycles and missed = 0.
+
+23. Model bench: a long staircase and a negative ramp start
+===========================================================
+
+ngspice's ``alter`` refuses a vector of more than about 1000 words ("alter:
+too many args") and carries on with the old source, so the current table's
+staircase is cut into three runs and the bench's log check looks for that
+message. The ramp fit gave a start 0.4 to 0.9 ns before the rst edge, since
+the reset device lets go while rst is still falling; the model first turned
+it into a delay that never ended. It now starts the ramp with the charge that
+it has already taken.
+
+24. The comparator delay at sf: a driver resize does not help
+=============================================================
+
+The ramp-crossing-to-trip delay misses the plan's 20 ns budget at the four sf
+points of ``make range`` (note 18). A first attempt widened the first
+inverter's nfet of weimod_drv from 0.5 to 1 µm to lower its threshold. The
+sweep at sf, 1.62 V, −40 °C gave 20.747 ns against 20.75 ns before, and
+19.48 ns against 19.6 ns at ss_cold, so the delay sits in the comparator, not
+in the driver. The change was not kept.
