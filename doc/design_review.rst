@@ -54,9 +54,10 @@ cells are drawn, those figures come from their extracted netlists.
      - high
      - A 28-clock gate, the first off-time at once after it, and the wake row
        on the whole circuit.
-     - wake bench on ``weimod`` at every corner. The count itself is not yet
-       built, so the bench measures the controller without it. The
-       controller bench that checks the count is not yet covered (pending).
+     - wake bench on ``weimod`` at every corner with the 28-clock count in
+       the loop (1.46 µs at tt, ss_cold and ff_hot, and at every point of
+       the specified range), and the controller bench, which checks the
+       count, ready and the gate held low through it.
    * - 4
      - A short on-time restarts the ramp on a stale trip.
      - ss_cold, VCTRL 1.1 V, trip 10 ns before the clock edge that samples
@@ -65,8 +66,9 @@ cells are drawn, those figures come from their extracted netlists.
      - rst is held for two clock edges and until the synchronised trip is 0,
        and a ton_end in the hold is kept.
      - loop bench, trips at several clock phases from a phase-modulated
-       clock, at VCTRL 0.15 V and 1.1 V. The controller bench sweep of the
-       trip across the clock phase is not yet covered (pending).
+       clock, at VCTRL 0.15 V and 1.1 V, and the controller bench, which
+       places a trip 0.2, 0.4, 10, 25, 40, 49.6 and 49.8 ns after a clock
+       edge followed by a kept ton_end, on the RTL and the routed netlist.
    * - 5
      - Power-down current relies on ibias stopping.
      - ff_hot, pd = 1, bias generator still sinking 2 µA through vbp.
@@ -81,9 +83,10 @@ cells are drawn, those figures come from their extracted netlists.
      - pd acts asynchronously and is released through a two-flop
        synchroniser.
      - ctrlcase logic bench (Icarus, RTL): a 30 ns pd pulse from 10 ns after
-       a clock edge forces gate 0 and rst 1 (row ctrl_pd_pulse). The stopped
-       clock and the gate netlist are not yet covered; they go into the
-       controller bench, which is pending.
+       a clock edge forces gate 0 and rst 1 (row ctrl_pd_pulse). The
+       controller bench adds pd pulses in an on-time, an off-time and the
+       wake-up count, and a stopped clock in power-down and in an off-time,
+       on the RTL and on the routed netlist.
    * - 7
      - The CI time was undercounted and the whole-circuit sweep is one long
        serial run.
@@ -100,7 +103,9 @@ cells are drawn, those figures come from their extracted netlists.
      - 1.85 ns per mV at 300 ns, so 3 mV is 1.8 % of the off-time.
      - low
      - Delay taken at the three points' slopes, fine VCTRL steps near 300 ns.
-     - not yet covered. The model and its bench are pending.
+     - model bench at every corner: the delay is measured at the slopes
+       of the 300 ns, 1 µs and 2.5 µs points, the current table in 1 mV
+       steps where the off-time is steep (rows ``model_*``).
    * - 9
      - The overdrive target conflicted with the corners.
      - 0.36 V at tt becomes 0.29 V at ss_cold.
@@ -152,9 +157,9 @@ transistor run of the first controller rather than by reading, is added as
        of 30 ns: no on-time after the pulse is shorter than 2 µs (row
        ctrl_stale_ton_end), and the stale ton_end is delivered (row
        ctrl_stale_seen). The planted fault keep_stale_ton_end, the plan's
-       rule, makes every later on-time short. On transistors the case waits
-       for the wake-up count, because without it the off-time after a pd
-       pulse ends before the stale ton_end arrives (pending, ctrl_wakeup).
+       rule, makes every later on-time short. The pdpulse bench runs the
+       same sequence on the whole circuit at every corner (rows
+       ``pdpulse_ontimes`` and ``pdpulse_stale``).
    * - 12
      - The controller has no defined state if the supply rises with pd low.
      - pd held at 0 while vdd rises. The flops power up at random, gate can
@@ -162,8 +167,11 @@ transistor run of the first controller rather than by reading, is added as
      - medium
      - pd is the controller's only reset, so it must be 1 while vdd rises and
        until vdd is in range. The README's port table states this rule.
-     - not simulated. The Icarus reset test, which is pending, starts from
-       pd asserted.
+     - The power-up itself is not simulated. The reset test of the
+       controller bench starts from every flop unknown with pd asserted and
+       counts unknown outputs at every clock edge and output change, on the
+       RTL and on the routed netlist (rows ``controller_reset`` and
+       ``controller_netlist_reset``).
    * - 13
      - gate pulses high for one clock between power-down and the first
        off-time.
@@ -172,8 +180,9 @@ transistor run of the first controller rather than by reading, is added as
        first off-time starts one edge later. The buck switch is on for 50 ns
        before the mirror has settled.
      - medium
-     - A third synchroniser stage, pd_hold, keeps gate low for that edge, so
-       the first off-time follows power-down at once.
+     - A third synchroniser stage, pd_hold, kept gate low for that edge. With
+       the wake-up count, gate is enabled by a flop that follows ready one
+       edge late, and pd_hold is gone.
      - wake and loop benches at every corner (rows wake_gate and loop_gate:
        rises of gate with no trip in the 50 ns before), and the ctrlcase
        logic bench (row ctrl_wake_gate). With the first controller the wake
@@ -267,3 +276,97 @@ lists, or from the run named.
      - rows ``function_sweep_monotonic`` and ``function_sweep_span`` in
        every whole run; 1133 s of CPU and 361 s of wall time at tt on the
        extracted core, recorded in the README.
+
+4. Cases met while building the model, the controller and its flow
+==================================================================
+
+The cases below came up while the model, the rest of the controller, its
+benches and its flow were built. Each was found by a run, and the run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The controller's gate netlist made the whole-circuit runs too slow
+       for CI.
+     - With the guards and the wake-up count, one microsecond of the wake
+       bench at tt took 106 s of CPU on the Yosys netlist and 221 s on the
+       routed one, against 16 s before; a loop run took over 40 minutes a
+       corner.
+     - high
+     - The routed netlist runs in Icarus through ngspice's d_cosim, each
+       cell with the kit's functional model and 1 ns of delay, with kit
+       cells at its pins (design notes, 20).
+     - CI's wall time, recorded in the README; the wake, loop, topsweep and
+       pdpulse rows at every corner.
+   * - 15
+     - trip pulses while the comparator's bias settles after pd falls. A
+       pulse at the end of the wake-up count would raise ready without an
+       off-time and pulse gate.
+     - A 14 ns pulse 679 ns after the pd release at tt (8 ns at 758 ns at
+       ss_cold, 9 ns at 784 ns at sf, 1.62 V, −40 °C), on transistors, with
+       rst high.
+     - medium
+     - The last step of the count waits until the synchronised trip is 0.
+       rst masks the pulse itself.
+     - controller bench (trip pulses around the end of the count); wake
+       bench, no rise of gate without a trip at 19 points of the range.
+   * - 16
+     - The wake measurement could not see the first off-time after
+       power-down, because gate is already 0 when it starts.
+     - With the count, the first wake runs read 1.76 µs at tt and 1.81 µs
+       at ss_cold, the start of the second off-time. The earlier figures
+       without the count (1.46, 0.91, 1.41 µs) had the same blind spot.
+     - low
+     - The first off-time is taken to start at the rise of ready.
+     - wake measurement tests (known answers, ready late, never, twice, or
+       with gate high); wake bench at every corner.
+   * - 17
+     - The flow's static timing leaves untimed the paths through a flop's
+       asynchronous set or clear (trip to gate and rst through off, pd
+       through its synchroniser).
+     - An OpenSTA session on the routed design with those arcs enabled gave
+       2.38 ns from trip to gate and 5.34 ns from clk through pd_sync and
+       off's clear to gate at the slow corner.
+     - medium
+     - None in the flow, because enabling the arcs also puts many paths
+       from pd under the 5 ns bound. The whole-circuit benches time these
+       paths with unit delays.
+     - not covered in CI; the datasheet lists it under what is not
+       verified.
+   * - 18
+     - The controller bench cannot see a gate taken straight from ready.
+     - Ten deliberate RTL faults were run through the bench and nine were
+       caught. The one missed drives gate from ready, which switches at the
+       same edge as off, a hazard that zero-delay logic does not show.
+     - low
+     - gate is enabled by a flop that follows ready one edge late.
+     - not covered by a test.
+   * - 19
+     - The model rows pass by construction near their three points.
+     - The model bench takes C_eff and the comparator delay from ramp runs
+       at the model's own estimates of the 300 ns, 1 µs and 2.5 µs points,
+       so the rows cannot see an error in the model's form between them.
+     - low
+     - The whole curve is compared outside the rows: ``make model-sweep``
+       gives the span from 400 ns to 2.5 µs within 0.7 to 1.0 mV of the
+       sweep bench at the three corners.
+     - ``make model-sweep``, recorded in the datasheet; the planted fault
+       ``ramp_wire_load`` shows that the rows see a change in the level
+       above the blocks (dv300_mv 20.1 mV at tt).
+   * - 20
+     - The loop bench lost a cycle at 1.1 V at ss_cold.
+     - The longer wake-up moved the first 1.1 V off-time into the VCTRL
+       step's settling, and two clean ones fitted before the end of the run
+       (loop.missed = 1).
+     - low
+     - The run ends at 30 µs (design notes, 22).
+     - row ``function_cycles`` at every corner.

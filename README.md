@@ -13,9 +13,12 @@ overdrive and the off-time grows hyperbolically.
 
 Below V_T the ramp runs on 31·I2 and the off-time sits on its floor near
 180 ns. Above V_full M1 takes all of I1, and the off-time levels off near
-5.1 µs at tt (drawn core cells, extracted). A SystemVerilog cycle controller starts each off-time on the
-clock edge that samples ton_end and ends it on the trip, without waiting for a
-clock edge.
+5.1 µs at tt (drawn core cells, extracted). A SystemVerilog cycle controller
+starts each off-time on the clock edge that samples ton_end, ends it on the
+trip without waiting for a clock edge, enforces a minimum and a maximum
+off-time, and holds gate low until the macro has settled after power-down.
+The datasheet (`doc/datasheet.md`) gives the characteristics, curves,
+timing and model of the macro.
 
 ## 1. Block diagram
 
@@ -40,9 +43,11 @@ The leaf cells are xschem schematics in `cells/`, drawn by hand as circuits
 (vdd at the top, vss at the bottom, signal from left to right) with the size
 and its reason beside each device; `make netlist` writes their netlists with
 xschem. The levels above are hand-written SPICE in `spice/`. The controller
-is `rtl/weimod_ctrl.sv`, synthesised by Yosys to sky130_fd_sc_hd and
-simulated in ngspice as its gate netlist, written by
-`scripts/gate_netlist.py`.
+is `rtl/weimod_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the kit's
+stock OpenROAD flow (`flow/run_flow.py`). The whole-circuit benches run its
+routed netlist in Icarus through ngspice's d_cosim, each cell with the kit's
+functional model and 1 ns of delay, with kit cells at its pins (design notes,
+20). The real-number model of the core is `model/weimod_core.sv`.
 
 Four cells of the core are drawn, each by one short Magic Tcl script in
 `layout/` that places the kit's own devices with `magic::gencell` and wires
@@ -78,109 +83,72 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 | clk     | input     | 20 MHz |
 | ton_end | input     | one-cycle pulse, synchronous to clk, that ends the on-time. A ton_end sampled while gate is 0 is ignored. |
 | gate    | output    | 1 turns the buck switch on, 0 during the off-time |
-| ready   | output    | tied to 0 until the wake-up count is built |
-| tmax    | output    | tied to 0 until the maximum off-time guard is built |
+| ready   | output    | 1 once the 28-clock wake-up count after power-down has ended |
+| tmax    | output    | 1 when the last off-time was ended by the 8 µs maximum guard, until the next off-time starts or pd |
 
 ## 3. Results
 
-All figures in the first table come from one whole run of `signoff run
-signoff/weimod.toml` at commit 52d36fe (832 s on 8 cores, SIGNOFF OPEN with
-only the rows of `signoff/pending` open; the circuits, layouts and benches
-have not changed since). In that run every bench
-simulates the four drawn cells from their extracted netlists (Magic, with
-their parasitic capacitances) and weimod_drv, the kit cells of the benches
-and the controller's gate netlist from SPICE. signoff's table labels the
-figures "schematic", because some cells of each bench are not extracted; the
-view column below says which cells were. `signoff sim signoff/weimod.toml
-BENCH --corner CORNER` reruns one bench. None comes from the model, which is
-not built yet. The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C,
-res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). A dash marks a
-corner that the row does not name and that was not run.
+`signoff run signoff/weimod.toml` at commit 6712751 ended SIGNOFF PASS in
+703 s on 8 cores, with every row of the specification and of the project met
+at tt, ss_cold and ff_hot, and its four planted faults caught. The four drawn
+cells' own configurations each ended SIGNOFF PASS at the same commit. The
+table below gives the worst value of each row of the specification in that
+run. In every bench the four drawn cells are simulated from their extracted
+netlists, while weimod_drv and the kit cells stay SPICE, so signoff labels
+the analog figures "schematic". The datasheet's section 4 gives each row at
+each corner, over mismatch and over the whole specified range.
 
-| figure (bench) | limit | view | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| off-time at VCTRL 0.15 V, core (offtime.t015_ns) | ≤ 220 ns | core extracted | 179.7 ns | 199.1 ns | 161.7 ns | met |
-| off-time at VCTRL 1.1 V, core (offtime.t110_us) | ≥ 3.5 µs | core extracted | 5.09 µs | 5.64 µs | 4.60 µs | met |
-| off-time at 0.15 V, each of 30 mismatch samples (offtime.t015_ns) | ≤ 220 ns | core extracted | – | 190.4 to 205.4 ns | – | met |
-| off-time at 1.1 V, each of 30 mismatch samples (offtime.t110_us) | ≥ 3.5 µs | core extracted | – | – | 4.37 to 4.86 µs | met |
-| off-time sigma/mean at VCTRL 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | core extracted | 0.0136 (mean 180.0 ns) | – | – | met |
-| VCTRL span from 400 ns to 2.5 µs, core (sweep.span_mv) | 35 to 130 mV | core extracted | 77.0 mV | 73.4 mV | 75.8 mV | met |
-| span, 30 mismatch samples (sweep.span_mv) | 35 to 130 mV | core extracted | – | 71.3 to 76.6 mV | – | met |
-| falling sweep steps; trips missed in 30 samples (sweep.drops, sweep.misses) | 0 | core extracted | 0 | 0; 0 | 0 | met |
-| V_full, core (sweep.vfull_v) | figure only | core extracted | 0.887 V | 0.901 V | 0.863 V | printed |
-| V_full − V_T, core (sweep.overdrive_v) | figure only | core extracted | 0.293 V | 0.246 V | 0.321 V | printed |
-| top-device Vsd above Vdsat at the trip (sweep.top_margin_mv) | figure only (budget 100 mV) | core extracted | 182 mV | 127 mV | 205 mV | printed |
-| comparator tail Vsd above Vdsat at the trip (sweep.tail_margin_mv) | figure only (budget 50 mV) | core extracted | 600 mV | 249 mV | 944 mV | printed |
-| ramp to trip delay (sweep.comp_delay_ns) | figure only (budget 20 ns) | core extracted | 17.7 ns | 19.6 ns | 15.3 ns | printed |
-| ramp step after the trip at VCTRL = vdd (sweep.rundown_mv) | figure only | core extracted | 0.08 mV | 0.12 mV | 0 mV | printed; comparator kickback, not discharge (design notes, 15) |
-| active supply current (supply.iactive_ua) | ≤ 50 µA at tt | core extracted | 27.2 µA | – | 26.3 µA | met |
-| power-down current, ibias sink on (supply.ipd_na) | ≤ 200 nA at ff_hot | core extracted | 0.76 nA | – | 147.5 nA | met |
-| pd release to the first settled off-time, whole circuit (wake.t_us) | ≤ 2 µs | core extracted | 1.46 µs | 0.91 µs | 1.41 µs | met |
-| rises of gate with no trip before them, wake-up (wake.stray_rises) | 0 | core extracted | 0 | 0 | 0 | met |
-| off-time at VCTRL 0.15 V, whole circuit (loop.t015_ns) | ≤ 220 ns | core extracted | 180.3 ns | 200.0 ns | 162.2 ns | met |
-| off-time at VCTRL 1.1 V, whole circuit (loop.t110_us) | ≥ 3.5 µs | core extracted | 5.09 µs | 5.64 µs | 4.60 µs | met |
-| off-time cycles that fail to complete (loop.missed) | 0 | core extracted | 0 | 0 | 0 | met |
-| rises of gate with no trip before them, cycles (loop.stray_rises) | 0 | core extracted | 0 | 0 | 0 | met |
-| whole-circuit sweep, falling steps (topsweep.drops) | 0 | core extracted | 0 | – | – | met |
-| whole-circuit sweep, span (topsweep.span_mv) | 35 to 130 mV | core extracted | 77.9 mV | – | – | met |
-| off-time change for a 100 mV supply step (psrr.shift_pct) | ≤ 2 % (stretch) | core extracted | 1.63 % | – | – | met |
-| comparator offset sigma, 30 samples (offset.vos_mv) | ≤ 3 mV (stretch) | core extracted | 2.35 mV (mean 0.01 mV) | – | – | met |
-| on-times cut by a stale ton_end after a pd pulse, logic (ctrlcase.short_ontimes) | 0 | RTL | 0 | – | – | met |
-| 30 ns pd pulse between clock edges forces gate 0, rst 1, logic (ctrlcase.pd_acted) | 1 | RTL | 1 | – | – | met |
+| row (bench) | limit | worst | where | datasheet |
+|-------------|-------|-------|-------|-----------|
+| off-time at VCTRL 0.15 V (offtime.t015_ns) | ≤ 220 ns | 199.1 ns | ss_cold | 4 |
+| off-time at VCTRL 1.1 V (offtime.t110_us) | ≥ 3.5 µs | 4.60 µs | ff_hot | 4 |
+| falling sweep steps (sweep.drops) | 0 | 0 | every corner | 4 |
+| span from 400 ns to 2.5 µs (sweep.span_mv) | 35 to 130 mV | 73.4 mV | ss_cold | 4, 5 |
+| 30 samples at ss_cold: trips missed, falling steps, span | 0, 0, 35 to 130 mV | 0, 0, 71.3 mV | ss_cold | 4 |
+| off-time sigma/mean at 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0136 | tt | 4, 5 |
+| wake-up, pd release to the first settled off-time (wake.t_us) | ≤ 2 µs | 1.462 µs | ff_hot | 4, 5 |
+| active supply current (supply.iactive_ua) | ≤ 50 µA | 27.2 µA | tt | 4 |
+| power-down current (supply.ipd_na) | ≤ 200 nA | 147.5 nA | ff_hot | 4 |
+| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.41 mV | ff_hot | 7 |
+| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.45 % | ff_hot | 7 |
+| whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 201.5 ns, 4.60 µs | ss_cold, ff_hot | 4 |
+| whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 78.4 mV | tt | 4 |
+| controller bench: failed checks, unknown outputs after reset (ctrl) | 0, 0 | 0, 0 | logic | 6 |
+| controller flow: setup slack, hold slack, violations (flow) | ≥ 0, ≥ 0, 0 | 2.079 ns, 0.193 ns, 0 | slow, fast | 6 |
+| supply step of 100 mV (psrr.shift_pct), stretch | ≤ 2 % | 1.63 % | tt | 4 |
+| comparator offset sigma (offset.vos_mv), stretch | ≤ 3 mV | 2.35 mV | tt | 4 |
 
-The drawn cells have their own configurations, each of kind analog: zero
-DRC errors, an LVS match, and one row on the extracted cell alone at tt,
-ss_cold and ff_hot. The figures below are from `signoff run` on each at
-commit 52d36fe, where each ended SIGNOFF PASS.
+The project's own rows hold the off-time at 0.15 V under 220 ns in each of
+30 samples at ss_cold (at most 205.4 ns) and at 1.1 V over 3.5 µs in each of
+30 samples at ff_hot (at least 4.37 µs), count rises of gate that no trip
+explains in the wake and loop benches (none), run the second review's
+pd-pulse case on the logic (ctrlcase) and on the whole circuit at every
+corner (pdpulse, no on-time cut short), and run the controller bench on the
+routed netlist as well as the RTL. The four planted faults, each a patch in
+`tests/faults/` that `signoff run` applies to a copy, were caught in the run
+above: a steering device at minimum length moves the span to 27.6 mV at
+ss_cold, a ramp wire load typed as 300 fF moves the model's VCTRL for 300 ns
+by 20.3 mV, a controller that keeps a stale ton_end cuts 12 on-times short,
+and a minimum off-time of one clock fails 5 checks of the controller bench.
+The comparator's configuration holds the layout fault, which LVS caught.
 
-| configuration | DRC, LVS, wiring | row (bench) | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| `signoff/weimod_tcap.toml` | 0 errors; 5 devices, 3 ports; 90.3 fF | rst rise to ramp under 5 mV (tcap.clear_ns) | ≤ 20 ns | 8.06 ns | 9.41 ns | 6.75 ns |
-| `signoff/weimod_steer.toml` | 0 errors; 3 devices, 6 ports; 59.0 fF | VCTRL of full diversion (steer.vfull_v) | ≤ 1.0 V | 0.882 V | 0.901 V | 0.862 V |
-| `signoff/weimod_mirror.toml` | 0 errors; 56 devices, 10 ports; 749.8 fF | I1/I2 (mirror.ratio) | 29.1 to 30.9 | 29.964 | 29.940 | 29.967 |
-| `signoff/weimod_comp.toml` | 0 errors; 21 devices, 8 ports; 189.7 fF | ramp crossing to trip (comp.delay_ns) | ≤ 20 ns | 18.21 ns | 19.66 ns | 16.12 ns |
-
-The comparator's configuration also holds the layout fault; in the same run
-LVS caught it (8 nfet_01v8 in the layout against 7 in the schematic). The
-whole run caught its two faults: the short steering device moves the span to
-27.6 mV at ss_cold, and the controller that keeps a stale ton_end cuts 12
-on-times short.
-
-The ibias accuracy that the macro assumes: the bench's bias sink stands for
-one output branch of the chip's bias distribution, a cascoded nfet_01v8 pair
-at W/L 6/12 (`benches/common.spice`), whose own mismatch is 0.56 % of ibias
-(one sigma, 30 samples at tt). The off-time spread at VCTRL 0.15 V is 1.36 %
-with it and 0.84 % with an ideal sink in its place (30 samples at tt each,
-extracted core), so the macro's own share is near 0.84 % and the sink's,
-by the off-time's 1/ibias law, near 0.5 %. A bias generator less accurate
-than that adds its own sigma to the off-time almost one for one (design
-notes, 9).
+`signoff/pending` holds one item, a budget of the plan rather than a row:
+the ramp-crossing-to-trip delay is 20.2 to 20.7 ns at the four sf points of
+the specified range against 20 ns.
 
 Over the whole range that the specification allows, outside CI, `make range`
 runs the sweep, offtime and wake benches at every combination of ss, ff, sf
 and fs with 1.62 and 1.98 V and −40 and 85 °C, and at the two crossings of
 passives against transistors, then 30 mismatch samples of the sweep at the
-points nearest each end of the span band. The design notes (18) hold every
-figure.
-
-The topsweep, 47 levels of the whole circuit with the controller in the loop,
-runs as four one-thread ngspice decks side by side: 273, 278, 291 and 291 s of
-CPU (1133 s in all) and 361 s of wall time at tt in the run above, with the
-time step capped at 1 ns (design notes, 19). The loop bench took 471 to 510 s
-a corner as ngspice reports it. `.ci/run` on a clean clone of commit
-24c6dda with an empty HOME took 821 s (13.7 minutes) on 8 cores: `make test`
-(112 passed), `make sim`, SIGNOFF OPEN on `signoff/weimod.toml` with only the
-rows of `signoff/pending` open, and SIGNOFF PASS on the four cells'
-configurations; its topsweep took 1031 s of CPU and 317 s of wall time.
-
-The model rows, the controller's bench, reset test and flow rows, the rest of
-the controller and the datasheet are not built yet; `signoff/pending` lists
-them.
+points nearest each end of the span band. The design notes (18) and the
+datasheet hold its figures.
 
 ## 4. Use
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-xschem, ngspice, Magic, Netgen, Yosys, Icarus Verilog, GNU make and Python 3
+xschem, ngspice with its d_cosim code model and Icarus library (ivlng),
+Magic, Netgen, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`), Icarus Verilog, GNU make and Python 3
 with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Python
 packages of the plots and tests (`requirements.txt`) are installed by make
 into a virtual environment under `build/venv`, so the two commands below work
@@ -188,37 +156,32 @@ as the first commands typed on a fresh machine.
 
 | command     | what it does |
 |-------------|--------------|
-| `make sim`  | builds the netlists, layouts and controller, runs the off-time sweep at tt, prints its figures and writes `build/plots/offtime_tt.png` |
-| `make test` | builds, then runs the measurement, schematic and generator tests that CI runs |
+| `make sim`  | builds the netlists, layouts and the routed controller, runs the off-time sweep at tt, prints its figures and writes `build/plots/offtime_tt.png` |
+| `make test` | builds, then runs the measurement, model, flow, plot and schematic tests that CI runs |
 
-More targets: `make layout` builds the four drawn cells to GDS;
-`make layout-png` renders them to `doc/layout.png` (it needs a Python with
-KLayout's module, `LAYOUT_PY`, default `$PYTHON_EXE`); `make plots` copies
-the plot of `make sim` to `doc/offtime_tt.png`; `make range` runs the whole
-specified range outside CI (`RANGE_JOBS` runs at once); `make signoff` runs
-`signoff run signoff/weimod.toml`, the project's sign-off.
+More targets are listed below.
+
+| target | what it does |
+|--------|--------------|
+| `make layout` | builds the four drawn cells to GDS |
+| `make layout-png` | renders them to `doc/layout.png` (it needs a Python with KLayout's module, `LAYOUT_PY`, default `$PYTHON_EXE`) |
+| `make flow`, `make flow-cdl` | runs the controller through the OpenROAD flow under `build/flow`, the second also writing a CDL netlist |
+| `make plots` | copies the plot of `make sim` to `doc/offtime_tt.png` |
+| `make range` | runs the whole specified range outside CI (`RANGE_JOBS` runs at once) |
+| `make model-sweep` | runs the model bench at each CI corner, then the model from 0 V to vdd in 1 mV steps, and prints a summary |
+| `make datasheet-runs`, `make datasheet-plots` | makes the datasheet's runs under `build/datasheet` and draws its curves into `doc/` |
+| `make signoff` | runs `signoff run signoff/weimod.toml`, the project's sign-off |
 
 The sign-off's last line is its verdict, and only SIGNOFF PASS is signed
-off. While rows and parts stand in `signoff/pending` the verdict of
-`signoff/weimod.toml` is SIGNOFF OPEN. CI (`.ci/run`) builds everything from
-source, runs `make test` and `make sim`, runs `signoff run` on each
-configuration in `signoff/` and prints the pending list.
+off. CI (`.ci/run`) builds everything from source, runs `make test` and
+`make sim`, runs `signoff run` on each configuration in `signoff/` and
+prints the pending list.
 
-Besides the specification's rows, the configuration holds rows of the
-project's own: 30-sample rows that hold the off-time at 0.15 V under 220 ns
-at ss_cold and at 1.1 V over 3.5 µs at ff_hot in every sample, the ctrlcase
-logic bench (the controller RTL in Icarus with a modelled ramp) for the
-second review's pd-pulse case, and counts of rises of gate that no trip
-explains in the wake and loop benches. Three planted faults, each a patch in
-`tests/faults/` that `signoff run` applies to a copy, show that the span row
-catches a steering device at minimum length (schematic and layout), that the
-ctrlcase row catches a controller that keeps a ton_end sampled while gate is
-0, and that LVS of the comparator's configuration catches a strap that
-leaves one pair and one load drain open.
-
-The benches run with Gear integration and trtol 3: with ngspice's defaults a
-flip-flop of the gate netlist flipped within one time step, before the trip
-that should have set it (design notes, 6).
+The benches run with Gear integration and trtol 3, and the whole-circuit
+benches cap the time step at 1 ns: with ngspice's defaults a flip-flop of the
+controller's transistor-level gate netlist flipped within one time step
+(design notes, 6 and 19). The kit flip-flops of the bench's own on-time block
+are still transistors.
 
 The plot below is off-time against VCTRL from the core sweep at tt, made by
 `make sim` and copied by `make plots` (`signoff sim signoff/weimod.toml sweep
@@ -229,8 +192,11 @@ The plot below is off-time against VCTRL from the core sweep at tt, made by
 
 ## 5. Documents
 
+The project's documents are listed below.
+
 | document | content |
 |----------|---------|
-| `doc/design_notes.rst` | design failures met while sizing and drawing, with cause and fix, and the whole-range runs |
+| `doc/datasheet.md` | the datasheet: pins, operating conditions, characteristics, curves, controller, model, jitter and layout |
+| `doc/design_notes.rst` | design failures met while sizing, drawing and building, with cause and fix, and the whole-range runs |
 | `doc/design_review.rst` | review findings and the bench or run that covers each |
 | `signoff/pending` | every row not yet met and every part not yet built |

@@ -1,0 +1,328 @@
+# Weimod datasheet
+
+## 1. Description
+
+Weimod is a steep square-law off-time modulator, a hard macro in SKY130 for
+the constant-current buck LED driver of an optical proximity and heart-rate
+sensor chip. The error amplifier's output VCTRL, which arrives through
+10 kΩ, sets how long the buck switch stays off. The off-time is at most
+220 ns at VCTRL 0.15 V and at least 3.5 µs at 1.1 V, and it rises
+monotonically and steeply between them.
+
+A 2 pF MIM capacitor is charged by two mirrored currents, I1 = 30·I2, and a
+comparator ends the off-time when the ramp reaches a 0.5 V reference. A
+long-channel nfet_01v8 (M1) driven by VCTRL takes part of I1 away from the
+capacitor. The charge current falls with the square of M1's overdrive, so the
+off-time grows hyperbolically:
+
+    T_off = C·V_ref / (I2·(31 − 30·u)) + t_d      u = ((V_CTRL − V_T) / (V_full − V_T))²,  0 ≤ u ≤ 1
+
+Below V_T the ramp runs on 31·I2 and the off-time sits on its floor near
+180 ns. Above V_full M1 takes all of I1, the ramp runs on I2 alone, and the
+off-time levels off near 5.1 µs at tt. The cascode of the I1 branch is also
+the steering device, so M1 never discharges the capacitor.
+
+A cycle controller in SystemVerilog starts each off-time at the clock edge
+that samples ton_end, ends it on the trip without waiting for a clock edge,
+enforces a minimum and a maximum off-time, and holds gate low until the
+analog macro has settled after power-down. It is placed and routed on
+sky130_fd_sc_hd by the kit's stock OpenROAD flow.
+
+```
+                 vdd                                     vdd
+                  |                                       |
+ ibias (2 uA) --> weimod_mirror  -- vbp, vbc, comparator bias
+                  | I1 (30 units)   | I2 (1 unit, cascoded)
+                  x                 |
+ vctrl --10k--> weimod_steer -------+-----> ramp <------- weimod_tcap (2 pF MIM, reset NMOS) <-- rst
+                 (M1, I1 cascode)            |
+ vref (0.5 V) -----------------------> weimod_comp --> weimod_drv --> trip
+ pd ---------------------------------> mirror, comp                    |
+                                                                       v
+ clk (20 MHz), ton_end, pd --------------------------------------> weimod_ctrl --> gate, rst, ready, tmax
+```
+
+## 2. Pins
+
+The pins of the whole circuit `weimod` are listed below. The analog macro
+`weimod_core` has vdd, vss, vctrl, ibias, vref and pd as here, with rst as an
+input and trip as an output.
+
+| pin     | direction | description |
+|---------|-----------|-------------|
+| vdd     | supply    | 1.62 to 1.98 V |
+| vss     | ground    | substrate and ground |
+| vctrl   | input     | 0 V to vdd from the error amplifier, through 10 kΩ |
+| ibias   | input     | 2.0 µA drawn out of the pin by the chip's NMOS bias sink, which may stay on in power-down |
+| vref    | input     | 0.5 V from the chip's reference, 1 kΩ source |
+| pd      | input     | 1 powers the macro down and resets the controller |
+| clk     | input     | 20 MHz |
+| ton_end | input     | one-cycle pulse, synchronous to clk, that ends the on-time |
+| gate    | output    | 1 turns the buck switch on, 0 during the off-time |
+| ready   | output    | 1 once the wake-up count after power-down has ended |
+| tmax    | output    | 1 when the last off-time was ended by the maximum guard |
+
+## 3. Operating conditions
+
+The macro is specified and simulated under the conditions below.
+
+| quantity | condition |
+|----------|-----------|
+| supply | 1.62 to 1.98 V |
+| temperature | −40 to 85 °C |
+| process | every SKY130 corner of nfet and pfet (tt, ss, ff, sf, fs), with MIM capacitance and resistance at their high and low corners |
+| VCTRL source | 10 kΩ |
+| vref source | 0.5 V behind 1 kΩ |
+| ibias | 2.0 µA from one output branch of the chip's bias distribution, a cascoded nfet_01v8 sink; the pin sits between vdd − 1.25 V and vdd − 0.9 V when active |
+| ibias accuracy | about 0.5 % (one sigma) from branch to branch, as the bench's sink; a less accurate generator adds its own sigma to the off-time almost one for one, because the off-time goes as 1/ibias |
+| clk | 20 MHz |
+| trip load | one standard-cell input and 20 fF of wire |
+| power-up | pd must be 1 while vdd rises and until vdd is in range, because pd is the controller's only reset |
+
+## 4. Electrical characteristics
+
+The table below gives each figure at the three corners that CI runs: tt
+(1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot
+(1.98 V, 85 °C, res and cap low). Typical is tt. Minimum and maximum are
+taken over the three corners and, where a row names them, over 30 mismatch
+samples with fixed seeds. The column "range" gives the least and greatest
+value over 19 points of the whole specified range (every process corner at
+both supply ends and both temperature ends, and passives crossed against
+transistors), where that run exists. In the view column, "extracted" means
+that the four drawn cells of the core are simulated from their Magic
+extractions (capacitance only) while weimod_drv and the kit cells stay
+SPICE, "logic" that the controller is its routed netlist in Icarus, and
+"model" that the figure comes from the real-number model.
+
+The runs are named by letter:
+
+| run | command | commit |
+|-----|---------|--------|
+| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 703 s) | 6712751 |
+| B | `signoff sim signoff/range/weimod_range.toml sweep offtime` at 19 points, nominal | 3b4e6d7 (cells and core benches unchanged since) |
+| C | `signoff sim signoff/range/weimod_range.toml wake` at 19 points, nominal | 21b5e8b |
+| D | `signoff sim signoff/weimod.toml noise --corner tt,ss_cold,ff_hot` | 6712751 |
+| E | `make model-sweep` | 6712751 |
+
+| parameter | condition | min | typ | max | range | limit | view | run |
+|-----------|-----------|-----|-----|-----|-------|-------|------|-----|
+| off-time at VCTRL 0.15 V | reset release to trip | 161.7 ns | 179.7 ns | 199.1 ns | 161.7 to 199.1 ns | ≤ 220 ns | extracted | A, B |
+| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 190.4 ns | | 205.4 ns | | ≤ 220 ns | extracted | A |
+| off-time at VCTRL 1.1 V | reset release to trip | 4.60 µs | 5.09 µs | 5.64 µs | 4.60 to 5.64 µs | ≥ 3.5 µs | extracted | A, B |
+| off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.37 µs | | 4.86 µs | | ≥ 3.5 µs | extracted | A |
+| off-time sigma/mean at VCTRL 0.15 V | tt, 30 samples | | 1.36 % | | | ≤ 4 % | extracted | A |
+| VCTRL span, 400 ns to 2.5 µs | | 73.4 mV | 77.0 mV | 77.0 mV | 56.5 to 99.8 mV | 35 to 130 mV | extracted | A, B |
+| VCTRL span, 30 samples | ss_cold | 71.3 mV | | 76.6 mV | | 35 to 130 mV | extracted | A |
+| falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | extracted | A, B |
+| full-diversion VCTRL, V_full | | 0.863 V | 0.887 V | 0.901 V | 0.849 to 0.918 V | | extracted | A, B |
+| wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | extracted, logic | A, C |
+| active supply current | off-time cycles | 26.3 µA | 27.2 µA | | | ≤ 50 µA at tt | extracted | A |
+| power-down current, ibias sink on | | | 0.76 nA | 147.5 nA | | ≤ 200 nA at ff_hot | extracted | A |
+| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 1.63 % | | | ≤ 2 % (stretch) | extracted | A |
+| comparator offset sigma | tt, 30 samples | | 2.35 mV | | | ≤ 3 mV (stretch) | extracted | A |
+| ramp crossing to trip delay | 3 V/µs ramp | 15.3 ns | 17.7 ns | 19.6 ns | 14.6 to 20.7 ns | budget 20 ns | extracted | A, B |
+| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 164.0 ns | 182.0 ns | 201.5 ns | | ≤ 220 ns | extracted, logic | A |
+| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.60 µs | 5.10 µs | 5.64 µs | | ≥ 3.5 µs | extracted, logic | A |
+| whole circuit, VCTRL span | tt, 47 levels | | 78.4 mV | | | 35 to 130 mV | extracted, logic | A |
+| off-time jitter at VCTRL 0.15 V, estimate | | 133 ps | 139 ps | 146 ps | | | extracted, .noise | D |
+| off-time jitter at VCTRL 1.1 V, estimate | | 1.96 ns | 1.98 ns | 2.03 ns | | | extracted, .noise | D |
+
+The off-time sigma/mean includes the bench's bias sink, whose own spread is 0.56 % of
+ibias (design notes, 9). The whole-range span spans 56.5 mV (ff, 1.98 V,
+−40 °C) to 99.8 mV (ss, 1.62 V, 85 °C), and 30 samples at the four points
+nearest the ends of the band stay between 54.5 and 102.4 mV (design notes,
+18). The delay row misses its plan budget at the four sf points of the
+range, where the off-time rows still hold; it stands in `signoff/pending`.
+
+## 5. Typical performance curves
+
+Each curve below is drawn by `scripts/datasheet_plots.py` (`make
+datasheet-plots`) from the runs of `make datasheet-runs` at commit 21b5e8b,
+with the drawn core cells extracted, and names its run at its foot.
+
+Off-time against VCTRL at the three corners, with the charge equation
+fitted over each (the floor and the plateau fix C·V_ref/I2 and t_d, and V_T
+and V_full are fitted on the steep part):
+
+![Off-time against VCTRL](datasheet_offtime.png)
+
+VCTRL span from 400 ns to 2.5 µs against temperature, at the three process
+corners with their supplies and passives:
+
+![Span against temperature](datasheet_span.png)
+
+Wake-up from power-down at VCTRL 0.15 V, tt, whole circuit. pd falls at
+0.5 µs. The short trip pulse near 1.2 µs comes from the comparator while its
+bias settles, with rst high, and the controller ignores it. The first
+off-time starts when the wake-up count ends, 1.46 µs after pd falls.
+
+![Wake-up](datasheet_wake.png)
+
+Spread of the off-time at VCTRL 0.15 V over 30 mismatch samples at tt:
+
+![Spread at 0.15 V](datasheet_spread.png)
+
+## 6. Cycle controller
+
+The controller is `rtl/weimod_ctrl.sv`. An off-time starts at the clock
+edge that samples ton_end. gate and rst fall, and the capacitor ramps. When
+trip rises, gate and rst rise asynchronously, without waiting for a clock
+edge, because a clocked trip would add up to 50 ns of jitter. The on-time
+lasts until the next ton_end. Its functions are listed below.
+
+| function | value | behaviour |
+|----------|-------|-----------|
+| rst hold | 2 clock edges and the synchronised trip at 0 | a new off-time waits for both; a ton_end that arrives during an off-time or the hold is kept |
+| stale ton_end | ton_end sampled while gate is 0 | discarded |
+| minimum off-time | 2 clocks (100 ns) | a trip that rises before it is held, and acts at the second edge |
+| maximum off-time | 160 clocks (8.0 µs) | gate and rst rise, tmax is set; tmax clears at the edge that starts the next off-time, or on pd |
+| wake-up | 28 clocks after the two-flop pd synchroniser, 1.46 µs after pd falls | gate 0, rst 1, ton_end ignored, ready 0; the count's last step waits for the synchronised trip at 0; ready rises and the first off-time starts at the same edge |
+| power-down | pd = 1 | gate 0, rst 1, ready 0, tmax 0, forced asynchronously, so a pulse shorter than a clock or a stopped clock still acts, and any pulse restarts the count |
+
+gate is enabled by a flop that follows ready one edge late, so gate and the
+off flop never switch at the same edge. The maximum is 32 % above the
+slowest plateau measured at ss_cold with VCTRL at vdd, 6.06 µs in 30
+mismatch samples of the extracted core (σ 0.17 µs), so it acts only when the
+ramp fails. The wake-up count was sized from transistor runs of the wake
+bench with the controller's gate netlist, in which the first off-time after
+the count was within 0.04 to 0.12 % of the settled one at tt, ss_cold,
+ff_hot and three more points of the range.
+
+The controller is placed and routed by the kit's stock OpenROAD flow on
+sky130hd (`flow/run_flow.py`), with the slow (ss, −40 °C, 1.60 V) and fast
+(ff, −40 °C, 1.95 V) Liberty, a 5 % derate on both, and a hold margin of
+0.2 ns. The results of run A are given below.
+
+| figure | slow | fast | limit |
+|--------|------|------|-------|
+| worst setup slack | 2.079 ns | 4.061 ns | ≥ 0 |
+| worst hold slack | 0.731 ns | 0.193 ns | ≥ 0 |
+| detailed-routing DRC and antenna violations | 0 | | 0 |
+
+The die is 70 µm by 70 µm. The SDC bounds the paths from trip and pd, and to
+gate and rst, at 5 ns, and gives ton_end an input delay of 10 ns and ready
+and tmax an output delay of 10 ns. Paths through a flop's asynchronous set or
+clear are not timed by the flow (section 10).
+
+The self-checking controller bench (`benches/ctrl.sv`) runs the controller
+with the core model in Icarus, once on the RTL and once on the routed netlist
+with the kit's functional cell models. It places trips across the clock phase
+(0.2 to 49.8 ns after an edge), pulses pd in an on-time, an off-time and the
+wake-up count, stops the clock in power-down and in an off-time, and runs
+both guards, the wake-up count and the second review's pd-pulse sequence. In
+run A it made 615 checks on each view with no failure and no unknown output
+after reset from pd asserted.
+
+## 7. Model
+
+`model/weimod_core.sv` is a real-number model of weimod_core
+(`weimod_core_model`, ports vctrl as a real, pd, rst and trip). The ramp
+integrates the charge current from the release of rst,
+
+    C_eff · dV_ramp/dt = I(V_CTRL)
+
+and trip rises after the comparator's delay at the ramp's slope when the
+ramp crosses vref. I(V_CTRL) is a table, C_eff and the delay against slope
+are parameters. With `PARAMS` empty the model uses typical values from the tt
+run of the model bench. With `PARAMS` naming a file it reads the parameters
+that the model bench writes at a corner.
+
+The model bench (`benches/model_run.py`) makes these at each corner from
+block runs: the charge current with the ramp held at 0.25 V, in 1 mV steps
+from 0.6 to 1.0 V; C_eff and the ramp's start from ramp runs; and the delay
+at the slopes of the 300 ns, 1 µs and 2.5 µs points. It then finds on the
+transistors of the same corner the VCTRL of those three off-times and the
+off-times at 0.15 V and 1.1 V. The agreement in run A is given below.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|--------|----|---------|--------|-------|
+| VCTRL for 300 ns, model against transistors | 0.24 mV | 0.17 mV | 0.41 mV | ≤ 3 mV |
+| VCTRL for 1 µs | 0.039 mV | 0.020 mV | 0.058 mV | ≤ 3 mV |
+| VCTRL for 2.5 µs | 0.009 mV | 0.008 mV | 0.025 mV | ≤ 3 mV |
+| off-time at 0.15 V | 0.23 % | 0.14 % | 0.45 % | ≤ 5 % |
+| off-time at 1.1 V | 0.027 % | 0.003 % | 0.061 % | ≤ 5 % |
+
+C_eff and the delay are taken at the model's own estimates of the three
+points, so agreement there is close by construction. `make model-sweep` runs
+the model bench at each corner and then the model from 0 V to vdd in 1 mV
+steps, which is too long for the transistors in CI. Run E gave the figures
+below.
+
+| corner | monotonic | span 400 ns to 2.5 µs | off-time at 0.15 V | off-time at 1.1 V |
+|--------|-----------|-----------------------|--------------------|-------------------|
+| tt | yes | 77.9 mV | 180.1 ns | 5.096 µs |
+| ss_cold | yes | 74.1 mV | 198.9 ns | 5.637 µs |
+| ff_hot | yes | 76.8 mV | 162.4 ns | 4.603 µs |
+
+The sweep bench on the transistors gives spans 0.7 to 1.0 mV smaller (77.0,
+73.4 and 75.8 mV), in 10 mV steps with finer ones only where the curve is
+steep. The model does not include the bias settling after a pd release.
+
+## 8. Off-time jitter
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter below is an estimate from `.noise` at held
+operating points (`benches/noise.sp`, `measure/weimod_jitter.py`), run D.
+The charge current's noise density is taken with the ramp held at 0.25 V
+and integrated over the ramp's time to vref through |H(f)|² = T²·sinc²(πfT).
+The comparator's input-referred noise, taken at its trip point with a DC
+servo, is integrated up to 1/(2π·t_d), the bandwidth that it has while the
+ramp crosses, and divided by the ramp's slope. Both integrals start at
+1 kHz, because slower noise is wander that the driver's current loop
+corrects. The ramp's slope and time use the capacitor alone, 15 to 18 %
+less capacitance than the ramp node holds (C_eff of the model bench), so
+the comparator's part reads 15 to 18 % low and the charge part about 8 %
+low.
+
+| corner | VCTRL 0.15 V: charge, comparator, total | VCTRL 1.1 V: charge, comparator, total |
+|--------|------------------------------------------|-----------------------------------------|
+| tt | 132, 44, 139 ps | 1.77, 0.89, 1.98 ns |
+| ss_cold | 141, 37, 146 ps | 1.87, 0.79, 2.03 ns |
+| ff_hot | 123, 49, 133 ps | 1.69, 1.01, 1.96 ns |
+
+With those shares added back, the jitter stays below 0.1 % of the off-time at
+0.15 V and below 0.05 % at 1.1 V.
+
+## 9. Layout
+
+The mirror, steering cell, capacitor and comparator are drawn by one short
+Magic Tcl script each (`layout/`), placing the kit's own devices with
+`magic::gencell`. The mirror's 9 reference, 30 I1 and 1 I2 units sit in one
+common-centroid array with dummies at its ends. M1 is split into two units in
+a row between dummies. The comparator's input pair is interdigitated. Each
+drawn cell has its own configuration of kind analog, and each ended SIGNOFF
+PASS at commit 6712751 with the results below.
+
+| cell | area | DRC | LVS | wiring capacitance | row | tt | ss_cold | ff_hot |
+|------|------|-----|-----|--------------------|-----|----|---------|--------|
+| weimod_mirror | 4228 µm² | 0 | 56 devices, 10 ports | 749.8 fF | I1/I2, 29.1 to 30.9 | 29.964 | 29.940 | 29.967 |
+| weimod_steer | 707 µm² | 0 | 3 devices, 6 ports | 59.0 fF | V_full, ≤ 1.0 V | 0.882 V | 0.901 V | 0.862 V |
+| weimod_tcap | 1348 µm² | 0 | 5 devices, 3 ports | 90.3 fF | reset clear, ≤ 20 ns | 8.06 ns | 9.41 ns | 6.75 ns |
+| weimod_comp | 2461 µm² | 0 | 21 devices, 8 ports | 189.7 fF | ramp crossing to trip, ≤ 20 ns | 18.21 ns | 19.66 ns | 16.12 ns |
+
+![The four drawn cells](layout.png)
+
+## 10. Not verified
+
+The items below were not run or are not covered, and each figure above
+should be read with them.
+
+- weimod_drv and the level above the cells are not drawn, so the wire loads
+  between blocks are estimates. The extraction is capacitance only, with no
+  wire resistance, and no antenna or density check was run beyond
+  signoff's DRC of each cell.
+- In the whole-circuit benches the controller is its routed netlist in
+  Icarus with 1 ns per cell, so the flip-flops' analog behaviour and the
+  real trip-to-gate delay are not simulated there. The flow's static timing
+  does not time paths through a flop's asynchronous set or clear. A separate
+  OpenSTA session on the routed design gave 2.38 ns from trip to gate at the
+  slow corner, which is not part of any run above.
+- The controller bench does not see a hazard in which gate would be taken
+  straight from ready (design review, 18).
+- Mismatch is not simulated in the drawn cells' own configurations, and
+  the whole-range run (B) ran mismatch for the span only, at four points.
+- The power-up with pd held low is not simulated; pd must be 1 while vdd
+  rises.
+- The jitter is an estimate from `.noise`, not a transient noise run.
+- The ramp-crossing-to-trip delay misses its 20 ns plan budget at the four
+  sf points of the range (20.2 to 20.7 ns); one resize was tried.
