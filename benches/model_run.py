@@ -4,10 +4,10 @@
 # ==============================================================================
 
 import argparse
+import importlib.util
 import math
 import os
 import re
-import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -44,6 +44,16 @@ MAX_WORDS   = 800
 
 class RunError(Exception):
     pass
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+RUNS = load(ROOT / "benches" / "ngspice_runs.py")
 
 
 # ==============================================================================
@@ -187,53 +197,16 @@ def run_length(expected):
 # Runs
 # ==============================================================================
 
-def check_log(log, status):
-    problems = []
-    if status != 0:
-        problems.append(f"ngspice ended with status {status}")
-    try:
-        failure = FAILURES.search(log.read_text(errors="replace"))
-    except OSError:
-        failure = None
-        problems.append("no log")
-    if failure:
-        problems.append(f"its log reports '{failure.group(0).strip()}'")
-    return problems
-
-
 def run_decks(decks, folder):
     """Runs (name, text) decks, JOBS at a time; raises on any failure."""
-    children = {}
-
-    def stop_children(signum, frame):
-        for process in children.values():
-            process.kill()
-        sys.exit(128 + signum)
-
-    handlers = {number: signal.signal(number, stop_children)
-                for number in (signal.SIGTERM, signal.SIGINT)}
+    jobs = []
+    for name, text in decks:
+        (folder / f"{name}.sp").write_text(text)
+        jobs.append((folder / f"{name}.sp", folder / f"{name}.log"))
     problems = []
-    try:
-        waiting = list(decks)
-        while waiting or children:
-            while waiting and len(children) < JOBS:
-                name, text = waiting.pop(0)
-                (folder / f"{name}.sp").write_text(text)
-                with open(folder / f"{name}.log", "w") as handle:
-                    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                               stdout=handle, stderr=subprocess.STDOUT)
-                children[process.pid] = process
-                process.deck = name
-            pid, status = os.wait()
-            process = children.pop(pid, None)
-            if process is None:
-                continue
-            code = os.waitstatus_to_exitcode(status)
-            for problem in check_log(folder / f"{process.deck}.log", code):
-                problems.append(f"{process.deck}: {problem}, see {process.deck}.log")
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+    for (deck, log), (status, _) in zip(jobs, RUNS.run_decks(jobs, folder, JOBS)):
+        problems += [f"{deck.stem}: {problem}, see {log.name}"
+                     for problem in RUNS.log_problems(log, status, FAILURES)]
     if problems:
         raise RunError("; ".join(problems))
 

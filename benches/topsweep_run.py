@@ -6,7 +6,6 @@
 import importlib.util
 import os
 import re
-import signal
 import subprocess
 import sys
 import time
@@ -24,15 +23,15 @@ FAILURES  = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small",
                        re.IGNORECASE | re.MULTILINE)
 
 
-def load_schedule():
-    path = ROOT / "scripts" / "topsweep_schedule.py"
-    spec = importlib.util.spec_from_file_location("topsweep_schedule", path)
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-SCHEDULE = load_schedule()
+SCHEDULE = load(ROOT / "scripts" / "topsweep_schedule.py")
+RUNS     = load(ROOT / "benches" / "ngspice_runs.py")
 
 
 class RunError(Exception):
@@ -122,53 +121,13 @@ def last_time(path):
 
 
 def check_part(part, status, log, wave):
-    problems = []
-    if status != 0:
-        problems.append(f"ngspice ended with status {status}")
-    try:
-        failure = FAILURES.search(log.read_text(errors="replace"))
-    except OSError:
-        failure = None
-        problems.append("no log")
-    if failure:
-        problems.append(f"its log reports '{failure.group(0).strip()}'")
+    problems = RUNS.log_problems(log, status, FAILURES)
     end = last_time(wave)
     if end is None:
         problems.append(f"no waveform in {wave.name}")
     elif end < part.stop - 1e-12:
         problems.append(f"the waveform stops at {end * 1e6:.3f} us of {part.stop * 1e6:.3f} us")
     return problems
-
-
-def run_parts(jobs, folder):
-    """Every part at once; returns the exit status and CPU seconds of each."""
-    children = {}
-
-    def stop_children(signum, frame):
-        for _, process in children.values():
-            process.kill()
-        sys.exit(128 + signum)
-
-    handlers = {number: signal.signal(number, stop_children)
-                for number in (signal.SIGTERM, signal.SIGINT)}
-    try:
-        for index, (_, deck, log) in enumerate(jobs):
-            with open(log, "w") as handle:
-                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                           stdout=handle, stderr=subprocess.STDOUT)
-            children[process.pid] = (index, process)
-
-        results = [None] * len(jobs)
-        while children:
-            pid, status, usage = os.wait4(-1, 0)
-            if pid in children:
-                index, _ = children.pop(pid)
-                results[index] = (os.waitstatus_to_exitcode(status),
-                                  usage.ru_utime + usage.ru_stime)
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
-    return results
 
 
 def main():
@@ -186,7 +145,7 @@ def main():
         return 1
 
     start = time.monotonic()
-    results = run_parts(jobs, folder)
+    results = RUNS.run_decks([(deck, log) for _, deck, log in jobs], folder, len(jobs))
     print(f"# {len(jobs)} parts in {time.monotonic() - start:.0f} s")
 
     failed = False
