@@ -15,9 +15,6 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parent.parent
 MODEL     = ROOT / "model" / "weimod_core.sv"
 HARNESS   = ROOT / "benches" / "model_sweep.sv"
-STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SETTINGS  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "PDK_ROOT", "PDK")
 
 JOBS        = 3
 VREF        = 0.5
@@ -42,10 +39,6 @@ TABLE_PARTS = 3
 MAX_WORDS   = 800
 
 
-class RunError(Exception):
-    pass
-
-
 def load(path):
     spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
@@ -53,7 +46,8 @@ def load(path):
     return module
 
 
-RUNS = load(ROOT / "benches" / "ngspice_runs.py")
+RUNS     = load(ROOT / "benches" / "ngspice_runs.py")
+RunError = RUNS.RunError
 
 
 # ==============================================================================
@@ -96,14 +90,7 @@ def staircase(levels, hold):
 # ==============================================================================
 
 def settings(environ):
-    missing = [name for name in SETTINGS if not environ.get(name)]
-    if missing:
-        raise RunError(f"{', '.join(missing)} not set; run this bench through signoff")
-    found = {name: environ[name] for name in SETTINGS}
-    found["STD_CELLS"] = str(Path(found["PDK_ROOT"]) / found["PDK"] / STD_CELLS)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "STD_CELLS"):
-        if not Path(found[name]).is_file():
-            raise RunError(f"{name} names no file: {found[name]}")
+    found = RUNS.settings(environ)
     try:
         found["vdd"] = float(found["SIGNOFF_VDD"])
     except ValueError:

@@ -7,6 +7,28 @@ import os
 import signal
 import subprocess
 import sys
+from pathlib import Path
+
+STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SETTINGS  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "PDK_ROOT", "PDK")
+
+
+class RunError(Exception):
+    pass
+
+
+def settings(environ):
+    """What signoff hands a command bench, with the kit's standard cells."""
+    missing = [name for name in SETTINGS if not environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set; run this bench through signoff")
+    found = {name: environ[name] for name in SETTINGS}
+    found["STD_CELLS"] = str(Path(found["PDK_ROOT"]) / found["PDK"] / STD_CELLS)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "STD_CELLS"):
+        if not Path(found[name]).is_file():
+            raise RunError(f"{name} names no file: {found[name]}")
+    return found
 
 
 def log_problems(log, status, failures):

@@ -13,9 +13,6 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
 MEASURE   = ROOT / "measure" / "weimod_measure.py"
-STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SETTINGS  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "PDK_ROOT", "PDK")
 
 # ngspice can end with status 0 after an error or an aborted analysis, so its
 # log is read as well.
@@ -30,29 +27,16 @@ def load(path):
     return module
 
 
-SCHEDULE = load(ROOT / "scripts" / "topsweep_schedule.py")
-RUNS     = load(ROOT / "benches" / "ngspice_runs.py")
-
-
-class RunError(Exception):
-    pass
+SCHEDULE  = load(ROOT / "scripts" / "topsweep_schedule.py")
+RUNS      = load(ROOT / "benches" / "ngspice_runs.py")
+RunError  = RUNS.RunError
+settings  = RUNS.settings
+STD_CELLS = RUNS.STD_CELLS
 
 
 # ==============================================================================
 # Decks
 # ==============================================================================
-
-def settings(environ):
-    missing = [name for name in SETTINGS if not environ.get(name)]
-    if missing:
-        raise RunError(f"{', '.join(missing)} not set; run this bench through signoff")
-    found = {name: environ[name] for name in SETTINGS}
-    found["STD_CELLS"] = str(Path(found["PDK_ROOT"]) / found["PDK"] / STD_CELLS)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "STD_CELLS"):
-        if not Path(found[name]).is_file():
-            raise RunError(f"{name} names no file: {found[name]}")
-    return found
-
 
 # A project file that names $ROOT (the controller's logic view) is read
 # through a copy in the run folder with the path filled in, as signoff does
