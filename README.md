@@ -132,6 +132,13 @@ by 20.3 mV, a controller that keeps a stale ton_end cuts 12 on-times short,
 and a minimum off-time of one clock fails 5 checks of the controller bench.
 The comparator's configuration holds the layout fault, which LVS caught.
 
+`.ci/run` on a clean clone of commit fd98b88 with an empty HOME took 825 s
+(13.8 minutes) on 8 cores: `make test` (181 passed), `make sim`, and
+SIGNOFF PASS on `signoff/weimod.toml` and on the four cells' configurations.
+The benches and cells had not changed since the run above, which the CI run
+repeated figure for figure. `signoff run --release signoff/weimod.toml` at
+the same commit ended SIGNOFF PASS in 668 s, with nothing open.
+
 `signoff/pending` holds one item, a budget of the plan rather than a row:
 the ramp-crossing-to-trip delay is 20.2 to 20.7 ns at the four sf points of
 the specified range against 20 ns.
