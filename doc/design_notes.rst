@@ -521,8 +521,8 @@ above.
 
 One figure misses its budget, not a row. The delay from the ramp crossing
 vref to trip, whose plan budget is 20 ns, is 20.2 to 20.7 ns at the four sf
-points (slow nfet, fast pfet), and under it at every other point; its
-cause at sf has not been traced. The off-time rows it serves still hold at those
+points (slow nfet, fast pfet), and under it at every other point; note 24
+follows its cause. The off-time rows it serves still hold at those
 points (at most 183.4 ns at 0.15 V), and the comparator's own row, held at
 the CI corners, gives 19.66 ns at ss_cold. The miss is listed in
 ``signoff/pending``.
@@ -603,8 +603,8 @@ the reset device lets go while rst is still falling; the model first turned
 it into a delay that never ended. It now starts the ramp with the charge that
 it has already taken.
 
-24. The comparator delay at sf: a driver resize does not help
-=============================================================
+24. The comparator delay at sf: the drawn wiring, and a bias that would cover it
+================================================================================
 
 The ramp-crossing-to-trip delay misses the plan's 20 ns budget at the four sf
 points of ``make range`` (note 18). A first attempt widened the first
@@ -612,3 +612,15 @@ inverter's nfet of weimod_drv from 0.5 to 1 µm to lower its threshold. The
 sweep at sf, 1.62 V, −40 °C gave 20.747 ns against 20.75 ns before, and
 19.48 ns against 19.6 ns at ss_cold, so the delay sits in the comparator, not
 in the driver. The change was not kept.
+
+A second look, in a scratch copy with the cells' schematics in place of
+their extractions (``--schematic``), traced the rest. There the delay is
+17.5 ns at sf, 1.62 V, −40 °C and 16.7 ns at ss_cold, against 20.75 ns and
+19.6 ns extracted, so the comparator's drawn wiring (189.7 fF in all) adds
+about 3 ns at both corners. Widening MN2, which sets the bias leg and thus
+the tail and second-stage currents, from 2 to 2.5 µm (25 % more current,
+about 4.5 µA more supply current) gave 15.5 ns on the schematic at the sf
+point, 2.0 ns less. The same change drawn should bring the extracted delay
+to about 18.5 ns there, inside the budget, but it was not drawn or run
+extracted, and the block's offset and the off-time rows were not rerun with
+it.

@@ -325,4 +325,6 @@ should be read with them.
   rises.
 - The jitter is an estimate from `.noise`, not a transient noise run.
 - The ramp-crossing-to-trip delay misses its 20 ns plan budget at the four
-  sf points of the range (20.2 to 20.7 ns); one resize was tried.
+  sf points of the range (20.2 to 20.7 ns). A driver resize gave no gain; a
+  larger comparator bias helped on the schematic but is not drawn (design
+  notes, 24).
