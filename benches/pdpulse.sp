@@ -3,6 +3,7 @@
 
 .param vdd=1.8 vc=1.1
 .include spice/weimod_core.spice
+.include spice/weimod.spice
 .include benches/common.spice
 
 * 20 MHz clock
@@ -12,13 +13,14 @@ xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * whole circuit
 * As spice/weimod.spice, with the user's on-time timer and the pd pulse in
 * the controller's logic simulation, because one ngspice run holds one
-* Icarus simulation. pd reaches the core through a kit buffer.
+* Icarus simulation. pd reaches the core through a kit buffer. The bridges
+* are the whole circuit's own.
 xcore vdd 0 vctrl ibias vref pd rst trip weimod_core
 xlclk  clk  0 0 vdd vdd clk_b  sky130_fd_sc_hd__inv_1
 xltrip trip 0 0 vdd vdd trip_b sky130_fd_sc_hd__inv_1
-ain  [clk trip] [clk_d trip_d] pdpulse_in
+ain  [clk trip] [clk_d trip_d] weimod_logic_in
 alog [clk_d trip_d] [gate_d rst_d ready_d tmax_d ton_end_d pd_d] pdpulse_logic
-aout [gate_d rst_d ready_d tmax_d ton_end_d pd_d] [gate_a rst_a ready_a tmax_a ton_end_a pd_a] pdpulse_out
+aout [gate_d rst_d ready_d tmax_d ton_end_d pd_d] [gate_a rst_a ready_a tmax_a ton_end_a pd_a] weimod_logic_out
 xogate  gate_a    0 0 vdd vdd gate    sky130_fd_sc_hd__buf_2
 xorst   rst_a     0 0 vdd vdd rst     sky130_fd_sc_hd__buf_2
 xoready ready_a   0 0 vdd vdd ready   sky130_fd_sc_hd__buf_2
@@ -27,8 +29,6 @@ xbton   ton_end_a 0 0 vdd vdd ton_end sky130_fd_sc_hd__buf_2
 xbpd    pd_a      0 0 vdd vdd pd      sky130_fd_sc_hd__buf_2
 cwrst  rst  0 10f
 cwtrip trip 0 10f
-.model pdpulse_in    adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model pdpulse_out   dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
 .model pdpulse_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/pdpulse_driver.vvp"]
 
 .control

@@ -269,15 +269,20 @@ def stray_rises(time, gate, trip, level, after, window):
     return count
 
 
+def value_at(values, index, fraction):
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
 def first_offtime(time, gate, ready, level, wake):
     """The off-time that starts with the rise of ready, gate being held low."""
-    rises = [edge for edge in crossings(time, ready, level) if edge[1] and edge[0] > wake]
-    falls = [edge for edge in crossings(time, ready, level) if not edge[1] and edge[0] > wake]
+    edges = [edge for edge in crossings(time, ready, level) if edge[0] > wake]
+    rises = [edge for edge in edges if edge[1]]
+    falls = [edge for edge in edges if not edge[1]]
     if len(rises) != 1 or falls:
         raise MeasureError(f"ready must rise once after the pd fall and stay high, found "
                            f"{len(rises)} rising and {len(falls)} falling edges")
     start, _, index, fraction = rises[0]
-    if gate[index - 1] + fraction * (gate[index] - gate[index - 1]) > level:
+    if value_at(gate, index, fraction) > level:
         raise MeasureError("gate is high when ready rises, so the first off-time has no start")
     ends = [edge[0] for edge in crossings(time, gate, level) if edge[1] and edge[0] > start]
     if not ends:
@@ -316,10 +321,6 @@ def wake_figures(time, gate, pd, trip, ready, level, tolerance, window):
         "count":      len(following),
         "stray_rises": stray_rises(time, gate, trip, level, wake, window),
     }
-
-
-def value_at(values, index, fraction):
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
 
 
 def pdpulse_figures(time, gate, pd, ton_end, level, ontime):
