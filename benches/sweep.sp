@@ -31,6 +31,7 @@ xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=24 nf=1 ad=6.96 as=6.96 
 set num_threads=1
 save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail)
 save @m.xtop.msky130_fd_pr__pfet_01v8[vdsat] @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+save v(ibias) v(nsinks) @m.xnsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xncas.msky130_fd_pr__nfet_01v8[vdsat]
 echo "vctrl toff" > sweep.txt
 
 * headroom at the trip, VCTRL 0.15 V
@@ -47,6 +48,16 @@ let tail_margin_mv = (supply - vtail - abs(dsat_tail)) * 1e3
 let top_margin_mv = (supply - vx - abs(dsat_top)) * 1e3
 let comp_delay_ns = (trip_at - ramp_at) * 1e9
 print tail_margin_mv top_margin_mv comp_delay_ns
+
+* bias sink headroom at the trip
+meas tran vpin find v(ibias) at=$&ramp_at
+meas tran vsink find v(nsinks) at=$&ramp_at
+meas tran dsat_sink find @m.xnsink.msky130_fd_pr__nfet_01v8[vdsat] at=$&ramp_at
+meas tran dsat_cas find @m.xncas.msky130_fd_pr__nfet_01v8[vdsat] at=$&ramp_at
+let sink_margin_mv = (vsink - dsat_sink) * 1e3
+let sink_cascode_margin_mv = (vpin - vsink - dsat_cas) * 1e3
+let ibias_pin_v = vpin
+print sink_margin_mv sink_cascode_margin_mv ibias_pin_v
 set previous = "200e-9"
 destroy all
 

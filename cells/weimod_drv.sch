@@ -16,8 +16,9 @@ C {devices/opin.sym} 700 0 0 0 {name=p4 lab=out}
 N -100 -200 700 -200 {lab=vdd}
 N -100 200 700 200 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1/0.15: first inverter, light load on the comparator} 140 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -60 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {1/0.15 hvt: first inverter, light load
+on the comparator, on in power-down} 140 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.5/0.15: first inverter} 140 110 0 0 0.2 0.2 {}
 N 0 0 80 0 {lab=in}
@@ -33,8 +34,9 @@ C {devices/lab_pin.sym} 170 60 0 1 {name=l2 sig_type=std_logic lab=vss}
 N 120 0 480 0 {lab=mid}
 C {devices/lab_wire.sym} 300 0 0 0 {name=l3 sig_type=std_logic lab=mid}
 
-C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {2/0.15: drives a cell input and 20 fF} 540 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -60 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {2/0.15 hvt: drives a cell input and 20 fF,
+off in power-down, hvt for leakage} 540 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1/0.15: second inverter} 540 110 0 0 0.2 0.2 {}
 N 480 -60 480 60 {lab=mid}

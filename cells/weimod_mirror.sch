@@ -29,8 +29,9 @@ C {devices/iopin.sym} 6300 -500 0 0 {name=p10 lab=icmp}
 N -100 -600 6200 -600 {lab=vdd}
 N -100 400 5180 400 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1/0.15: pd inverter} 140 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -100 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {1/0.15 hvt: pd inverter,
+off in power-down, hvt for leakage} 140 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MNI L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.5/0.15: pd inverter} 140 160 0 0 0.2 0.2 {}
 N 0 0 80 0 {lab=pd}

@@ -147,7 +147,7 @@ set BIAS_NFETS [list \
     XMSI  nfet_01v8 1.0     $SWITCH_L 1 ibias pdb vbp \
 ]
 set BIAS_PFETS [list \
-    XMPI  pfet_01v8 1.0     $SWITCH_L 1 pdb   pd  vdd \
+    XMPI  pfet_01v8_hvt 1.0 $SWITCH_L 1 pdb   pd  vdd \
     XMPU  pfet_01v8 1.0     $SWITCH_L 1 vbp   pdb vdd \
     XMB6  pfet_01v8 0.5     $SWITCH_L 1 vbc   pdb vdd \
     XMB4  pfet_01v8 $VBC_W  $VBC_L    1 vbc   vbc vdd \

@@ -12,10 +12,17 @@ xcomp   vdd vss ramp vref icmp pd pdb cmpout weimod_comp
 xdrv    vdd vss cmpout trip weimod_drv
 
 * estimated wire loads between blocks
-cwramp  ramp  vss 30f
-cwx     x     vss 20f
-cwvbc   vbc   vss 20f
-cwicmp  icmp  vss 10f
-cwtrip  trip  vss 10f
+* Worst-case estimates until the core is drawn and extracted as one. The ramp
+* runs about 150 um from the steering cell past the mirror to the capacitor
+* and comparator, shielded by vss on the metal above and below, at about
+* 0.6 fF/um. cmpout crosses from the comparator to the driver, and vref runs
+* from its pin along the macro's edge to the comparator.
+cwramp   ramp   vss 100f
+cwcmpout cmpout vss 20f
+cwvref   vref   vss 50f
+cwx      x      vss 20f
+cwvbc    vbc    vss 20f
+cwicmp   icmp   vss 10f
+cwtrip   trip   vss 10f
 
 .ends weimod_core
