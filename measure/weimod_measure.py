@@ -62,7 +62,7 @@ def read_rows(path, columns, exact):
 def read_sweep(path):
     points = []
     for vctrl, toff, *_ in read_rows(path, 2, exact=False):
-        if not math.isfinite(vctrl) or math.isinf(toff):
+        if not (math.isfinite(vctrl) and math.isfinite(toff)):
             raise MeasureError(f"{path}: non-finite entry '{vctrl:g} {toff:g}'")
         points.append((vctrl, toff if toff > 0 else None))
     return points
@@ -198,7 +198,10 @@ def sweep_figures(points, low, high, step_max):
     if plateau is None:
         raise MeasureError(f"no trip at the highest vctrl {points[-1][0]:g} V")
 
+    # A missed point must not hide a fall, so each tripped point is compared
+    # with the tripped point before it.
     steps = list(zip(points, points[1:]))
+    tripped = [toff for _, toff in points if toff is not None]
     low_vctrl = level_vctrl(points, low, logarithmic=True, strict=True)
     high_vctrl = level_vctrl(points, high, logarithmic=True, strict=True)
     vt = level_vctrl(points, VT_FACTOR * floor, logarithmic=False, strict=False)
@@ -206,9 +209,8 @@ def sweep_figures(points, low, high, step_max):
 
     figures = {
         "span_mv":     (high_vctrl - low_vctrl) * 1e3,
-        "drops":       sum(1 for (_, toff), (_, following) in steps
-                           if toff is not None and following is not None
-                           and following < toff * (1 - DROP_FRACTION)),
+        "drops":       sum(1 for toff, following in zip(tripped, tripped[1:])
+                           if following < toff * (1 - DROP_FRACTION)),
         "misses":      sum(1 for _, toff in points if toff is None),
         "wide_steps":  sum(1 for (vctrl, _), (following, _) in steps
                            if following - vctrl > step_max),

@@ -159,7 +159,7 @@ def test_dip_counts_once(tmp_path):
     assert sweep(tmp_path, points)["drops"] == 1
 
 
-@pytest.mark.parametrize("marks", [("nan", "nan"), ("0", "-1e-9")])
+@pytest.mark.parametrize("marks", [("-1", "-1"), ("0", "-1e-9")])
 def test_misses(tmp_path, marks):
     lines = ["vctrl toff"]
     for vctrl, toff in square_table():
@@ -177,10 +177,30 @@ def test_misses(tmp_path, marks):
     assert figures["span_mv"] == sweep(tmp_path, square_table())["span_mv"]
 
 
+@pytest.mark.parametrize("mark", ["nan", "-nan", "NaN"])
+def test_nan_offtime_fails(tmp_path, mark):
+    lines = ["vctrl toff"] + [f"{vctrl:.6f} {mark if index == 40 else toff}"
+                              for index, (vctrl, toff) in enumerate(square_table())]
+    path = tmp_path / "nan.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert "non-finite" in assert_fails("sweep", path)
+
+
+@pytest.mark.parametrize("after", [0.998, 0.9995])
+def test_drop_across_a_miss(tmp_path, after):
+    points = square_table()
+    index = len(points) - 20
+    points[index] = (points[index][0], -1.0)
+    points[index + 1] = (points[index + 1][0], points[index - 1][1] * after)
+    figures = sweep(tmp_path, points)
+    assert figures["misses"] == 1
+    assert figures["drops"] == (1 if after < 1 - 1e-3 else 0)
+
+
 def test_miss_at_a_crossing_fails(tmp_path):
     points = square_table()
     index = next(index for index, (_, toff) in enumerate(points) if toff >= 400e-9)
-    points[index - 1] = (points[index - 1][0], math.nan)
+    points[index - 1] = (points[index - 1][0], -1.0)
     assert "missed point" in assert_fails("sweep", write_table(tmp_path / "sweep.txt", points))
 
 

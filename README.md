@@ -154,9 +154,11 @@ datasheet hold its figures.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
 xschem, ngspice with its d_cosim code model and Icarus library (ivlng),
-Magic, Netgen, Yosys, OpenROAD with the OpenROAD flow scripts under
-`$FLOW_HOME` (default `/opt/orfs/flow`), Icarus Verilog, GNU make and Python 3
-with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Python
+Magic, Netgen, KLayout (signoff's DRC deck, and its Python module for
+`make layout-png`), Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`), Icarus Verilog (`iverilog` and
+`vvp`), GNU make, GNU patch (signoff applies the planted faults with it) and
+Python 3 with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Python
 packages of the plots and tests (`requirements.txt`) are installed by make
 into a virtual environment under `build/venv`, so the two commands below work
 as the first commands typed on a fresh machine.
