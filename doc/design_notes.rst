@@ -624,3 +624,51 @@ point, 2.0 ns less. The same change drawn should bring the extracted delay
 to about 18.5 ns there, inside the budget, but it was not drawn or run
 extracted, and the block's offset and the off-time rows were not rerun with
 it.
+
+25. Power-down current was the leakage of two standard-threshold PMOS
+=====================================================================
+
+The power-down current at ff_hot was 147.5 nA against 200 nA, and 30
+mismatch samples at ff, 1.98 V, 85 °C reached 184.7 nA. Nearly all of it
+flowed through two minimum-length pfet_01v8 that sit off between the rails
+while pd is 1. These are the driver's output PMOS (95.3 nA) and the mirror's
+pd inverter PMOS (52.2 nA). Both are now pfet_01v8_hvt, drawn as such in the
+mirror's layout. The supply bench at ff_hot then gives 0.089 nA, and 30
+samples give 0.032 to 0.261 nA (``signoff sim signoff/weimod.toml supply
+--corner ff_hot --samples 30`` at commit 432ea30). The row
+``powerdown_current_samples`` holds every sample. The minimum-length devices
+that stay off in power-down are now two hvt PMOS and two nfet_01v8, the
+mirror's ibias switch and the driver's first-stage nfet.
+
+26. The bench sink sat at the edge of saturation at ss_cold
+===========================================================
+
+At ss_cold the ibias pin sits at 0.413 V, one diode-connected pfet_01v8 below
+the 1.62 V supply, and the bench sink's bottom device had 4 mV of Vds above
+its Vdsat. Every row was therefore proven with a sink about to lose its
+current. The macro's pin cannot rise without a lower-threshold reference, so
+the sink's cascode bias was lowered instead. The vcas diode went from W/L
+1/12 to 0.65/20, which places the bottom device 121 mV above Vdsat and leaves
+the cascode 108 mV at ss_cold. The sweep bench prints both margins and the
+pin voltage at every corner. The datasheet states the pin's range.
+
+27. Worst-case wire loads until the core is drawn as one
+========================================================
+
+The core's level above the cells carried 30 fF on the ramp and nothing on
+cmpout or vref. At ss_cold 100 fF more on the ramp adds about 7.5 ns to the
+off-time at 0.15 V, and 20 fF on cmpout about 2.7 ns. The estimates are now
+100 fF on the ramp, 20 fF on cmpout and 50 fF on vref. With them, and before
+the comparator was redesigned, the off-time at 0.15 V at ss_cold rose from
+199.1 to 206.7 ns, 201.4 to 213.9 ns over 30 samples, and the
+ramp-crossing-to-trip delay there from 19.7 to 22.5 ns.
+
+28. A sweep point with no trip passed at tt and ff_hot
+======================================================
+
+Missed trips were judged only over the 30 samples at ss_cold. The sweep
+measurement also skipped every step next to a missed point when it counted
+falls, and it read an off-time of NaN as a miss. The row ``sweep_misses``
+now holds the misses at 0 at every corner, a fall is judged between each
+tripped point and the tripped point before it, and a NaN or infinite entry
+is an error. The measurement's tests cover each case.

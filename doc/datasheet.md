@@ -53,7 +53,7 @@ input and trip as an output.
 | vdd     | supply    | 1.62 to 1.98 V |
 | vss     | ground    | substrate and ground |
 | vctrl   | input     | 0 V to vdd from the error amplifier, through 10 kΩ |
-| ibias   | input     | 2.0 µA drawn out of the pin by the chip's NMOS bias sink, which may stay on in power-down |
+| ibias   | input     | 2.0 µA drawn out of the pin by the chip's NMOS bias sink, which may stay on in power-down. The pin sits at 0.41 V (ss_cold) to 0.98 V (ff_hot) when active, so the sink must hold its current down to 0.40 V. In power-down the pin is open and the sink pulls it to vss. |
 | vref    | input     | 0.5 V from the chip's reference, 1 kΩ source |
 | pd      | input     | 1 powers the macro down and resets the controller |
 | clk     | input     | 20 MHz |
@@ -73,7 +73,7 @@ The macro is specified and simulated under the conditions below.
 | process | every SKY130 corner of nfet and pfet (tt, ss, ff, sf, fs), with MIM capacitance and resistance at their high and low corners |
 | VCTRL source | 10 kΩ |
 | vref source | 0.5 V behind 1 kΩ |
-| ibias | 2.0 µA from one output branch of the chip's bias distribution, a cascoded nfet_01v8 sink; the pin sits between vdd − 1.25 V and vdd − 0.9 V when active |
+| ibias | 2.0 µA from one output branch of the chip's bias distribution, a cascoded nfet_01v8 sink whose two devices each keep at least 100 mV of Vds above Vdsat at the pin's lowest voltage (121 and 108 mV at ss_cold, sweep bench) |
 | ibias accuracy | about 0.5 % (one sigma) from branch to branch, as the bench's sink; a less accurate generator adds its own sigma to the off-time almost one for one, because the off-time goes as 1/ibias |
 | clk | 20 MHz |
 | trip load | one standard-cell input and 20 fF of wire |
