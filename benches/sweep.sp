@@ -18,19 +18,24 @@ xdut vdd 0 vctrl ibias vref pd rst trip weimod_core
 
 * saturation voltage replicas
 * Drawn cells come back from extraction with renumbered devices, so Vdsat of
-* an I1 unit and of the comparator tail is read from bench copies that follow
-* the gate and drain of the real ones.
+* an I1 unit, of the comparator tail and of one ramp-side pair unit is read
+* from bench copies that follow the terminals of the real ones.
 etopg topg 0 xdut.vbp 0 1
 etopd topd 0 xdut.x 0 1
 xtop topd topg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 etailg tailg 0 xdut.xcomp.vbt 0 1
 etaild taild 0 xdut.xcomp.tail 0 1
 xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+epairg pairg 0 xdut.ramp 0 1
+epaird paird 0 xdut.xcomp.o1 0 1
+epairs pairs 0 xdut.xcomp.tail 0 1
+xpair paird pairg pairs pairs sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
-save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail)
+save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail) v(xdut.xcomp.o1)
 save @m.xtop.msky130_fd_pr__pfet_01v8[vdsat] @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xpair.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save v(ibias) v(nsinks) @m.xnsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xncas.msky130_fd_pr__nfet_01v8[vdsat]
 echo "vctrl toff" > sweep.txt
 
@@ -48,6 +53,17 @@ let tail_margin_mv = (supply - vtail - abs(dsat_tail)) * 1e3
 let top_margin_mv = (supply - vx - abs(dsat_top)) * 1e3
 let comp_delay_ns = (trip_at - ramp_at) * 1e9
 print tail_margin_mv top_margin_mv comp_delay_ns
+
+* pair saturation and ramp slope
+meas tran slope_start_0 when v(xdut.ramp)=0.05 rise=1
+meas tran slope_start_1 when v(xdut.ramp)=0.07 rise=1
+meas tran slope_end_0 when v(xdut.ramp)=0.47 rise=1
+meas tran slope_end_1 when v(xdut.ramp)=0.49 rise=1
+let slope_change_pct = ((slope_start_1 - slope_start_0) / (slope_end_1 - slope_end_0) - 1) * 100
+let pair_vsd = v(xdut.xcomp.tail) - v(xdut.xcomp.o1)
+let pair_excess = (pair_vsd - abs(@m.xpair.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+meas tran pair_margin_mv min pair_excess from=$&slope_start_0 to=$&ramp_at
+print pair_margin_mv slope_change_pct
 
 * bias sink headroom at the trip
 meas tran vpin find v(ibias) at=$&ramp_at
