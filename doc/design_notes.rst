@@ -632,8 +632,8 @@ The sweep bench now prints the smallest saturation margin of a ramp-side pair
 unit (Vsd − Vdsat, from a replica on the unit's terminals) between 0.05 V of
 ramp and the crossing, and the change of the ramp's slope from a 20 mV window
 at 0.05 V to one ending at 0.49 V. With the comparator as drawn
-(``signoff sim signoff/weimod.toml sweep --corner tt,ss_cold,ff_hot``,
-commit 21ccd7e, extracted), the pair sits deep in triode and the ramp
+(``signoff sim signoff/weimod.toml sweep --corner tt,ss_cold,ff_hot`` with
+the bench of commit 21ccd7e, extracted), the pair sits deep in triode and the ramp
 steepens by almost 6 %, as the table below shows.
 
 .. list-table::
@@ -718,8 +718,9 @@ uncertain by that much.
 The first trial's offset also had a mean of −18 mV, because its output nfet
 was a third of the size that balances the 3:1 mirror at the crossing. The
 slope change lay between −0.84 % and −0.64 % at every point where the pair
-stayed in saturation, and rose to between 1.6 % and 6.6 % where it did not
-(ff_hot in the third trial, and fs, 1.62 V, 85 °C in the second and third).
+stayed in saturation, and rose to between 1.6 % and 6.6 % where the margin
+fell below −90 mV (ff_hot in the third trial, and fs, 1.62 V, 85 °C in the
+second and third).
 
 None of the trials meets the delay and the offset together. From the Avt
 above, the o1b mirror holds its share of the offset under 1.2 mV only with
