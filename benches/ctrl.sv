@@ -188,13 +188,15 @@ module ctrl;
 
     // Trip across the clock phase
     // trip rises PHASE after the fourth edge of an off-time. The next
-    // ton_end comes at the edge after the trip, or one edge later when trip
-    // lands within 5 ns of that edge, so that it is sampled while gate is 1.
-    // The next off-time must wait for two edges of rst and a synchronised
-    // trip of 0: edge 2 after the trip, or edge 3 when trip was still high at
-    // the first edge after it.
+    // ton_end is registered at the first edge after the trip, or one edge
+    // later when trip lands within 5 ns of that edge, so that gate is
+    // already 1 at the edge that registers it (gate follows trip by a flop's
+    // delay in the netlist run), and it is sampled at the edge after that,
+    // inside the rst hold. The next off-time must wait for two edges of rst
+    // and a synchronised trip of 0: edge 3 after the trip, or edge 4 when
+    // trip was still high at the first edge after it.
     task automatic trip_phase(input real phase_ns);
-        realtime start, trip_at, first_edge, restart;
+        realtime start, trip_at, first_edge, ton_at, restart;
         bit      high_at_edge;
         int      rises;
         string   what;
@@ -210,6 +212,11 @@ module ctrl;
         rises      = gate_rises;
         trip_at    = start + 3 * PERIOD_NS + phase_ns;
         first_edge = start + 4 * PERIOD_NS;
+        ton_at     = first_edge + (phase_ns <= PERIOD_NS - 5 ? 0 : PERIOD_NS) + 1;
+        fork
+            #(ton_at - $realtime) ton_end = 1'b1;
+            #(ton_at + PERIOD_NS - $realtime) ton_end = 1'b0;
+        join_none
         fork
             begin
                 #(trip_at - $realtime) bench_trip = 1'b1;
@@ -218,13 +225,6 @@ module ctrl;
             end
             begin
                 #(first_edge - 0.01 - $realtime) high_at_edge = trip;
-            end
-            if (phase_ns <= PERIOD_NS - 5) begin
-                #(trip_at + 1 - $realtime) ton_end = 1'b1;
-                #(first_edge + 1 - $realtime) ton_end = 1'b0;
-            end else begin
-                #(first_edge + 1 - $realtime) ton_end = 1'b1;
-                #(PERIOD_NS) ton_end = 1'b0;
             end
         join
 
@@ -243,6 +243,42 @@ module ctrl;
         wait (gate === 1'b1);
         #(SETTLE_NS);
         drive_trip = 1'b0;
+        edges(2);
+    endtask
+
+    // ton_end registered while gate was 0 (design review, R16)
+    // trip rises PHASE after the fourth edge of an off-time, and a ton_end
+    // registered at that edge, while gate was still 0, is sampled at the
+    // first edge after the trip, while gate is 1. It must be discarded: no
+    // off-time starts at the end of the rst hold or after it.
+    task automatic ton_end_before_trip(input real phase_ns);
+        realtime start, first_edge;
+        int      rises;
+        string   what;
+
+        what = $sformatf("ton_end registered before a trip %0.1f ns after an edge", phase_ns);
+        drive_trip = 1'b1;
+        edges(4);
+        send_ton_end();
+        start = $realtime - 1;
+        #(SETTLE_NS - 1);
+        expect_outputs(0, 0, 1, 0, {what, ", off-time starts"});
+
+        rises      = gate_rises;
+        first_edge = start + 4 * PERIOD_NS;
+        fork
+            #(start + 3 * PERIOD_NS + phase_ns - $realtime) bench_trip = 1'b1;
+            #(start + 3 * PERIOD_NS + 1 - $realtime) ton_end = 1'b1;
+            #(first_edge + 1 - $realtime) ton_end = 1'b0;
+        join
+        for (int edge_index = 1; edge_index <= 4; edge_index++) begin
+            #(first_edge + edge_index * PERIOD_NS + SETTLE_NS - $realtime);
+            expect_outputs(1, 1, 1, 0, $sformatf("%s, on-time held at edge %0d after the trip",
+                                                 what, edge_index + 1));
+        end
+        check(gate_rises == rises + 1, {what, ", one gate rise"});
+        drive_trip = 1'b0;
+        wait (gate === 1'b1);
         edges(2);
     endtask
 
@@ -427,6 +463,8 @@ module ctrl;
         trip_phase(40);
         trip_phase(49.6);
         trip_phase(49.8);
+        ton_end_before_trip(10);
+        ton_end_before_trip(40);
 
         // Guards
         minimum_guard(0.3);

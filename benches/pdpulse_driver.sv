@@ -6,10 +6,21 @@
 
 // The user's on-time timer sends a one-cycle ton_end 40 clocks (2 us) after
 // every rise of gate, and keeps counting when gate falls early. pd is
-// released at 0.2 us, and 0.3 us into the first on-time a 30 ns pd pulse
-// starts 10 ns after a clock edge, so no edge falls inside it.
+// released at 0.2 us, and a 30 ns pd pulse inside the first on-time starts
+// 10 ns after a clock edge, so no edge falls inside it: the first edge at
+// least 0.3 us into that on-time, or, with PD_EDGE defined, edge PD_EDGE
+// after the one that starts the first off-time (rst falls). The latter
+// places the pulse by the clock whatever the off-time: with PD_EDGE at 10
+// the next wake-up ends 40 clocks after that first off-time started, so
+// gate rises again just after the edge where the timer registers its
+// ton_end, the worst position of the logic bench ctrlcase at off-times of
+// 180 and 199 ns (design review, R16).
 // One ngspice run holds one Icarus simulation, so the routed controller runs
-// in the same one and the timer and the pulse reach it directly.
+// in the same one and the timer and the pulse reach it directly. The kit's
+// cell models give only flops a delay, and pd forces gate low through logic
+// alone, so the controller takes pd 1 ns late, for that path's 0.4 to 1.2 ns
+// in the flow's timing. Otherwise gate would fall as pd rises, and the
+// measurement could not see the pulse start inside an on-time.
 module pdpulse_driver (
     input  logic [0:1] in,     // clk, trip
     output logic [0:5] out     // gate, rst, ready, tmax, ton_end, pd
@@ -19,13 +30,16 @@ module pdpulse_driver (
 
     logic clk, trip, gate, rst, ready, tmax;
     logic ton_end = 1'b0, pd = 1'b1;
+    wire  pd_in;
     int unsigned left = 0;
 
     assign clk  = in[0];
     assign trip = in[1];
     assign out  = {gate, rst, ready, tmax, ton_end, pd};
 
-    weimod_ctrl routed (.clk, .ton_end, .trip, .pd, .gate, .rst, .ready, .tmax);
+    assign #1 pd_in = pd;
+
+    weimod_ctrl routed (.clk, .ton_end, .trip, .pd(pd_in), .gate, .rst, .ready, .tmax);
 
     // Timer
     always @(posedge gate) left = TIMER;
@@ -38,9 +52,14 @@ module pdpulse_driver (
     // Power-down release and pulse
     initial begin
         #200 pd = 1'b0;
+`ifdef PD_EDGE
+        @(negedge rst);
+        repeat (`PD_EDGE) @(posedge clk);
+`else
         @(posedge gate);
         #300;
         @(posedge clk);
+`endif
         #10 pd = 1'b1;
         #30 pd = 1'b0;
     end

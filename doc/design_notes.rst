@@ -624,3 +624,111 @@ point, 2.0 ns less. The same change drawn should bring the extracted delay
 to about 18.5 ns there, inside the budget, but it was not drawn or run
 extracted, and the block's offset and the off-time rows were not rerun with
 it.
+
+25. A ton_end registered while gate was 0 cut an on-time short
+==============================================================
+
+The user's timer counts 40 clocks from each rise of gate and keeps counting
+when a pd pulse cuts the on-time short. The wake-up after a pulse takes 30
+clocks, so a pulse that ends 10 clocks after the first off-time started
+makes the next off-time start exactly 40 clocks after that one. gate then
+rises again in the clock period after the edge where the timer registers the
+ton_end of the cut on-time, whatever the off-time. The controller sampled
+that ton_end at the next edge with gate already 1, kept it through the rst
+hold and started an off-time two or three clocks into the new on-time. The
+pulse must also fall inside the on-time, so only off-times under about
+0.5 µs show it. Every pd-pulse case before ran at VCTRL 1.1 V, where that
+ton_end always arrives while gate is 0.
+
+The logic bench ctrlcase now places the pulse at 80 positions 25 ns apart
+over the first on-time after a wake-up, at modelled off-times of 180 ns,
+199 ns, 400 ns and 4.7 µs, and checks the three on-times after each pulse.
+With the first controller it counted six short on-times of 960, listed
+below. The whole-circuit bench pdpulse_low runs the same case at VCTRL
+0.15 V with the pulse at edge 10 of the first off-time, and gave one on-time
+of 118.0 ns at tt, 148.6 ns at ss_cold and 136.1 ns at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - off-time
+     - pulse into the on-time
+     - short on-time
+   * - 180 ns
+     - 305 and 330 ns
+     - 120 ns
+   * - 199 ns
+     - 286 and 311 ns
+     - 151 ns
+   * - 400 ns
+     - 85 and 110 ns
+     - 150 ns
+   * - 4.7 µs
+     - none
+     - none
+
+The controller now takes ton_end only if gate was already 1 at the edge
+that registered it. A flop, gate_seen, samples gate at every edge, and
+ton_end counts only with gate and gate_seen both at 1. A trip just before an
+edge can leave gate_seen metastable, but it is next read a full period
+later, where the rst hold keeps the start condition at 0, and either value
+is right for a ton_end registered as gate rose. With the change ctrlcase
+counts no short on-time (six of its ton_end pulses are sampled after gate
+rose again), and pdpulse_low gives on-times of 2018.0, 2048.6 and 2036.1 ns
+at tt, ss_cold and ff_hot. The controller bench's trip-phase cases had sent
+a ton_end that rose after the trip and was sampled at the first edge after
+it, which the new rule discards. They now register it at that edge, or one
+edge later for a trip within 5 ns of it, and a new case checks that a
+ton_end registered before the trip starts no off-time.
+
+26. pd's two paths to gate, and clear arcs left untimed
+=======================================================
+
+gate was taken from idle and armed alone, so at power-down pd cleared armed to force gate
+low, while pd_sync's set and off's clear raised idle. That gate did not
+pulse rested on the first path being the faster, which logic runs with one
+delay for every flop could not show, and the flow's timing could not either,
+because OpenSTA leaves set and clear arcs out by default. Timed with the
+arcs on, the routed netlist of that controller gave 2.13 ns from pd to gate
+through armed at the slow corner, and 5.16 ns for the path through pd_sync
+and off that would raise it.
+
+pd now also enters the gate that drives gate, so it forces gate low through
+logic alone, and armed holds it low once pd has fallen. After the corner
+slacks, the flow turns on sta_preset_clear_arcs_enabled and reports the
+latest arrival of each asynchronous path at the slow and fast corners
+(``flow/async_delay.tcl``), and rows hold the worst of the two within the
+SDC's 5 ns bound on the asynchronous inputs. The table below gives the slow
+corner, which is the worst for every path, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - before
+     - after
+   * - trip rise to gate rise
+     - 3.71 ns
+     - 4.05 ns
+   * - trip rise to rst rise
+     - 3.61 ns
+     - 3.73 ns
+   * - pd rise to gate fall, latest path
+     - 2.13 ns
+     - 2.61 ns
+   * - pd rise to rst rise
+     - 5.06 ns
+     - 5.55 ns
+
+pd's path through logic alone takes 1.24 ns (0.42 ns at the fast corner).
+The latest pd-to-gate path is still the one through armed, which no longer
+decides when gate falls. pd to rst passes pd_sync's set and off's clear and
+is over 5 ns, so it is printed without a row. Setup slack went from 2.08 to
+1.66 ns and hold slack from 0.193 to 0.204 ns.
+
+The kit's functional models give only flops the 1 ns unit delay, so in the
+whole-circuit runs pd now moves gate with no delay at all. The pdpulse
+driver therefore passes pd to the controller 1 ns late, for the 0.42 to
+1.24 ns of that path in the flow's timing. Without that, gate fell as pd
+rose, and the measurement could not see that the pulse started inside an
+on-time.

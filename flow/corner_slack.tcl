@@ -1,5 +1,6 @@
 # -----------------------------------------------------------------------------
-# corner_slack.tcl    Worst setup and hold slack at each corner
+# corner_slack.tcl    Worst setup and hold slack at each corner, then the
+#                     asynchronous paths' delays
 # -----------------------------------------------------------------------------
 
 set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
@@ -10,3 +11,7 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $report
+
+# The flow takes one script after its final report, so this one reads the
+# other after it.
+source $::env(WEIMOD_ROOT)/flow/async_delay.tcl

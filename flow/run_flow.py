@@ -18,6 +18,9 @@ ROOT      = Path(__file__).resolve().parent.parent
 CONFIG    = ROOT / "flow" / "config.mk"
 CORNERS   = ("slow", "fast")
 CHECKS    = ("setup", "hold")
+# Asynchronous paths of async_delay.tcl: trip to gate and rst through off's
+# clear, pd to gate, pd to rst through pd_sync's set and off's clear
+PATHS     = ("trip_gate", "trip_rst", "pd_gate", "pd_rst")
 NUM_CORES = 2
 DESIGN    = Path("sky130hd/weimod_ctrl/base")
 
@@ -71,6 +74,35 @@ def worst_slack(path):
     if missing:
         raise FlowError(f"{path}: no slack for {', '.join(missing)}")
     return tuple(min(found[corner, check] for corner in CORNERS) for check in CHECKS)
+
+
+def async_delays(path):
+    """Worst delay in ns of each asynchronous path over the corners of a delay report."""
+    found = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in PATHS:
+            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
+        key = (fields[0], fields[1])
+        if key in found:
+            raise FlowError(f"{path}:{number}: {fields[0]} {fields[1]} given twice")
+        if fields[2] == "none":
+            raise FlowError(f"{path}:{number}: no timed path from {fields[1].replace('_', ' to ')}")
+        try:
+            delay = float(fields[2])
+        except ValueError:
+            raise FlowError(f"{path}:{number}: unreadable delay {fields[2]!r}")
+        if not math.isfinite(delay) or not 0 < delay < NO_PATH_NS:
+            raise FlowError(f"{path}:{number}: delay out of range ({fields[2]})")
+        found[key] = delay
+
+    missing = [f"{corner} {name}" for corner in CORNERS for name in PATHS
+               if (corner, name) not in found]
+    if missing:
+        raise FlowError(f"{path}: no delay for {', '.join(missing)}")
+    return {name: max(found[corner, name] for corner in CORNERS) for name in PATHS}
 
 
 def route_violations(path):
@@ -167,6 +199,7 @@ def main():
         reports = work / "reports" / DESIGN
         logs = work / "logs" / DESIGN
         setup, hold = worst_slack(reports / "6_corner_slack.rpt")
+        delays = async_delays(reports / "6_async_delay.rpt")
         violations = route_violations(logs / "5_2_route.json")
     except FlowError as error:
         print(f"run_flow.py: error: {error}", file=sys.stderr)
@@ -174,6 +207,7 @@ def main():
 
     # Corner detail
     print(read_text(reports / "6_corner_slack.rpt").rstrip())
+    print(read_text(reports / "6_async_delay.rpt").rstrip())
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {time.monotonic() - start:.0f} s wall, "
           f"{children.ru_utime + children.ru_stime:.0f} s CPU, in {work}")
@@ -181,6 +215,8 @@ def main():
     print(f"setup_ns = {setup:.4f}")
     print(f"hold_ns = {hold:.4f}")
     print(f"violations = {violations}")
+    for name in PATHS:
+        print(f"{name}_ns = {delays[name]:.4f}")
     return 0
 
 

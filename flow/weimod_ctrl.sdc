@@ -37,8 +37,11 @@ set_false_path -hold -from [get_ports {trip pd}]
 
 # Analog outputs
 # gate and rst drive the core's switches, which no clock captures, so they
-# keep no hold check and a 5 ns bound holds their paths from the clock. Paths
-# that pass through an asynchronous set or clear to a flop's output (trip to
-# gate and rst through off, pd through its synchroniser) are not timed,
-# because OpenSTA leaves set and clear arcs out by default.
+# keep no hold check and a 5 ns bound holds their paths from the clock. pd
+# reaches gate through logic alone, so the bound from pd above times that
+# path. Paths that pass through an asynchronous set or clear to a flop's
+# output (trip to gate and rst through off, pd through armed, and pd to rst
+# through its synchroniser and off) are left out of the flow's own timing,
+# because OpenSTA leaves set and clear arcs out by default. async_delay.tcl
+# reports their delays after the flow with those arcs turned on.
 set_max_delay 5 -to [get_ports {gate rst}]

@@ -7,10 +7,11 @@ CTRL_CELL_V     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CTRL_CELL_MODEL := $(CTRL_CELL_V)/primitives.v $(CTRL_CELL_V)/sky130_fd_sc_hd.v
 CTRL_ROUTED     := build/flow/work/results/sky130hd/weimod_ctrl/base/6_final.v
 CTRL_FLOW_SRC   := rtl/weimod_ctrl.sv flow/run_flow.py flow/config.mk flow/weimod_ctrl.sdc \
-                   flow/conb_padding.tcl flow/corner_slack.tcl
+                   flow/conb_padding.tcl flow/corner_slack.tcl flow/async_delay.tcl
 
 .PHONY: ctrl
-ctrl: $(CTRL_BUILD)/weimod_ctrl_routed.v $(CTRL_BUILD)/weimod_ctrl.vvp $(CTRL_BUILD)/pdpulse_driver.vvp
+ctrl: $(CTRL_BUILD)/weimod_ctrl_routed.v $(CTRL_BUILD)/weimod_ctrl.vvp $(CTRL_BUILD)/pdpulse_driver.vvp \
+      $(CTRL_BUILD)/pdpulse_low_driver.vvp
 
 # Routed netlist
 $(CTRL_BUILD)/weimod_ctrl_routed.v: $(CTRL_FLOW_SRC)
@@ -24,6 +25,10 @@ $(CTRL_BUILD)/weimod_ctrl_routed.v: $(CTRL_FLOW_SRC)
 $(CTRL_BUILD)/weimod_ctrl.vvp: rtl/weimod_ctrl_cosim.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weimod_ctrl_cosim -o $@ $^ $(CTRL_CELL_MODEL)
 
-# Controller with the pdpulse bench's timer and pulse
+# Controller with the pdpulse bench's timer and pulse, and with the
+# pdpulse_low bench's, whose pulse is placed by the clock (PD_EDGE)
 $(CTRL_BUILD)/pdpulse_driver.vvp: benches/pdpulse_driver.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pdpulse_driver -o $@ $^ $(CTRL_CELL_MODEL)
+
+$(CTRL_BUILD)/pdpulse_low_driver.vvp: benches/pdpulse_driver.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DPD_EDGE=10 -s pdpulse_driver -o $@ $^ $(CTRL_CELL_MODEL)

@@ -33,6 +33,7 @@ module weimod_ctrl #(
     logic hold_first, hold_done;
     logic off, off_clear, off_next;
     logic pending, start, idle;
+    logic gate_seen, ton_taken;
     logic [WAKE_BITS-1:0] wake_left;
     logic wake_end, armed;
     logic min_first, min_done;
@@ -76,19 +77,22 @@ module weimod_ctrl #(
         else    armed <= ready;
 
     // Start condition
+    // pd forces gate low through the gate itself, not through a flop's
+    // clear, and armed, which pd clears, holds it low once pd has fallen.
+    // So gate cannot pulse at power-down, whichever of armed and off clears
+    // first (design notes, 26).
     assign idle     = !off;
-    assign gate     = idle & armed;
+    assign gate     = idle & armed & !pd;
     assign rst      = !off;
-    assign start    = idle & hold_done & !trip_sync & (ready | wake_end) & (pending | ton_end);
+    assign start    = idle & hold_done & !trip_sync & (ready | wake_end) & (pending | ton_taken);
     assign off_next = (off & !timeout) | start;
 
     // Off-time
     // trip ends the off-time through the clear, without a clock edge, once
     // the minimum off-time has passed. The clear is taken from pd_sync rather
-    // than pd, so off can only fall after armed has forced gate low and gate
-    // cannot pulse at power-down. Every release of the clear sees off_next
-    // at 0, because trip falls well inside the rst hold and pd_sync and
-    // min_done only fall at a clock edge.
+    // than pd, so that pd's release reaches it at a clock edge. Every release
+    // of the clear sees off_next at 0, because trip falls well inside the rst
+    // hold and pd_sync and min_done only fall at a clock edge.
     assign off_clear = (trip & min_done) | pd_sync;
 
     always_ff @(posedge clk or posedge off_clear)
@@ -130,13 +134,33 @@ module weimod_ctrl #(
         hold_done  <= hold_first & !off_next;
     end
 
+    // ton_end qualification
+    // The user's logic registers ton_end at one edge and this block samples
+    // it at the next. A ton_end is taken only if gate is 1 at the edge that
+    // samples it and was 1 at the edge that registered it, which gate_seen
+    // holds. Otherwise the ton_end of an on-time that a pd pulse cut short,
+    // registered by the user's timer just before trip raised gate again,
+    // would end the new on-time after the rst hold (design notes, 25).
+    // gate rises with trip at any phase, so gate_seen can go metastable at
+    // an edge just after a trip. That is safe. It is read a full period
+    // later, at the next edge, where hold_done still holds start at 0, so
+    // only pending takes it in, through ton_end; and either value it settles
+    // to is right, because a ton_end registered as gate rose was registered
+    // before the user's logic could see that on-time. pd clears gate_seen,
+    // and gate stays 0 until armed rises, so pd's release is clean.
+    always_ff @(posedge clk or posedge pd)
+        if (pd) gate_seen <= 1'b0;
+        else    gate_seen <= gate;
+
+    assign ton_taken = ton_end & gate & gate_seen;
+
     // Kept ton_end and wake-up request
     // pd sets pending, which replaces any kept ton_end by the request for the
-    // first off-time after wake-up. A ton_end that coincides with trip can
-    // leave pending metastable, which is harmless because hold_done masks it
-    // for the next two edges.
+    // first off-time after wake-up. pending sees gate only through
+    // gate_seen, which is still 0 at an edge that trip straddles, so a trip
+    // cannot leave pending metastable.
     always_ff @(posedge clk or posedge pd)
         if (pd) pending <= 1'b1;
-        else    pending <= !start & (pending | (ton_end & gate));
+        else    pending <= !start & (pending | ton_taken);
 
 endmodule

@@ -51,6 +51,35 @@ def test_bad_slack_report(case, message):
 
 
 # ------------------------------------------------------------------------------
+# Asynchronous path delays
+# ------------------------------------------------------------------------------
+
+def test_routed_delays():
+    assert FLOW.async_delays(CASES / "async_routed.rpt") == {
+        "trip_gate": 4.0481, "trip_rst": 3.7299, "pd_gate": 2.6127, "pd_rst": 5.5517}
+
+
+# The slow corner is worse for some paths and the fast one for others.
+def test_worst_of_each_path():
+    assert FLOW.async_delays(CASES / "async_fast_worse.rpt") == {
+        "trip_gate": 3.5, "trip_rst": 3.0, "pd_gate": 2.25, "pd_rst": 4.0}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("async_garbled.rpt", "unreadable delay"),
+    ("async_no_fast_pd_gate.rpt", "no delay for fast pd_gate"),
+    ("async_untimed.rpt", "no timed path from trip to gate"),
+    ("async_twice.rpt", "fast trip_gate given twice"),
+    ("async_negative.rpt", "delay out of range"),
+    ("slack_routed.rpt", "unreadable line"),
+    ("absent.rpt", "cannot read"),
+])
+def test_bad_delay_report(case, message):
+    with pytest.raises(FLOW.FlowError, match=message):
+        FLOW.async_delays(CASES / case)
+
+
+# ------------------------------------------------------------------------------
 # Route metrics
 # ------------------------------------------------------------------------------
 
@@ -101,17 +130,26 @@ def figures(output):
 
 def test_script_prints_figures(tmp_path):
     result = run_script(tmp_path, SLACK=CASES / "slack_fast_setup.rpt",
+                        ASYNC=CASES / "async_fast_worse.rpt",
                         ROUTE=CASES / "route_dirty.json")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"setup_ns": "3.5000", "hold_ns": "0.2000",
-                                      "violations": "5"}
+                                      "violations": "5",
+                                      "trip_gate_ns": "3.5000", "trip_rst_ns": "3.0000",
+                                      "pd_gate_ns": "2.2500", "pd_rst_ns": "4.0000"}
+
+
+ALL_REPORTS = {"SLACK": CASES / "slack_routed.rpt", "ASYNC": CASES / "async_routed.rpt",
+               "ROUTE": CASES / "route_clean.json"}
 
 
 @pytest.mark.parametrize("reports", [
     {"SLACK": CASES / "slack_routed.rpt"},
     {"ROUTE": CASES / "route_clean.json"},
-    {"SLACK": CASES / "slack_garbled.rpt", "ROUTE": CASES / "route_clean.json"},
-    {"SLACK": CASES / "slack_routed.rpt", "ROUTE": CASES / "route_clean.json", "FAIL": 1},
+    {"SLACK": CASES / "slack_routed.rpt", "ROUTE": CASES / "route_clean.json"},
+    {**ALL_REPORTS, "SLACK": CASES / "slack_garbled.rpt"},
+    {**ALL_REPORTS, "ASYNC": CASES / "async_untimed.rpt"},
+    {**ALL_REPORTS, "FAIL": 1},
 ])
 def test_script_fails_without_figures(tmp_path, reports):
     result = run_script(tmp_path, **reports)
@@ -122,6 +160,6 @@ def test_script_fails_without_figures(tmp_path, reports):
 
 
 def test_stale_reports_cleared(tmp_path):
+    assert run_script(tmp_path, **ALL_REPORTS).returncode == 0
     assert run_script(tmp_path, SLACK=CASES / "slack_routed.rpt",
-                      ROUTE=CASES / "route_clean.json").returncode == 0
-    assert run_script(tmp_path, SLACK=CASES / "slack_routed.rpt").returncode == 1
+                      ROUTE=CASES / "route_clean.json").returncode == 1

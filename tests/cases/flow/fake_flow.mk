@@ -9,4 +9,5 @@ finish:
 	@test -z "$(FAIL)"
 	mkdir -p $(REPORTS) $(LOGS)
 	$(if $(SLACK),cp $(SLACK) $(REPORTS)/6_corner_slack.rpt)
+	$(if $(ASYNC),cp $(ASYNC) $(REPORTS)/6_async_delay.rpt)
 	$(if $(ROUTE),cp $(ROUTE) $(LOGS)/5_2_route.json)

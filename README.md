@@ -81,7 +81,7 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 | vref    | input     | 0.5 V from the chip's reference, 1 kΩ source |
 | pd      | input     | 1 powers the macro down and resets the controller. It must be 1 while vdd rises and until vdd is in range, because the controller has no other reset. |
 | clk     | input     | 20 MHz |
-| ton_end | input     | one-cycle pulse, synchronous to clk, that ends the on-time. A ton_end sampled while gate is 0 is ignored. |
+| ton_end | input     | one-cycle pulse, registered on clk, that ends the on-time. It is ignored unless gate is 1 at the edge that samples it and was 1 at the edge before, where it was registered. |
 | gate    | output    | 1 turns the buck switch on, 0 during the off-time |
 | ready   | output    | 1 once the 28-clock wake-up count after power-down has ended |
 | tmax    | output    | 1 when the last off-time was ended by the 8 µs maximum guard, until the next off-time starts or pd |
