@@ -887,3 +887,14 @@ driver therefore passes pd to the controller 1 ns late, for the 0.42 to
 1.24 ns of that path in the flow's timing. Without that, gate fell as pd
 rose, and the measurement could not see that the pulse started inside an
 on-time.
+
+rst now takes pd the same way (rst is the inverse of off, or pd), so the
+capacitor is held discharged through one gate from pd and no longer waits for
+pd_sync's set and off's clear. The flow still prints the latest pd-to-rst
+path (5.37 ns at the slow corner after the change), which is the one through
+the clear and no longer decides when rst rises, so that figure keeps no row.
+With the change the flow gives a setup slack of 1.35 ns, a hold slack of
+0.194 ns and 4.44 ns from trip to gate at the slow corner, the controller
+bench passes its 627 checks on the RTL and the routed netlist, and ctrlcase
+counts no short on-time (``signoff sim signoff/weimod.toml flow ctrl
+ctrlcase``).

@@ -80,10 +80,12 @@ module weimod_ctrl #(
     // pd forces gate low through the gate itself, not through a flop's
     // clear, and armed, which pd clears, holds it low once pd has fallen.
     // So gate cannot pulse at power-down, whichever of armed and off clears
-    // first (design notes, 31).
+    // first (design notes, 31). rst takes pd the same way, so the capacitor
+    // is held discharged within the 5 ns bound and not only once pd_sync's
+    // set has cleared off.
     assign idle     = !off;
     assign gate     = idle & armed & !pd;
-    assign rst      = !off;
+    assign rst      = !off | pd;
     assign start    = idle & hold_done & !trip_sync & (ready | wake_end) & (pending | ton_taken);
     assign off_next = (off & !timeout) | start;
 
