@@ -563,7 +563,8 @@ taken over an hour a corner and CI could not finish in 30 minutes.
 
 The whole-circuit benches (wake, loop, topsweep, pdpulse) now run the
 controller's routed netlist in Icarus through ngspice's d_cosim, each cell
-with the kit's functional model and 1 ns of delay (``mk/ctrl.mk``,
+with the kit's functional model, which gives each flip-flop 1 ns of delay
+and the gates none (``mk/ctrl.mk``,
 ``rtl/weimod_ctrl_cosim.sv``). Its inputs are loaded by one kit cell input
 each, and its outputs leave through kit buffers, so rst reaches the core with
 a cell's own edge. The wake bench at tt now takes 51 s, the topsweep 108 s of

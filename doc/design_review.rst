@@ -303,7 +303,8 @@ named.
        corner.
      - high
      - The routed netlist runs in Icarus through ngspice's d_cosim, each
-       cell with the kit's functional model and 1 ns of delay, with kit
+       cell with the kit's functional model (1 ns for each flip-flop, no
+       gate delay), with kit
        cells at its pins (design notes, 20).
      - CI's wall time, recorded in the README; the wake, loop, topsweep and
        pdpulse rows at every corner.

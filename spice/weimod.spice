@@ -14,7 +14,7 @@ xlpd   pd      vss vss vdd vdd pd_b      sky130_fd_sc_hd__inv_1
 
 * controller logic
 * The routed netlist runs in Icarus, each cell with the kit's functional
-* model and 1 ns of delay. Its outputs leave through kit buffers, so that
+* model, 1 ns for each flip-flop and no gate delay. Its outputs leave through kit buffers, so that
 * rst reaches the core with a cell's own edge and drive.
 ain   [clk ton_end trip pd] [clk_d ton_end_d trip_d pd_d] weimod_logic_in
 alog  [clk_d ton_end_d trip_d pd_d] [gate_d rst_d ready_d tmax_d] weimod_ctrl_logic

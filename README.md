@@ -46,8 +46,8 @@ xschem. The levels above are hand-written SPICE in `spice/`. The controller
 is `rtl/weimod_ctrl.sv`, placed and routed on sky130_fd_sc_hd by the kit's
 stock OpenROAD flow (`flow/run_flow.py`). The whole-circuit benches run its
 routed netlist in Icarus through ngspice's d_cosim, each cell with the kit's
-functional model and 1 ns of delay, with kit cells at its pins (design notes,
-20). The real-number model of the core is `model/weimod_core.sv`.
+functional model, in which each flip-flop has 1 ns of delay and the gates
+none, with kit cells at its pins (design notes, 20). The real-number model of the core is `model/weimod_core.sv`.
 
 Four cells of the core are drawn, each by one short Magic Tcl script in
 `layout/` that places the kit's own devices with `magic::gencell` and wires

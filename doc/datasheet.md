@@ -312,7 +312,7 @@ should be read with them.
   wire resistance, and no antenna or density check was run beyond
   signoff's DRC of each cell.
 - In the whole-circuit benches the controller is its routed netlist in
-  Icarus with 1 ns per cell, so the flip-flops' analog behaviour and the
+  Icarus with 1 ns per flip-flop and no gate delay, so the flip-flops' analog behaviour and the
   real trip-to-gate delay are not simulated there. The flow's static timing
   does not time paths through a flop's asynchronous set or clear. A separate
   OpenSTA session on the routed design gave 2.38 ns from trip to gate at the
