@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model_run.py  Model bench: block runs, Icarus model, transistor search
+# model_run.py  Model bench: block runs, Icarus model, transistor sweep
 # ==============================================================================
 
 import argparse
@@ -15,18 +15,33 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parent.parent
 MODEL     = ROOT / "model" / "weimod_core.sv"
 HARNESS   = ROOT / "benches" / "model_sweep.sv"
+CORE      = ROOT / "spice" / "weimod_core.spice"
+BLOCKS    = "model_blocks.spice"
+RAMP_CORE = "weimod_core_ramp.spice"
 
-JOBS        = 3
-VREF        = 0.5
-HOLD_LEVEL  = 300e-9
-RST_FALL    = 300e-9
-RUN_MARGIN  = 1.3
-MAX_STEP    = 1e-9
-SWEEP_STEP  = 1e-3
-SEARCH_RUNS = 3
+JOBS          = int(os.environ.get("MODEL_JOBS", "3"))
+VREF          = 0.5
+RST_FALL      = 300e-9
+RUN_MARGIN    = 1.3
+MAX_STEP      = 1e-9
+SWEEP_STEP    = 1e-3
+SEARCH_RUNS   = 3
 DROP_FRACTION = 1e-3
-TARGETS     = (("dv300_mv", "300ns", 300e-9), ("dv1u_mv", "1us", 1e-6), ("dv2u5_mv", "2u5s", 2.5e-6))
-PROBES      = (("dt015_pct", 0.15), ("dt110_pct", 1.1))
+TARGETS       = (("dv300_mv", "300ns", 300e-9), ("dv1u_mv", "1us", 1e-6), ("dv2u5_mv", "2u5s", 2.5e-6))
+PROBES        = (("dt015_pct", 0.15), ("dt110_pct", 1.1))
+
+# Block runs
+RAMP_LEVELS  = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5)
+SLOPE_WINDOW = 0.02
+SLOPE_FLOOR  = 0.03
+FREE_RUNS    = (("floor", 0.0, 500e-9), ("plateau", None, 9e-6))
+DELAY_SLOPES = tuple(0.05e6 * 2 ** k for k in range(8))
+DELAY_AFTER  = 400e-9
+BLOCK_PARTS  = 2
+
+# Transistor sweep, the sweep bench's 10 mV levels
+SWEEP_LEVELS = tuple(round(0.15 + 0.01 * k, 6) for k in range(96))
+SWEEP_PARTS  = 3
 
 # ngspice can end with status 0 after an error, an aborted analysis or a
 # control command it refused, so its log is read as well.
@@ -34,9 +49,8 @@ FAILURES  = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|too 
                        r"|unknown (command|parameter|subcircuit)|no such (vector|device)|not found",
                        re.IGNORECASE | re.MULTILINE)
 
-# alter takes at most about 1000 words, so a staircase is cut into parts.
 TABLE_PARTS = 3
-MAX_WORDS   = 800
+TABLE_RUN   = 20e-9
 
 
 def load(path):
@@ -75,14 +89,33 @@ def table_levels(vdd):
     return levels
 
 
-def staircase(levels, hold):
-    """PWL points of a VCTRL staircase, 1 ns edges, each level held for hold."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        edge = index * hold
-        points += [(edge, levels[index - 1]), (edge + 1e-9, levels[index])]
-    points.append((len(levels) * hold, levels[-1]))
-    return points
+# ==============================================================================
+# Core netlist
+# ==============================================================================
+
+def ramp_core(path=CORE):
+    """weimod_core from its own file as weimod_core_ramp, the ramp a ninth pin."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise RunError(f"cannot read {path}: {exc.strerror}") from None
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().split()[:2] == [".subckt", "weimod_core"]]
+    if len(heads) != 1:
+        raise RunError(f"{path}: {len(heads)} definitions of weimod_core, expected one")
+    head = heads[0]
+    ends = [index for index in range(head + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise RunError(f"{path}: weimod_core has no .ends")
+    if head + 1 < len(lines) and lines[head + 1].startswith("+"):
+        raise RunError(f"{path}: the pins of weimod_core run over two lines")
+    pins = lines[head].split()[2:]
+    body = lines[head + 1:ends[0]]
+    nodes = {field.lower() for line in body if line[:1].lower() in "xcrmv" for field in line.split()[1:]}
+    if "ramp" in (pin.lower() for pin in pins) or "ramp" not in nodes:
+        raise RunError(f"{path}: weimod_core has no inner node ramp")
+    return [f"* weimod_core of {path}, ramp brought out",
+            f".subckt weimod_core_ramp {' '.join(pins)} ramp"] + body + [".ends weimod_core_ramp"]
 
 
 # ==============================================================================
@@ -119,6 +152,8 @@ def circuit(name):
 def deck(title, name, control, found, params="vc=0 trst=10u"):
     lines = [f"* {title}", f".param vdd=1.8 {params}"]
     lines += circuit(name)
+    if name == BLOCKS:
+        lines.append(f".include {Path(found['SIGNOFF_DIR']) / RAMP_CORE}")
     lines += [f".include {found[key]}" for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "STD_CELLS")]
     lines += [".csparam half={vdd/2}", ".control", "set num_threads=1"]
     lines += control
@@ -131,14 +166,22 @@ def pwl_vector(points):
     return f"[ {values} ]"
 
 
+# Each level gets a short transient from its own operating point, with the
+# ramp held by vramp, because near full diversion the current settles over
+# microseconds and a staircase of levels would lag behind it.
 def table_control(levels, result):
-    if 4 * len(levels) > MAX_WORDS:
-        raise RunError(f"{len(levels)} levels are too many for one staircase")
-    stop = len(levels) * HOLD_LEVEL
-    return ["save v(vctrl) i(vhold)",
-            f"alter @vvctrl[pwl] = {pwl_vector(staircase(levels, HOLD_LEVEL))}",
-            f"tran 1n {stop:.9g} 0 20n",
-            f"wrdata {result} i(vhold)"]
+    lines = ["save i(vramp)"]
+    for index, ramp in enumerate(RAMP_LEVELS):
+        lines += [f"alter @vramp[pwl] = {pwl_vector([(0, ramp), (1, ramp)])}",
+                  f"echo \"# vctrl amps, ramp at {ramp:.3f} V\" > {result}_{index}.txt"]
+        for level in levels:
+            lines += [f"alter vvctrl dc = {level:.6f}",
+                      f"tran 1n {TABLE_RUN:.3g} 0 {TABLE_RUN / 4:.3g}",
+                      "let amps = -1",
+                      f"meas tran amps find i(vramp) at={TABLE_RUN:.3g}",
+                      f"echo \"{level:.6f} $&amps\" >> {result}_{index}.txt",
+                      "destroy all"]
+    return lines
 
 
 def measures(names):
@@ -148,36 +191,88 @@ def measures(names):
     return lines
 
 
-# One transient per level. Every measure is set to -1 first, because a failed
-# measure keeps its old value.
-def timing_control(runs, result, edges, vdd):
-    lines = [f"save v(rst) v(trip){' v(ramp)' if edges == 'ramp' else ''}",
-             f"echo \"# vctrl {' '.join(name for name, _ in EDGES[edges])}\" > {result}"]
-    for level, stop, reset in runs:
-        lines += [f"alter vvctrl dc = {level:.6f}"]
-        if edges == "ramp":
-            lines += ["alter @vrst[pwl] = " + pwl_vector([(0, vdd), (RST_FALL, vdd), (RST_FALL + 1e-9, 0),
-                                                          (reset, 0), (reset + 1e-9, vdd)])]
-        lines += [f"tran 0.2n {stop:.9g} 0 {MAX_STEP:.3g}"]
-        lines += measures(EDGES[edges])
-        values = " ".join(f"$&{name}" for name, _ in EDGES[edges])
-        lines += [f"echo \"{level:.6f} {values}\" >> {result}", "destroy all"]
-    return lines
-
-
 EDGES = {
     "core": (("rst_fall", "when v(rst)=$&half fall=1"),
              ("trip_rise", "when v(trip)=$&half rise=1")),
-    "ramp": (("rst_fall", "when v(rst)=$&half fall=1"),
-             ("ramp_cross", f"when v(ramp)={VREF} rise=1"),
+    "free": (("rst_fall", "when v(rst)=$&half fall=1"),
              ("trip_rise", "when v(trip)=$&half rise=1"),
              ("rst_rise", "when v(rst)=$&half rise=1"),
              ("trip_fall", "when v(trip)=$&half fall=1")),
+    "delay": (("trip_rise", "when v(trip)=$&half rise=1"),),
 }
+
+
+# One transient per level. Every measure is set to -1 first, because a failed
+# measure keeps its old value.
+def timing_control(runs, result, edges):
+    lines = [f"save v(rst) v(trip){' v(xdut.ramp)' if edges == 'free' else ''}",
+             f"echo \"# vctrl {' '.join(name for name, _ in EDGES[edges])}\" > {result}"]
+    for index, (level, stop, ramp_pwl) in enumerate(runs):
+        if edges == "delay":
+            lines += [f"alter @vramp[pwl] = {pwl_vector(ramp_pwl)}"]
+        else:
+            lines += [f"alter vvctrl dc = {level:.6f}"]
+        if edges == "free":
+            lines += [f"alter @vrst[pwl] = {pwl_vector(ramp_pwl)}"]
+        lines += [f"tran 0.2n {stop:.9g} 0 {MAX_STEP:.3g}"]
+        lines += measures(EDGES[edges])
+        values = " ".join(f"$&{name}" for name, _ in EDGES[edges])
+        label = f"{level:.6e}" if edges == "delay" else f"{level:.6f}"
+        lines += [f"echo \"{label} {values}\" >> {result}"]
+        if edges == "free":
+            lines += [f"wrdata {Path(result).stem}_{index}.txt v(xdut.ramp)"]
+        lines += ["destroy all"]
+    return lines
 
 
 def run_length(expected):
     return RST_FALL + RUN_MARGIN * expected + 200e-9
+
+
+# The reset rises again after the trip, so that the fall of trip is seen.
+def free_decks(found):
+    vdd = found["vdd"]
+    runs = []
+    for _, level, expected in FREE_RUNS:
+        rise = RST_FALL + expected
+        reset = [(0, vdd), (RST_FALL, vdd), (RST_FALL + 1e-9, 0), (rise, 0), (rise + 1e-9, vdd)]
+        runs.append((vdd if level is None else level, rise + 100e-9, reset))
+    return [("free", deck("free: weimod_core, free ramp at the ends of the VCTRL range",
+                          "model_core.spice", timing_control(runs, "free.txt", "free"), found))]
+
+
+def delay_ramp(slope, vdd):
+    top = min(VREF + slope * DELAY_AFTER, vdd)
+    return [(0, 0.0), (RST_FALL, 0.0), (RST_FALL + top / slope, top)]
+
+
+def delay_decks(found):
+    runs = [(slope, RST_FALL + VREF / slope + DELAY_AFTER, delay_ramp(slope, found["vdd"]))
+            for slope in DELAY_SLOPES]
+    decks = []
+    for index, part in enumerate(balanced(runs, lambda run: run[1], BLOCK_PARTS), 1):
+        decks.append((f"delay_{index}",
+                      deck(f"delay_{index}: comparator and driver delay, ramp driven at fixed slopes",
+                           BLOCKS, timing_control(part, f"delay_{index}.txt", "delay"),
+                           found)))
+    return decks
+
+
+def core_deck(found, name, levels, expected):
+    runs = [(level, run_length(expected[level]), None) for level in levels]
+    return (name, deck(f"{name}: weimod_core off-time", "model_core.spice",
+                       timing_control(runs, f"{name}.txt", "core"), found))
+
+
+def balanced(items, cost, parts):
+    """items in parts of near equal total cost, each part in the items' order."""
+    bins = [[] for _ in range(min(parts, len(items)))]
+    totals = [0.0] * len(bins)
+    for item in sorted(items, key=cost, reverse=True):
+        index = totals.index(min(totals))
+        bins[index].append(item)
+        totals[index] += cost(item)
+    return [sorted(part, key=items.index) for part in bins]
 
 
 # ==============================================================================
@@ -191,11 +286,14 @@ def run_decks(decks, folder):
         (folder / f"{name}.sp").write_text(text)
         jobs.append((folder / f"{name}.sp", folder / f"{name}.log"))
     problems = []
-    for (deck, log), (status, _) in zip(jobs, RUNS.run_decks(jobs, folder, JOBS)):
-        problems += [f"{deck.stem}: {problem}, see {log.name}"
+    seconds = 0.0
+    for (deck_path, log), (status, cpu) in zip(jobs, RUNS.run_decks(jobs, folder, JOBS)):
+        seconds += cpu
+        problems += [f"{deck_path.stem}: {problem}, see {log.name}"
                      for problem in RUNS.log_problems(log, status, FAILURES)]
     if problems:
         raise RunError("; ".join(problems))
+    return seconds
 
 
 # ==============================================================================
@@ -218,6 +316,8 @@ def read_numbers(path, columns):
             raise RunError(f"{path}:{number}: cannot parse '{text[:60]}'") from None
         if len(values) != columns:
             raise RunError(f"{path}:{number}: expected {columns} columns, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise RunError(f"{path}:{number}: not a number in '{text[:60]}'")
         rows.append(values)
     if not rows:
         raise RunError(f"{path}: no data")
@@ -241,22 +341,21 @@ def interpolate(xs, ys, x):
     return ys[low] + fraction * (ys[high] - ys[low])
 
 
-# The staircase is sampled 10 ns before each step, where the level has settled.
-def current_table(path, levels, hold=HOLD_LEVEL):
+def current_column(path, levels):
     rows = read_numbers(path, 2)
-    times = [row[0] for row in rows]
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise RunError(f"{path}: time runs backwards")
-    table = []
-    for index, level in enumerate(levels):
-        at = (index + 1) * hold - 10e-9
-        if at > times[-1]:
-            raise RunError(f"{path}: stops at {times[-1] * 1e6:.3f} us, before level {level:.3f} V")
-        amps = interpolate(times, [row[1] for row in rows], at)
+    found = [round(row[0], 6) for row in rows]
+    if found != [round(level, 6) for level in levels]:
+        raise RunError(f"{path}: {len(rows)} levels, not the {len(levels)} asked for")
+    for level, amps in rows:
         if not amps > 0:
             raise RunError(f"{path}: no charge current at {level:.3f} V ({amps:.3g} A)")
-        table.append((level, amps))
-    return table
+    return [amps for _, amps in rows]
+
+
+def current_table(stem, levels, ramp_levels=RAMP_LEVELS):
+    """Rows (vctrl, [amps at each ramp level]) from the files stem_K.txt."""
+    columns = [current_column(f"{stem}_{index}.txt", levels) for index in range(len(ramp_levels))]
+    return [(level, [column[row] for column in columns]) for row, level in enumerate(levels)]
 
 
 def timing_rows(path, edges):
@@ -267,31 +366,92 @@ def timing_rows(path, edges):
         found = dict(zip(names, row[1:]))
         missing = [name for name, value in found.items() if value < 0]
         if missing:
-            raise RunError(f"{path}: at {row[0]:.4f} V no {', '.join(missing)}")
+            raise RunError(f"{path}: at {row[0]:.4g} no {', '.join(missing)}")
         results.append((row[0], found))
     return results
 
 
-def charge_at(table, level):
-    return interpolate([volts for volts, _ in table], [amps for _, amps in table], level)
+def currents_at(table, vctrl):
+    """Charge current at each ramp level, at one VCTRL."""
+    volts = [row[0] for row in table]
+    return [interpolate(volts, [row[1][k] for row in table], vctrl) for k in range(len(table[0][1]))]
 
 
-def fit_ramp(points):
-    """Least-squares C and start delay from (current, time to vref) pairs."""
-    if len(points) < 2:
-        raise RunError("the ramp fit needs two runs or more")
-    xs = [VREF / amps for amps, _ in points]
-    ys = [time for _, time in points]
-    mean_x = sum(xs) / len(xs)
-    mean_y = sum(ys) / len(ys)
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread <= 0:
-        raise RunError("the ramp runs share one current")
-    capacitance = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    start = mean_y - capacitance * mean_x
-    if not capacitance > 0:
-        raise RunError(f"the ramp fit gives C = {capacitance:.3g} F")
-    return capacitance, start
+def rising_time(wave, level):
+    """First time a rising waveform (time, value) reaches level."""
+    for (time, value), (next_time, next_value) in zip(wave, wave[1:]):
+        if value < level <= next_value:
+            return time + (level - value) / (next_value - value) * (next_time - time)
+    raise RunError(f"the ramp never reaches {level:.3f} V")
+
+
+def capacitance(wave, levels, amps):
+    """Ramp capacitance at each level from a free ramp and its charge current.
+
+    The slope is taken over SLOPE_WINDOW each side of a level, no lower than
+    SLOPE_FLOOR, where the reset device has let go."""
+    farads = []
+    for level in levels:
+        low = max(level - SLOPE_WINDOW, SLOPE_FLOOR)
+        high = low + 2 * SLOPE_WINDOW
+        middle = 0.5 * (low + high)
+        current = interpolate(list(levels), amps, min(max(middle, levels[0]), levels[-1]))
+        span = rising_time(wave, high) - rising_time(wave, low)
+        if not span > 0:
+            raise RunError(f"the ramp does not rise through {low:.3f} .. {high:.3f} V")
+        farads.append(current * span / (high - low))
+    return farads
+
+
+def piece_value(levels, values, volts):
+    return interpolate(list(levels), values, min(max(volts, levels[0]), levels[-1]))
+
+
+def ramp_time(levels, farads, amps, first, last, intervals=64):
+    """Time for C dV/dt = I to take the ramp from first to last, Simpson's rule
+    on each piece between levels, C and I held beyond the ends."""
+    edges = sorted({first, last, *[level for level in levels if first < level < last]})
+    total = 0.0
+    for low, high in zip(edges, edges[1:]):
+        width = (high - low) / intervals
+        for k in range(intervals + 1):
+            volts = low + k * width
+            current = piece_value(levels, amps, volts)
+            if not current > 0:
+                raise RunError(f"no charge current at {volts:.3f} V on the ramp")
+            weight = 1 if k in (0, intervals) else (4 if k % 2 else 2)
+            total += weight * piece_value(levels, farads, volts) / current * width / 3
+    return total
+
+
+# Each free run gives offset = t_d + q/I(0) between its ramp and the model's
+# ramp from 0 V: t_d is the start delay and q the charge that the ramp lacks
+# at its start. Two runs of different current give both.
+def start_of(runs, levels, farads, probes=(0.1, 0.2, 0.3, 0.4)):
+    """(start delay, start volts) from [(rst_fall, wave, amps)] of two free runs."""
+    offsets = []
+    for rst_fall, wave, amps in runs:
+        values = [rising_time(wave, probe) - rst_fall - ramp_time(levels, farads, amps, 0.0, probe)
+                  for probe in probes]
+        offsets.append((sum(values) / len(values), amps[0]))
+    (fast, fast_amps), (slow, slow_amps) = offsets
+    if abs(1 / slow_amps - 1 / fast_amps) <= 0:
+        raise RunError("the free runs share one current")
+    charge = (slow - fast) / (1 / slow_amps - 1 / fast_amps)
+    delay = fast - charge / fast_amps
+    return delay, -charge / farads[0]
+
+
+def delays_of(paths):
+    """(slope, delay) from the delay runs, the ramp crossing vref at RST_FALL + VREF/slope."""
+    delays = []
+    for path in paths:
+        for slope, edges in timing_rows(path, "delay"):
+            delays.append((slope, edges["trip_rise"] - RST_FALL - VREF / slope))
+    delays.sort()
+    if any(not delay > 0 for _, delay in delays):
+        raise RunError(f"a trip before the ramp reaches vref: {delays}")
+    return delays
 
 
 def secant_step(points, target, gradient):
@@ -357,18 +517,34 @@ def summary(sweep):
             "t110_us": at_level(trips, 1.1) * 1e6}
 
 
+def worst_error(model, transistors):
+    """(error %, vctrl) of the largest relative off-time difference."""
+    if not transistors:
+        raise RunError("no transistor sweep points")
+    worst = None
+    for volts, toff in transistors:
+        if not toff > 0:
+            raise RunError(f"no transistor off-time at {volts:.3f} V")
+        error = abs(at_level(model, volts) - toff) / toff * 100
+        if worst is None or error > worst[0]:
+            worst = (error, volts)
+    return worst
+
+
 # ==============================================================================
-# Model table and Icarus runs
+# Model parameters and Icarus runs
 # ==============================================================================
 
-def write_params(path, capacitance, start, trip_fall, delays, table):
-    lines = ["# weimod_core_model parameters, from the model bench's block runs",
-             f"vref        {VREF:.6g}",
-             f"capacitance {capacitance:.6e}",
-             f"start_delay {start:.6e}",
-             f"trip_fall   {trip_fall:.6e}"]
-    lines += [f"delay       {slope:.6e} {delay:.6e}" for slope, delay in sorted(delays)]
-    lines += [f"current     {volts:.6f} {amps:.6e}" for volts, amps in table]
+SCALARS = ("vref", "start_delay", "start_volts", "trip_fall")
+
+
+def write_params(path, params):
+    lines = ["# weimod_core_model parameters, from the model bench's block runs"]
+    lines += [f"{key:<11} {params[key]:.6e}" for key in SCALARS]
+    lines += [f"level       {volts:.6f} {farads:.6e}" for volts, farads in params["level"]]
+    lines += [f"delay       {slope:.6e} {delay:.6e}" for slope, delay in sorted(params["delay"])]
+    lines += [f"current     {volts:.6f} " + " ".join(f"{amps:.6e}" for amps in row)
+              for volts, row in params["current"]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -398,89 +574,95 @@ def run_model(folder, params, vdd, name):
 # Bench
 # ==============================================================================
 
-# The reset rises again after the trip, so that the fall of trip is seen.
-def ramp_runs(found, name, levels, expected):
-    runs = [(level, run_length(expected[level]) + 100e-9, run_length(expected[level]))
-            for level in levels]
-    return (name, deck(f"{name}: ramp node, blocks wired as the core", "model_ramp.spice",
-                       timing_control(runs, f"{name}.txt", "ramp", found["vdd"]), found))
-
-
-def core_runs(found, name, levels, expected):
-    runs = [(level, run_length(expected[level]), 0) for level in levels]
-    return (name, deck(f"{name}: weimod_core off-time", "model_core.spice",
-                       timing_control(runs, f"{name}.txt", "core", found["vdd"]), found))
-
-
 def off_times(path):
     return {level: found["trip_rise"] - found["rst_fall"] for level, found in timing_rows(path, "core")}
+
+
+def block_params(found, folder):
+    """Model parameters from the current, free ramp and delay runs."""
+    vdd = found["vdd"]
+    levels = table_levels(vdd)
+    size = -(-len(levels) // TABLE_PARTS)
+    parts = [levels[start:start + size] for start in range(0, len(levels), size)]
+    decks = [(f"table_{index}",
+              deck(f"table_{index}: charge current against VCTRL, ramp held at each level",
+                   BLOCKS, table_control(part, f"table_{index}"), found))
+             for index, part in enumerate(parts, 1)]
+    decks += free_decks(found) + delay_decks(found)
+    seconds = run_decks(decks, folder)
+
+    # current table
+    table = []
+    for index, part in enumerate(parts, 1):
+        table += current_table(folder / f"table_{index}", part)
+
+    # capacitance and start from the free ramps
+    free = []
+    for index, (level, edges) in enumerate(timing_rows(folder / "free.txt", "free")):
+        wave = [tuple(row) for row in read_numbers(folder / f"free_{index}.txt", 2)]
+        if not edges["rst_fall"] < edges["trip_rise"] < edges["rst_rise"]:
+            raise RunError(f"free run at {level:.3f} V: no trip before the reset rises")
+        free.append((level, edges, wave, currents_at(table, level)))
+    _, floor_edges, floor_wave, floor_amps = free[0]
+    farads = capacitance(floor_wave, RAMP_LEVELS, floor_amps)
+    start_delay, start_volts = start_of([(edges["rst_fall"], wave, amps) for _, edges, wave, amps in free],
+                                        RAMP_LEVELS, farads)
+
+    delays = delays_of([folder / f"delay_{index}.txt" for index in range(1, BLOCK_PARTS + 1)])
+    params = {"vref": VREF, "start_delay": start_delay, "start_volts": start_volts,
+              "trip_fall": floor_edges["trip_fall"] - floor_edges["rst_rise"],
+              "level": list(zip(RAMP_LEVELS, farads)), "delay": delays, "current": table}
+    return params, seconds
 
 
 def bench(found):
     folder = Path(found["SIGNOFF_DIR"])
     vdd = found["vdd"]
+    (folder / RAMP_CORE).write_text("\n".join(ramp_core()) + "\n")
 
-    # current table and the two ends of the ramp
-    levels = table_levels(vdd)
-    size = -(-len(levels) // TABLE_PARTS)
-    parts = [levels[start:start + size] for start in range(0, len(levels), size)]
-    guess = {0.15: 200e-9, 1.1: 6e-6}
-    decks = [(f"table_{index}", deck(f"table_{index}: charge current, ramp held at 0.25 V",
-                                     "model_table.spice",
-                                     table_control(part, f"table_{index}.txt"), found))
-             for index, part in enumerate(parts, 1)]
-    decks.append(ramp_runs(found, "ramp_ends", (0.15, 1.1), guess))
-    run_decks(decks, folder)
-    table = []
-    for index, part in enumerate(parts, 1):
-        table += current_table(folder / f"table_{index}.txt", part)
-
-    ramps = dict(timing_rows(folder / "ramp_ends.txt", "ramp"))
-    trip_fall = ramps[0.15]["trip_fall"] - ramps[0.15]["rst_rise"]
-
-    def characterise(name):
-        points = [(charge_at(table, level), edges["ramp_cross"] - edges["rst_fall"])
-                  for level, edges in ramps.items()]
-        capacitance, start = fit_ramp(points)
-        delays = [(charge_at(table, level) / capacitance, edges["trip_rise"] - edges["ramp_cross"])
-                  for level, edges in ramps.items()]
-        params = folder / f"{name}.params"
-        write_params(params, capacitance, start, trip_fall, delays, table)
-        return capacitance, start, delays, params
-
-    # slopes of the three target points, found on a first model
-    _, _, _, params = characterise("first")
-    sweep = run_model(folder, params, vdd, "first_sweep")
-    guesses = {name: round(crossing(sweep, target), 6) for name, _, target in TARGETS}
-    expected = {**{guesses[name]: target for name, _, target in TARGETS}, 0.15: 200e-9, 1.1: 6e-6}
-    decks = []
-    for name, label, _ in TARGETS:
-        decks.append(ramp_runs(found, f"ramp_{label}", (guesses[name],), expected))
-    decks.append(core_runs(found, "core_1", [guesses[name] for name, _, _ in TARGETS] + [0.15, 1.1],
-                           expected))
-    run_decks(decks, folder)
-    for _, label, _ in TARGETS:
-        ramps.update(timing_rows(folder / f"ramp_{label}.txt", "ramp"))
-    core = off_times(folder / "core_1.txt")
-
-    # final model
-    capacitance, start, delays, params = characterise("weimod_core_model")
-    sweep = run_model(folder, params, vdd, "model_sweep")
+    # model from the block runs
+    params, seconds = block_params(found, folder)
+    params_path = folder / "weimod_core_model.params"
+    write_params(params_path, params)
+    sweep = run_model(folder, params_path, vdd, "model_sweep")
     model_volts = {name: crossing(sweep, target) for name, _, target in TARGETS}
 
+    # transistor sweep and the first search runs
+    guesses = {name: round(model_volts[name], 6) for name, _, _ in TARGETS}
+    expected = {level: at_level(sweep, level) for level in SWEEP_LEVELS}
+    expected.update({guesses[name]: target for name, _, target in TARGETS})
+    parts = balanced(list(SWEEP_LEVELS), lambda level: expected[level], SWEEP_PARTS)
+    decks = [core_deck(found, f"sweep_{index}", part, expected) for index, part in enumerate(parts, 1)]
+    decks.append(core_deck(found, "search_1", list(guesses.values()), expected))
+    seconds += run_decks(decks, folder)
+    transistors = {}
+    for index in range(1, len(parts) + 1):
+        transistors.update(off_times(folder / f"sweep_{index}.txt"))
+    first = off_times(folder / "search_1.txt")
+
     # transistor search, a fixed count of runs per target
-    searched = {name: [(guesses[name], core[guesses[name]])] for name, _, _ in TARGETS}
+    searched = {name: [(guesses[name], first[guesses[name]])] for name, _, _ in TARGETS}
     for round_number in range(2, SEARCH_RUNS + 1):
         steps = {}
         for name, _, target in TARGETS:
             gradient = gradient_at(sweep, min(max(searched[name][-1][0], 0.0), vdd - SWEEP_STEP))
             steps[name] = round(secant_step(searched[name], target, gradient), 6)
-        expected = {level: target for (name, _, target) in TARGETS for level in [steps[name]]}
-        run_decks([core_runs(found, f"core_{round_number}_{label}", [steps[name]], expected)
-                   for name, label, _ in TARGETS], folder)
+        expected = {steps[name]: target for name, _, target in TARGETS}
+        seconds += run_decks([core_deck(found, f"search_{round_number}_{label}", [steps[name]], expected)
+                              for name, label, _ in TARGETS], folder)
         for name, label, _ in TARGETS:
-            result = off_times(folder / f"core_{round_number}_{label}.txt")
-            searched[name] += list(result.items())
+            searched[name] += list(off_times(folder / f"search_{round_number}_{label}.txt").items())
+
+    # report
+    for volts, farads in params["level"]:
+        print(f"# ramp capacitance {farads * 1e12:.4f} pF at {volts:.2f} V")
+    for slope, delay in params["delay"]:
+        print(f"# delay {delay * 1e9:.2f} ns at {slope * 1e-6:.4f} V/us")
+    print(f"c_vref_pf = {params['level'][-1][1] * 1e12:.4f}")
+    print(f"start_delay_ns = {params['start_delay'] * 1e9:.3f}")
+    print(f"start_mv = {params['start_volts'] * 1e3:.3f}")
+    for name, value in summary(sweep).items():
+        print(f"model_{name} = {value:.4g}")
 
     figures = {}
     for name, label, target in TARGETS:
@@ -490,19 +672,24 @@ def bench(found):
               f"({', '.join(f'{v:.5f} V {t * 1e9:.2f} ns' for v, t in searched[name])})")
     for name, level in PROBES:
         model_toff = at_level(sweep, level)
-        figures[name] = abs(model_toff - core[level]) / core[level] * 100
-        print(f"# {level:.2f} V: model {model_toff * 1e9:.2f} ns, transistors {core[level] * 1e9:.2f} ns")
+        figures[name] = abs(model_toff - transistors[level]) / transistors[level] * 100
+        print(f"# {level:.2f} V: model {model_toff * 1e9:.2f} ns, "
+              f"transistors {transistors[level] * 1e9:.2f} ns")
 
-    print(f"c_eff_pf = {capacitance * 1e12:.4f}")
-    print(f"start_delay_ns = {start * 1e9:.3f}")
-    for slope, delay in sorted(delays):
-        print(f"# delay {delay * 1e9:.2f} ns at {slope * 1e-6:.4f} V/us")
-    for name, value in summary(sweep).items():
-        print(f"model_{name} = {value:.4g}")
+    compared = sorted(transistors.items())
+    with open(folder / "sweep_compare.txt", "w") as handle:
+        handle.write("# vctrl transistors_s model_s error_pct\n")
+        for volts, toff in compared:
+            model_toff = at_level(sweep, volts)
+            handle.write(f"{volts:.3f} {toff:.6e} {model_toff:.6e} {(model_toff - toff) / toff * 100:+.4f}\n")
+    error, where = worst_error(sweep, compared)
     for name, _, _ in TARGETS:
         print(f"{name} = {figures[name]:.4f}")
     for name, _ in PROBES:
         print(f"{name} = {figures[name]:.4f}")
+    print(f"sweep_err_pct = {error:.4f}")
+    print(f"sweep_err_vctrl = {where:.3f}")
+    print(f"# ngspice CPU {seconds:.0f} s")
 
 
 # ==============================================================================
@@ -510,32 +697,36 @@ def bench(found):
 # ==============================================================================
 
 def read_params(path):
-    """Parameters, delays and current table of a model parameter file."""
+    """Parameters, ramp levels, delays and current table of a parameter file."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as exc:
         raise RunError(f"cannot read {path}: {exc.strerror}") from None
-    params = {"delay": [], "current": []}
+    params = {"level": [], "delay": [], "current": []}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or fields[0] == "#":
             continue
         key = fields[0]
-        width = 2 if key in ("delay", "current") else 1
-        if key not in ("vref", "capacitance", "start_delay", "trip_fall", "delay", "current"):
+        if key not in (*SCALARS, "level", "delay", "current"):
             raise RunError(f"{path}:{number}: unknown key '{key}'")
         try:
             values = [float(field) for field in fields[1:]]
         except ValueError:
             raise RunError(f"{path}:{number}: cannot parse '{line.strip()[:60]}'") from None
+        if key == "current" and params["current"] == [] and not params["level"]:
+            raise RunError(f"{path}:{number}: current before the ramp levels")
+        width = {"level": 2, "delay": 2, "current": 1 + len(params["level"])}.get(key, 1)
         if len(values) != width:
             raise RunError(f"{path}:{number}: {key} takes {width} values, found {len(values)}")
-        if width == 2:
+        if key == "current":
+            params["current"].append((values[0], values[1:]))
+        elif key in ("level", "delay"):
             params[key].append(tuple(values))
         else:
             params[key] = values[0]
-    missing = [key for key in ("vref", "capacitance", "start_delay", "trip_fall") if key not in params]
-    if missing or len(params["current"]) < 2 or not params["delay"]:
+    missing = [key for key in SCALARS if key not in params]
+    if missing or len(params["current"]) < 2 or not params["delay"] or not params["level"]:
         raise RunError(f"{path}: incomplete, missing {', '.join(missing) or 'table rows'}")
     return params
 
@@ -548,16 +739,15 @@ TYPICAL_GRID  = 2
 # Points of the 1 mV part are kept every 2 mV, where linear interpolation
 # moves the VCTRL of an off-time by a few microvolts.
 def typical_function(params):
-    lines = ["    function automatic void typical();",
-             f"        vref        = {params['vref']:.6g};",
-             f"        capacitance = {params['capacitance']:.6e};",
-             f"        start_delay = {params['start_delay']:.6e};",
-             f"        trip_fall   = {params['trip_fall']:.6e};"]
+    lines = ["    function automatic void typical();"]
+    lines += [f"        {key:<11} = {params[key]:.6e};" for key in SCALARS]
+    lines += [f"        add_level({volts:.3f}, {farads:.6e});" for volts, farads in params["level"]]
     lines += [f"        add_delay({slope:.6e}, {delay:.6e});" for slope, delay in params["delay"]]
     table = params["current"]
-    for index, (volts, amps) in enumerate(table):
+    for index, (volts, row) in enumerate(table):
         if index in (0, len(table) - 1) or round(volts * 1e3) % TYPICAL_GRID == 0:
-            lines.append(f"        add_current({volts:.3f}, {amps:.6e});")
+            amps = " ".join(f"row_amps[{k}] = {value:.6e};" for k, value in enumerate(row))
+            lines.append(f"        {amps} add_current({volts:.3f});")
     lines.append("    endfunction")
     return "\n".join(lines) + "\n"
 

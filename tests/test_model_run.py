@@ -39,56 +39,58 @@ def test_table_levels():
     assert len(steep) == 401
 
 
-def test_staircase():
-    points = RUN.staircase([0.1, 0.2, 0.4], 300e-9)
-    assert points[0] == (0.0, 0.1)
-    assert points[1:3] == [(300e-9, 0.1), (300e-9 + 1e-9, 0.2)]
-    assert points[-1] == (900e-9, 0.4)
+def test_table_control():
+    lines = RUN.table_control([0.7, 0.8], "table_1")
+    assert sum(line.startswith("tran ") for line in lines) == 2 * len(RUN.RAMP_LEVELS)
+    assert lines.count("alter vvctrl dc = 0.800000") == len(RUN.RAMP_LEVELS)
+    assert 'echo "0.800000 $&amps" >> table_1_5.txt' in lines
 
 
-def test_table_control_refuses_long_staircase():
-    with pytest.raises(RUN.RunError, match="too many"):
-        RUN.table_control([0.001 * k for k in range(RUN.MAX_WORDS)], "table.txt")
-
-
-# Each level settles towards its current with a 20 ns time constant.
-def staircase_wave(path, currents, hold=RUN.HOLD_LEVEL, cut=0):
-    rows = []
-    previous = currents[0]
-    for index, amps in enumerate(currents):
-        for step in range(31):
-            time = index * hold + step * hold / 30
-            rows.append((time, amps + (previous - amps) * math.exp(-(step * hold / 30) / 20e-9)))
-        previous = amps
-    return write_rows(path, rows[:len(rows) - cut])
+def table_file(path, levels, currents):
+    path.write_text("# vctrl amps\n" + "".join(f"{level:.6f} {amps:.6e}\n"
+                                               for level, amps in zip(levels, currents)))
+    return path
 
 
 def test_current_table(tmp_path):
     levels = [0.70, 0.80, 0.90]
-    currents = [4.0e-6, 1.0e-6, 0.25e-6]
-    table = RUN.current_table(staircase_wave(tmp_path / "table.txt", currents), levels)
+    ramps = (0.0, 0.25, 0.5)
+    currents = {0.0: [4.0e-6, 1.0e-6, 0.25e-6], 0.25: [3.9e-6, 0.9e-6, 0.22e-6], 0.5: [3.5e-6, 0.6e-6, 0.2e-6]}
+    for index, ramp in enumerate(ramps):
+        table_file(tmp_path / f"table_{index}.txt", levels, currents[ramp])
+    table = RUN.current_table(tmp_path / "table", levels, ramps)
     assert [volts for volts, _ in table] == levels
-    for (_, amps), expected in zip(table, currents):
-        assert amps == pytest.approx(expected, rel=1e-4)
-    assert RUN.charge_at(table, 0.75) == pytest.approx(2.5e-6, rel=1e-4)
+    for row, (_, amps) in enumerate(table):
+        for column, ramp in enumerate(ramps):
+            assert amps[column] == pytest.approx(currents[ramp][row], rel=1e-4)
+    assert RUN.currents_at(table, 0.75) == pytest.approx([2.5e-6, 2.4e-6, 2.05e-6], rel=1e-4)
+
+    (tmp_path / "table_2.txt").unlink()
+    with pytest.raises(RUN.RunError, match="cannot read"):
+        RUN.current_table(tmp_path / "table", levels, ramps)
 
 
 def test_current_table_failures(tmp_path):
-    short = staircase_wave(tmp_path / "short.txt", [4e-6, 1e-6, 0.25e-6], cut=20)
-    with pytest.raises(RUN.RunError, match="stops at"):
-        RUN.current_table(short, [0.7, 0.8, 0.9])
-    negative = staircase_wave(tmp_path / "negative.txt", [4e-6, -1e-9])
-    with pytest.raises(RUN.RunError, match="no charge current"):
-        RUN.current_table(negative, [0.7, 0.8])
+    short = table_file(tmp_path / "short.txt", [0.7, 0.8], [4e-6, 1e-6])
+    with pytest.raises(RUN.RunError, match="2 levels, not the 3"):
+        RUN.current_column(short, [0.7, 0.8, 0.9])
+    with pytest.raises(RUN.RunError, match="not the 2"):
+        RUN.current_column(short, [0.7, 0.9])
+    failed = table_file(tmp_path / "failed.txt", [0.7, 0.8], [4e-6, -1])
+    with pytest.raises(RUN.RunError, match="no charge current at 0.800"):
+        RUN.current_column(failed, [0.7, 0.8])
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1e-6\n1e-9 1.0e-6 extra\n")
+    garbled.write_text("0.7 1e-6\n0.8 1.0e-6x\n")
     with pytest.raises(RUN.RunError, match="cannot parse"):
-        RUN.current_table(garbled, [0.7])
-    garbled.write_text("0 1e-6\n1e-9 1.0e-6 2.0e-6\n")
+        RUN.current_column(garbled, [0.7, 0.8])
+    garbled.write_text("0.7 1e-6\n0.8 1.0e-6 2.0e-6\n")
     with pytest.raises(RUN.RunError, match="expected 2 columns"):
-        RUN.current_table(garbled, [0.7])
+        RUN.current_column(garbled, [0.7, 0.8])
+    garbled.write_text("0.7 1e-6\n0.8 nan\n")
+    with pytest.raises(RUN.RunError, match="not a number"):
+        RUN.current_column(garbled, [0.7, 0.8])
     with pytest.raises(RUN.RunError, match="cannot read"):
-        RUN.current_table(tmp_path / "absent.txt", [0.7])
+        RUN.current_column(tmp_path / "absent.txt", [0.7])
 
 
 def test_interpolate():
@@ -117,19 +119,94 @@ def test_timing_rows(tmp_path):
         RUN.off_times(path)
 
 
-def test_fit_ramp():
-    capacitance, start = 2.24e-12, -0.4e-9
-    points = [(amps, start + capacitance * RUN.VREF / amps) for amps in (6.9e-6, 3.5e-6, 0.22e-6)]
-    for ordered in (points, points[::-1]):
-        found = RUN.fit_ramp(ordered)
-        assert found[0] == pytest.approx(capacitance, rel=1e-9)
-        assert found[1] == pytest.approx(start, abs=1e-15)
-    with pytest.raises(RUN.RunError, match="two runs"):
-        RUN.fit_ramp(points[:1])
-    with pytest.raises(RUN.RunError, match="one current"):
-        RUN.fit_ramp([points[0], points[0]])
-    with pytest.raises(RUN.RunError, match="C ="):
-        RUN.fit_ramp([(6.9e-6, 5e-6), (0.22e-6, 100e-9)])
+# A ramp from time and voltage pairs, sampled every 0.5 mV of the ramp
+def ramp_wave(time_of, first=0.0, last=0.6):
+    count = round((last - first) / 0.5e-3)
+    return [(time_of(first + k * 0.5e-3), first + k * 0.5e-3) for k in range(count + 1)]
+
+
+def test_capacitance_flat_current():
+    farads, amps = 2.2e-12, 5e-6
+    wave = ramp_wave(lambda volts: 300e-9 + farads * volts / amps)
+    levels = (0.0, 0.25, 0.5)
+    assert RUN.capacitance(wave, levels, [amps] * 3) == pytest.approx([farads] * 3, rel=1e-6)
+    assert RUN.capacitance(wave, levels, [2 * amps] * 3) == pytest.approx([2 * farads] * 3, rel=1e-6)
+
+
+# C = C0 (1 + 0.4 V) at a flat current: the level at 0 V reads the window
+# from 30 to 70 mV, the others their own level.
+def test_capacitance_rising_with_the_ramp():
+    farads, amps = 2e-12, 4e-6
+    wave = ramp_wave(lambda volts: farads * (volts + 0.2 * volts ** 2) / amps)
+    found = RUN.capacitance(wave, (0.0, 0.25, 0.5), [amps] * 3)
+    assert found == pytest.approx([farads * (1 + 0.4 * 0.05), farads * 1.1, farads * 1.2], rel=1e-4)
+    with pytest.raises(RUN.RunError, match="never reaches"):
+        RUN.capacitance(wave[:600], (0.0, 0.25, 0.5), [amps] * 3)
+
+
+def test_ramp_time():
+    levels, farads = (0.0, 0.5), [2e-12, 2e-12]
+    assert RUN.ramp_time(levels, farads, [5e-6, 5e-6], 0.0, 0.5) == pytest.approx(200e-9, rel=1e-9)
+    assert RUN.ramp_time(levels, farads, [5e-6, 5e-6], -0.01, 0.5) == pytest.approx(204e-9, rel=1e-9)
+    # I falling linearly from 6 to 4 uA: t = C / slope ln(6 / 4)
+    expected = 2e-12 * 0.5 / 2e-6 * math.log(1.5)
+    assert RUN.ramp_time(levels, farads, [6e-6, 4e-6], 0.0, 0.5) == pytest.approx(expected, rel=1e-7)
+    with pytest.raises(RUN.RunError, match="no charge current"):
+        RUN.ramp_time(levels, farads, [5e-6, 0.0], 0.0, 0.5)
+
+
+@pytest.mark.parametrize("delay, start", [(2e-9, -1e-3), (-1e-9, 0.5e-3)])
+def test_start_of(delay, start):
+    levels, farads = (0.0, 0.5), [2e-12, 2e-12]
+    runs = []
+    for amps in (6e-6, 0.2e-6):
+        wave = ramp_wave(lambda volts: 300e-9 + delay + farads[0] * (volts - start) / amps, 0.0, 0.55)
+        runs.append((300e-9, wave, [amps, amps]))
+    found_delay, found_start = RUN.start_of(runs, levels, farads)
+    assert found_delay == pytest.approx(delay, abs=1e-12)
+    assert found_start == pytest.approx(start, abs=1e-7)
+    with pytest.raises(RUN.RunError, match="share one current"):
+        RUN.start_of([runs[0], runs[0]], levels, farads)
+
+
+def test_delays_of(tmp_path):
+    path = tmp_path / "delay.txt"
+    rows = [(1e6, 300e-9 + 0.5e-6 + 30e-9), (1e5, 300e-9 + 5e-6 + 60e-9)]
+    path.write_text("# vctrl trip_rise\n" + "".join(f"{slope:.6e} {time:.6e}\n" for slope, time in rows))
+    delays = RUN.delays_of([path])
+    assert [slope for slope, _ in delays] == [1e5, 1e6]
+    assert [delay for _, delay in delays] == pytest.approx([60e-9, 30e-9], abs=1e-13)
+
+    path.write_text("# vctrl trip_rise\n1e6 1e-7\n")
+    with pytest.raises(RUN.RunError, match="before the ramp reaches"):
+        RUN.delays_of([path])
+    path.write_text("# vctrl trip_rise\n1e6 -1\n")
+    with pytest.raises(RUN.RunError, match="no trip_rise"):
+        RUN.delays_of([path])
+    with pytest.raises(RUN.RunError, match="cannot read"):
+        RUN.delays_of([tmp_path / "absent.txt"])
+
+
+def test_ramp_core():
+    lines = RUN.ramp_core()
+    assert lines[1] == ".subckt weimod_core_ramp vdd vss vctrl ibias vref pd rst trip ramp"
+    assert lines[-1] == ".ends weimod_core_ramp"
+    core = RUN.CORE.read_text()
+    assert [line for line in lines[2:-1] if line.startswith("cwramp")] == \
+        [line for line in core.splitlines() if line.startswith("cwramp")]
+    with pytest.raises(RUN.RunError, match="2 definitions"):
+        RUN.ramp_core(CASES / "core_two.spice")
+    with pytest.raises(RUN.RunError, match="no inner node ramp"):
+        RUN.ramp_core(CASES / "core_no_ramp.spice")
+    with pytest.raises(RUN.RunError, match="cannot read"):
+        RUN.ramp_core(CASES / "absent.spice")
+
+
+def test_balanced():
+    parts = RUN.balanced([1, 2, 3, 4, 5, 6], float, 3)
+    assert sorted(sum(part) for part in parts) == [7, 7, 7]
+    assert all(part == sorted(part) for part in parts)
+    assert RUN.balanced([5], float, 3) == [[5]]
 
 
 # ------------------------------------------------------------------------------
@@ -204,53 +281,76 @@ def test_summary():
         RUN.summary([point for point in sweep if point[0] != 0.15])
 
 
+def test_worst_error():
+    model = sweep_of(plateau, 0.0, 1.8)
+    transistors = [(0.15, plateau(0.15) * 1.01), (0.8, plateau(0.8) * 0.97), (1.1, plateau(1.1))]
+    for points in (transistors, transistors[::-1]):
+        error, where = RUN.worst_error(model, points)
+        assert where == 0.8
+        assert error == pytest.approx(3 / 0.97, rel=1e-9)
+    with pytest.raises(RUN.RunError, match="no transistor off-time"):
+        RUN.worst_error(model, [(0.8, -1.0)])
+    with pytest.raises(RUN.RunError, match="no point at 1.900"):
+        RUN.worst_error(model, [(1.9, 5e-6)])
+    with pytest.raises(RUN.RunError, match="no transistor sweep"):
+        RUN.worst_error(model, [])
+
+
 # ------------------------------------------------------------------------------
 # Parameter files and typical values
 # ------------------------------------------------------------------------------
 
 def test_read_params():
-    params = RUN.read_params(CASES / "params_square.txt")
-    assert params["capacitance"] == 2e-12
-    assert params["start_delay"] == -1e-9
+    params = RUN.read_params(CASES / "params_ramp.txt")
+    assert params["start_delay"] == -2e-9 and params["start_volts"] == -2e-3
+    assert params["level"][1] == (0.25, 2.3e-12)
     assert params["delay"][0] == (1e5, 60e-9)
-    assert params["current"][2] == (0.7, 4.76e-6)
+    assert params["current"][1] == (0.7, [5e-6, 4.5e-6, 3e-6])
 
-    with pytest.raises(RUN.RunError, match="current takes 2 values"):
+    with pytest.raises(RUN.RunError, match="current takes 3 values"):
         RUN.read_params(CASES / "params_garbled.txt")
-    with pytest.raises(RUN.RunError, match="missing capacitance"):
-        RUN.read_params(CASES / "params_no_capacitance.txt")
+    with pytest.raises(RUN.RunError, match="current before the ramp levels"):
+        RUN.read_params(CASES / "params_no_levels.txt")
+    with pytest.raises(RUN.RunError, match="cannot read"):
+        RUN.read_params(CASES / "absent.txt")
 
 
 def test_write_params_round_trip(tmp_path):
     path = tmp_path / "core.params"
-    RUN.write_params(path, 2.24e-12, -0.39e-9, 12.6e-9, [(3.0e6, 17.7e-9), (1e5, 55.7e-9)],
-                     [(0.0, 6.88e-6), (0.8, 2.6e-6), (1.8, 0.22e-6)])
+    written = {"vref": 0.5, "start_delay": -0.39e-9, "start_volts": -0.3e-3, "trip_fall": 12.6e-9,
+               "level": [(0.0, 2.34e-12), (0.5, 2.19e-12)],
+               "delay": [(3.0e6, 17.7e-9), (1e5, 55.7e-9)],
+               "current": [(0.0, [6.88e-6, 6.87e-6]), (0.8, [2.6e-6, 2.5e-6]), (1.8, [0.22e-6, 0.21e-6])]}
+    RUN.write_params(path, written)
     params = RUN.read_params(path)
-    assert params["capacitance"] == pytest.approx(2.24e-12)
+    assert params["start_volts"] == pytest.approx(-0.3e-3)
+    assert params["level"] == [(0.0, 2.34e-12), (0.5, 2.19e-12)]
     assert [slope for slope, _ in params["delay"]] == [1e5, 3.0e6]
-    assert params["current"][1] == (0.8, 2.6e-6)
+    assert params["current"][1] == (0.8, [2.6e-6, 2.5e-6])
 
 
 def test_write_typical(tmp_path):
     model = tmp_path / "model.sv"
     model.write_text("module m;\n" + RUN.TYPICAL_BEGIN + "    old\n" + RUN.TYPICAL_END + "endmodule\n")
-    RUN.write_typical(CASES / "params_square.txt", model)
+    RUN.write_typical(CASES / "params_ramp.txt", model)
     text = model.read_text()
     assert "old" not in text
-    assert "        capacitance = 2.000000e-12;" in text
-    assert text.count("add_current(") == 6 and text.count("add_delay(") == 3
+    assert "        start_volts = -2.000000e-03;" in text
+    assert "        add_level(0.250, 2.300000e-12);" in text
+    assert text.count("add_current(") == 4 and text.count("add_delay(") == 2
+    assert "row_amps[2] = 3.000000e-06; add_current(0.700);" in text
 
     model.write_text("module m;\nendmodule\n")
     with pytest.raises(RUN.RunError, match="no single typical"):
-        RUN.write_typical(CASES / "params_square.txt", model)
+        RUN.write_typical(CASES / "params_ramp.txt", model)
 
 
 def test_typical_keeps_every_second_millivolt():
-    params = {"vref": 0.5, "capacitance": 2e-12, "start_delay": 0.0, "trip_fall": 1e-9,
-              "delay": [(1e6, 2e-8)],
-              "current": [(round(0.600 + 0.001 * k, 3), 1e-6) for k in range(11)]}
+    params = {"vref": 0.5, "start_delay": 0.0, "start_volts": 0.0, "trip_fall": 1e-9,
+              "level": [(0.0, 2e-12)], "delay": [(1e6, 2e-8)],
+              "current": [(round(0.600 + 0.001 * k, 3), [1e-6]) for k in range(11)]}
     lines = [line for line in RUN.typical_function(params).splitlines() if "add_current" in line]
-    assert [line.split("(")[1].split(",")[0] for line in lines] == \
+    assert [line.split("add_current(")[1].split(")")[0] for line in lines] == \
         ["0.600", "0.602", "0.604", "0.606", "0.608", "0.610"]
 
 
@@ -273,14 +373,17 @@ def expected_delay(delays, slope):
 
 def expected_off_time(params, volts):
     table = params["current"]
-    amps = RUN.interpolate([point[0] for point in table], [point[1] for point in table], volts)
-    start = params["start_delay"]
-    return start + params["capacitance"] * params["vref"] / amps \
-        + expected_delay(params["delay"], amps / params["capacitance"])
+    levels = [volts for volts, _ in params["level"]]
+    farads = [farads for _, farads in params["level"]]
+    amps = [RUN.interpolate([row[0] for row in table], [row[1][k] for row in table], volts)
+            for k in range(len(levels))]
+    ramp = RUN.ramp_time(levels, farads, amps, params["start_volts"], params["vref"], intervals=2000)
+    slope = RUN.piece_value(levels, amps, params["vref"]) / RUN.piece_value(levels, farads, params["vref"])
+    return params["start_delay"] + ramp + expected_delay(params["delay"], slope)
 
 
 @pytest.mark.skipif(not ICARUS, reason="Icarus is not installed")
-@pytest.mark.parametrize("case", ["params_flat.txt", "params_square.txt"])
+@pytest.mark.parametrize("case", ["params_flat.txt", "params_square.txt", "params_ramp.txt"])
 def test_model_off_time(tmp_path, case):
     params = RUN.read_params(CASES / case)
     sweep = RUN.run_model(tmp_path, CASES / case, 1.8, "sweep")
@@ -293,7 +396,7 @@ def test_model_off_time(tmp_path, case):
 @pytest.mark.skipif(not ICARUS, reason="Icarus is not installed")
 def test_model_refuses_bad_params(tmp_path):
     with pytest.raises(RUN.RunError, match="vvp failed"):
-        RUN.run_model(tmp_path, CASES / "params_no_capacitance.txt", 1.8, "sweep")
+        RUN.run_model(tmp_path, CASES / "params_no_levels.txt", 1.8, "sweep")
     with pytest.raises(RUN.RunError, match="vvp failed"):
         RUN.run_model(tmp_path, CASES / "params_garbled.txt", 1.8, "sweep")
 
