@@ -206,7 +206,8 @@ EDGES = {
 # measure keeps its old value.
 def timing_control(runs, result, edges):
     lines = [f"save v(rst) v(trip){' v(xdut.ramp)' if edges == 'free' else ''}",
-             f"echo \"# vctrl {' '.join(name for name, _ in EDGES[edges])}\" > {result}"]
+             f"echo \"# {'slope' if edges == 'delay' else 'vctrl'} "
+             f"{' '.join(name for name, _ in EDGES[edges])}\" > {result}"]
     for index, (level, stop, ramp_pwl) in enumerate(runs):
         if edges == "delay":
             lines += [f"alter @vramp[pwl] = {pwl_vector(ramp_pwl)}"]
@@ -424,9 +425,9 @@ def ramp_time(levels, farads, amps, first, last, intervals=64):
     return total
 
 
-# Each free run gives offset = t_d + q/I(0) between its ramp and the model's
-# ramp from 0 V: t_d is the start delay and q the charge that the ramp lacks
-# at its start. Two runs of different current give both.
+# Each free run lags the model's ramp from 0 V by t_d + q/I(0), where t_d is
+# the start delay and q the charge that the ramp lacks at its start. Two runs
+# of different current give both.
 def start_of(runs, levels, farads, probes=(0.1, 0.2, 0.3, 0.4)):
     """(start delay, start volts) from [(rst_fall, wave, amps)] of two free runs."""
     offsets = []

@@ -624,3 +624,31 @@ point, 2.0 ns less. The same change drawn should bring the extracted delay
 to about 18.5 ns there, inside the budget, but it was not drawn or run
 extracted, and the block's offset and the off-time rows were not rerun with
 it.
+
+25. Model rows fitted at the points they checked
+================================================
+
+The first model bench fitted the ramp capacitance and the start of the ramp
+by least squares to ramp runs at the five VCTRLs that the model rows check,
+and took the comparator delay at the slopes of those same points. Its decks
+wired the blocks again by hand, with their own copy of the wire loads. The
+rows could not see a model that was wrong between its fitting points, and a
+change of the core's loads reached the transistor runs but not the model.
+When the core's ramp load went from 30 to 100 fF, the copy kept 30 fF, and
+the model's VCTRL for 300 ns moved 6.4 mV from the transistors' at tt.
+
+The bench now takes every parameter from block runs at points fixed in
+advance (datasheet, section 7). The block runs instantiate weimod_core from
+its own file, and where the ramp must be held or driven the bench writes a
+copy of the subcircuit with the ramp brought out as a pin, at each run. It
+also runs the transistors at the sweep bench's 96 levels and prints the
+worst off-time error of the model.
+
+The first cut of this bench still took the current table from a staircase
+of VCTRL, each level held for 300 ns. Near full diversion the charge current
+settles over microseconds, so the table read a current that had not yet
+fallen, and the model's off-time ran short by 5.0 % at 0.90 V at ss_cold and
+by 6.1 % at 0.86 V at ff_hot. The current at ramp voltages from 0 to 0.5 V
+differed by less than 0.2 %, so the ramp's own voltage was not the cause.
+Each point of the table now gets a 20 ns transient from its own operating
+point, and the worst error fell to 0.20 % at ss_cold and 0.18 % at ff_hot.

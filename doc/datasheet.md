@@ -102,7 +102,7 @@ The runs are named by letter:
 | B | `signoff sim signoff/range/weimod_range.toml sweep offtime` at 19 points, nominal | 3b4e6d7 (cells and core benches unchanged since) |
 | C | `signoff sim signoff/range/weimod_range.toml wake` at 19 points, nominal | 21b5e8b |
 | D | `signoff sim signoff/weimod.toml noise --corner tt,ss_cold,ff_hot` | 6712751 |
-| E | `make model-sweep` | 6712751 |
+| E | `signoff sim signoff/weimod.toml model --corner C --samples 0 --out build/model_C` for C in tt, ss_cold, ff_hot | 7aeae28 |
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
@@ -216,47 +216,64 @@ after reset from pd asserted.
 ## 7. Model
 
 `model/weimod_core.sv` is a real-number model of weimod_core
-(`weimod_core_model`, ports vctrl as a real, pd, rst and trip). The ramp
-integrates the charge current from the release of rst,
+(`weimod_core_model`, ports vctrl as a real, pd, rst and trip). From the
+release of rst the ramp follows
 
-    C_eff · dV_ramp/dt = I(V_CTRL)
+    C(V_ramp) · dV_ramp/dt = I(V_CTRL, V_ramp)
 
-and trip rises after the comparator's delay at the ramp's slope when the
-ramp crosses vref. I(V_CTRL) is a table, C_eff and the delay against slope
-are parameters. With `PARAMS` empty the model uses typical values from the tt
+and trip rises when the ramp crosses vref, after the comparator's delay at
+the ramp's slope there. I is a table against VCTRL and the ramp voltage, and
+C a table against the ramp voltage. Both are linear between their points,
+so the model advances the ramp in closed form from one change of vctrl to
+the next, with no time step. The delay is a table against slope, linear in
+1/√slope. The ramp starts from a small offset voltage at a start delay from
+the rst edge. With `PARAMS` empty the model uses typical values from the tt
 run of the model bench. With `PARAMS` naming a file it reads the parameters
 that the model bench writes at a corner.
 
-The model bench (`benches/model_run.py`) makes these at each corner from
-block runs: the charge current with the ramp held at 0.25 V, in 1 mV steps
-from 0.6 to 1.0 V; C_eff and the ramp's start from ramp runs; and the delay
-at the slopes of the 300 ns, 1 µs and 2.5 µs points. It then finds on the
-transistors of the same corner the VCTRL of those three off-times and the
-off-times at 0.15 V and 1.1 V. The agreement in run A is given below.
+The model bench (`benches/model_run.py`) takes every parameter at its corner
+from block runs that know none of the points that it checks. The block runs
+instantiate weimod_core as `spice/weimod_core.spice` defines it, with its
+leaf cells and wire loads. Where a run holds or drives the ramp, the bench
+brings the ramp node out as a ninth pin of a subcircuit that it writes from
+that file at each run. The block runs are listed below.
+
+| parameter | block run | points |
+|-----------|-----------|--------|
+| I(V_CTRL, V_ramp) | ramp held by a source, a 20 ns transient from the operating point at each point | VCTRL from 0 V to vdd, 1 mV steps from 0.6 to 1.0 V, at ramp voltages 0 to 0.5 V in 0.1 V steps |
+| C(V_ramp) | free ramp at VCTRL 0 V, its slope over ±20 mV at each ramp voltage against the tabled current | 0 to 0.5 V in 0.1 V steps |
+| start delay and offset | free ramps at VCTRL 0 V and at vdd, timed against the model's ramp from 0 V | 2 runs |
+| comparator and driver delay | ramp driven by a source at a fixed slope, from the ramp crossing 0.5 V to the rise of trip | 0.05 to 6.4 V/µs in steps of 2 |
+| fall of trip | free ramp at VCTRL 0 V, from the rise of rst to the fall of trip | 1 run |
+
+Near full diversion the charge current settles over microseconds after a
+step of VCTRL. For that reason each point of the current table starts from
+its own operating point, not from the previous point.
+
+The bench then runs the model in 1 mV steps from 0 V to vdd and compares it
+with weimod_core at the same corner. It runs the transistors at the sweep
+bench's 96 levels from 0.15 to 1.1 V, and searches them in three runs for
+the VCTRL of 300 ns, 1 µs and 2.5 µs. It also prints the model's own
+off-times and span, which the project's rows hold to the limits of
+section 4. The results of run E are given below.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |--------|----|---------|--------|-------|
-| VCTRL for 300 ns, model against transistors | 0.24 mV | 0.17 mV | 0.41 mV | ≤ 3 mV |
-| VCTRL for 1 µs | 0.039 mV | 0.020 mV | 0.058 mV | ≤ 3 mV |
-| VCTRL for 2.5 µs | 0.009 mV | 0.008 mV | 0.025 mV | ≤ 3 mV |
-| off-time at 0.15 V | 0.23 % | 0.14 % | 0.45 % | ≤ 5 % |
-| off-time at 1.1 V | 0.027 % | 0.003 % | 0.061 % | ≤ 5 % |
+| VCTRL for 300 ns, model against transistors | 0.003 mV | 0.012 mV | 0.042 mV | ≤ 3 mV |
+| VCTRL for 1 µs | 0.037 mV | 0.047 mV | 0.053 mV | ≤ 3 mV |
+| VCTRL for 2.5 µs | 0.023 mV | 0.031 mV | 0.032 mV | ≤ 3 mV |
+| off-time at 0.15 V | 0.037 % | 0.048 % | 0.048 % | ≤ 5 % |
+| off-time at 1.1 V | 0.075 % | 0.091 % | 0.115 % | ≤ 5 % |
+| worst off-time error over the 96 levels | 0.15 % at 0.88 V | 0.20 % at 0.90 V | 0.18 % at 0.85 V | ≤ 5 % |
+| model's own off-time at 0.15 V | 187.3 ns | 206.6 ns | 170.1 ns | ≤ 220 ns |
+| model's own off-time at 1.1 V | 5.26 µs | 5.79 µs | 4.78 µs | ≥ 3.5 µs |
+| model's own span from 400 ns to 2.5 µs | 81.3 mV | 77.4 mV | 80.5 mV | 35 to 130 mV |
+| falling 1 mV steps of the model | 0 | 0 | 0 | |
 
-C_eff and the delay are taken at the model's own estimates of the three
-points, so agreement there is close by construction. `make model-sweep` runs
-the model bench at each corner and then the model from 0 V to vdd in 1 mV
-steps, which is too long for the transistors in CI. Run E gave the figures
-below.
-
-| corner | monotonic | span 400 ns to 2.5 µs | off-time at 0.15 V | off-time at 1.1 V |
-|--------|-----------|-----------------------|--------------------|-------------------|
-| tt | yes | 77.9 mV | 180.1 ns | 5.096 µs |
-| ss_cold | yes | 74.1 mV | 198.9 ns | 5.637 µs |
-| ff_hot | yes | 76.8 mV | 162.4 ns | 4.603 µs |
-
-The sweep bench on the transistors gives spans 0.7 to 1.0 mV smaller (77.0,
-73.4 and 75.8 mV), in 10 mV steps with finer ones only where the curve is
-steep. The model does not include the bias settling after a pd release.
+At tt the ramp capacitance falls along the ramp, from 2.342 pF at 0 V to
+2.194 pF at 0.5 V. The current changes by less than 0.2 % between ramp
+voltages of 0 and 0.5 V at every VCTRL of the three corners. The model does
+not include the bias settling after a pd release.
 
 ## 8. Off-time jitter
 
