@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# weimod_comp.tcl   Ramp comparator, common-centroid pair and load
+# weimod_comp.tcl   Ramp comparator, common-centroid pair and resistor loads
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] weimod_common.tcl]
@@ -10,28 +10,30 @@ source [file join [file dirname [file normalize [info script]]] weimod_common.tc
 
 set PAIR_W        5.0     ;# one of four units of MP1 and of MP2
 set PAIR_L        2.0
-set LOAD_W        2.0     ;# one of two units of MN3 and of MN4
-set LOAD_L        2.0
-set TAIL_W        8.0     ;# a finger of MT and of MP6
+set TAIL_W        7.0     ;# a finger of MT
+set TAIL2_W       5.0     ;# a finger of MT2
 set TAIL_L        1.0
-set TAIL_FINGERS  3
-set STAGE_FINGERS 2       ;# MP6
+set TAIL_FINGERS  2
 set DIODE_W       4.0     ;# MBT
 set DIODE_L       1.0
-set STAGE_W       4.0     ;# MN5
-set STAGE_L       1.0
 set LEG_L         2.0     ;# MN1 and MN2
+set STANDING_W    0.5     ;# MS3 and MS4
+set STANDING_L    2.0
+set STAGE_W       2.0     ;# MP30 and MP40
+set STAGE_L       1.0
+set MIRROR_W      1.0     ;# MN5 to MN8, MP9 and MP10
+set MIRROR_L      1.5
 set SWITCH_W      0.5
 set SWITCH_L      0.15
+set RES_W         0.35    ;# a load unit
+set RES_L         25.0
+set RES_UNITS     8       ;# a side, in series
 
-# Unit rows, one letter a unit: A for MP1 (inp, o1) and B for MP2 (inm, o1b)
-# in the pair, A for the diode MN3 and B for MN4 in the load.  Every row has
-# a dummy at each end on its own diffusion with all its terminals on the
-# source net, so that it loads neither drain.
+# Unit rows, one letter a unit: A for MP1 (inp, o1) and B for MP2 (inm, o1b).
+# Every row has a dummy at each end on its own diffusion with all its
+# terminals on the source net, so that it loads neither drain.
 set PAIR_ROWS {ABBA BAAB}
-set LOAD_ROW  ABBA
 array set PAIR_NETS {A {inp o1} B {inm o1b}}
-array set LOAD_NETS {A {o1b o1b} B {o1b o1}}
 
 # ============================================================================
 # Spacing
@@ -47,6 +49,9 @@ set SPINE_PITCH    0.8
 set BUS_WIDTH      0.3   ;# the minimum, to keep o1 and o1b light
 set BUS_MIN_LENGTH 1.0   ;# a track alone, over the metal3 minimum area
 set STRIP_END      0.16  ;# via1 centre inside the end of a source or drain strip
+set HEAD_NEAR      0.5   ;# resistor head end to its outer via1
+set HEAD_FAR       1.6   ;# resistor head end to its inner via1
+set HEAD_HALF      0.125 ;# half width of a resistor head's metal1
 set PIN_SIZE       0.5
 
 start_cell weimod_comp
@@ -202,36 +207,6 @@ proc wire {devices y below above {units ""} {strapped 0}} {
     }
 }
 
-# Joins the drains of two aligned unit rows with the same drain pattern
-# straight down in metal2, and to their tracks on channel KEY in between
-proc strap {upper upper_units lower lower_units key} {
-    global centre placed track reach STUB STRIP_END
-    lassign $upper top - w l letters source
-    lassign $lower bottom - lower_w lower_l lower_letters lower_source
-    set upper_y [expr {$placed($top) - $w / 2.0 + $STRIP_END}]
-    set lower_y [expr {$placed($bottom) + $lower_w / 2.0 - $STRIP_END}]
-    set upper_nets [region_nets $letters $upper_units $source]
-    set lower_nets [region_nets $lower_letters $lower_units $lower_source]
-    set count [string length $letters]
-    set pitch [finger_pitch $l $count]
-    if {abs($centre($top) - $centre($bottom)) > 0.001 || $count != [string length $lower_letters] \
-        || $pitch != [finger_pitch $lower_l $count]} {
-        error "$top and $bottom are not aligned"
-    }
-    for {set region 0} {$region <= $count} {incr region 2} {
-        set net [lindex $upper_nets $region]
-        if {$net ne [lindex $lower_nets $region]} {
-            error "$top and $bottom: $net over [lindex $lower_nets $region]"
-        }
-        set x [expr {$centre($bottom) + ($region - $count / 2.0) * $pitch}]
-        via1 $x $upper_y
-        via1 $x $lower_y
-        rect metal2 [expr {$x - $STUB}] $lower_y [expr {$x + $STUB}] $upper_y
-        via2 $x $track($key,$net)
-        lappend reach($key,$net) $x
-    }
-}
-
 # Ring round a group, tied to NET on channel KEY from its EDGE (top or
 # bottom)
 proc ring {kind net x0 x1 top bottom key edge} {
@@ -250,23 +225,36 @@ proc ring {kind net x0 x1 top bottom key edge} {
 
 # name model w l fingers {drain gate source}, left to right
 set BIAS_PFETS [list \
-    XMPD pfet_01v8 $SWITCH_W $SWITCH_L 1             {vbt pdb vdd} \
-    XMBT pfet_01v8 $DIODE_W  $DIODE_L  1             {vbt vbt vdd} \
-    XMT  pfet_01v8 $TAIL_W   $TAIL_L   $TAIL_FINGERS {tail vbt vdd} \
+    XMPD pfet_01v8 $SWITCH_W   $SWITCH_L   1             {vbt pdb vdd} \
+    XMBT pfet_01v8 $DIODE_W    $DIODE_L    1             {vbt vbt vdd} \
+    XMT  pfet_01v8 $TAIL_W     $TAIL_L     $TAIL_FINGERS {tail vbt vdd} \
+    XMT2 pfet_01v8 $TAIL2_W    $TAIL_L     $TAIL_FINGERS {tail2 vbt vdd} \
+    XMS3 pfet_01v8 $STANDING_W $STANDING_L 1             {n3 vbt vdd} \
+    XMS4 pfet_01v8 $STANDING_W $STANDING_L 1             {n4 vbt vdd} \
 ]
 set BIAS_NFETS [list \
     XMND nfet_01v8 $SWITCH_W $SWITCH_L 1 {ibias pd vss} \
     XMN1 nfet_01v8 1.0       $LEG_L    1 {ibias ibias vss} \
-    XMN2 nfet_01v8 2.0       $LEG_L    1 {vbt ibias vss} \
+    XMN2 nfet_01v8 1.0       $LEG_L    1 {vbt ibias vss} \
+]
+set STAGE_PAIR [list \
+    XMP30 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n3 o1 tail2} \
+    XMP40 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n4 o1b tail2} \
 ]
 set STAGE_NFETS [list \
-    XMN5 nfet_01v8 $STAGE_W  $STAGE_L  1 {out o1 vss} \
-    XMNO nfet_01v8 $SWITCH_W $SWITCH_L 1 {out pd vss} \
+    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n3 n3 vss} \
+    XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {m n3 vss} \
+    XMN6 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n4 n4 vss} \
+    XMN8 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n5 n4 vss} \
+    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1 {out m vss} \
 ]
 set STAGE_PFETS [list \
-    XMP6 pfet_01v8 $TAIL_W   $TAIL_L   $STAGE_FINGERS {out vbt vdd} \
+    XMP9  pfet_01v8     $MIRROR_W $MIRROR_L 1 {n5 n5 vdd} \
+    XMP10 pfet_01v8     $MIRROR_W $MIRROR_L 1 {m n5 vdd} \
+    XMPN  pfet_01v8     $SWITCH_W $SWITCH_L 1 {n5 pdb vdd} \
+    XMPM  pfet_01v8     $SWITCH_W $SWITCH_L 1 {m pdb vdd} \
+    XMPO  pfet_01v8_hvt 1.0       $SWITCH_L 1 {out m vdd} \
 ]
-set LOAD [list XLOAD nfet_01v8 $LOAD_W $LOAD_L $LOAD_ROW vss]
 set UPPER_PAIR [list XPAIRU pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 0] tail]
 set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] tail]
 
@@ -274,44 +262,47 @@ set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] 
 # Placement
 # ============================================================================
 
-# The load lies under the pair with its drains in the same places as the
-# lower pair row's, so that straps join them.  o1, o1b and the pair's nets
-# have their spines just right of the pair, and the second stage sits past
-# them with MP6 beside MN5, which keeps o1 and out short.
+# Rows top down: bias and tails, the two pair rows, the loads, and the
+# second stage with the output inverter.  o1, o1b, tail, inp and inm have
+# their spines just right of the pair and the loads.
 lassign [place $BIAS_PFETS 0.0] bias_right bias_tallest
 set bias_nfet_left [expr {$bias_right + $GROUP_GAP}]
 lassign [place $BIAS_NFETS $bias_nfet_left] bias_nfet_right tallest
 set bias_tallest [expr {max($bias_tallest, $tallest)}]
 
-lassign [place $LOAD 0.0 -100.0] load_right load_tallest
 set pair_tallest 0.0
-foreach device [list $UPPER_PAIR $LOWER_PAIR] height {-200.0 -300.0} {
+foreach device [list $UPPER_PAIR $LOWER_PAIR] height {-100.0 -200.0} {
     lassign [place $device 0.0 $height] pair_right tallest
     set pair_tallest [expr {max($pair_tallest, $tallest)}]
-    set name [lindex $device 0]
-    set dx [expr {$centre(XLOAD) - $centre($name)}]
-    foreach part [list ${name}L $name ${name}R] {
-        move_to $part [expr {$centre($part) + $dx}] $height
-    }
 }
-set pair_left $dx
-set pair_right [expr {$pair_right + $dx}]
+
+# Both loads share one kit array of unit resistors, R1 on the odd columns
+# and R2 on the even ones from a dummy at each end.
+set columns [expr {2 * $RES_UNITS + 2}]
+lassign [device res_high_po_0p35 XRLOAD 0.0 -300.0 w $RES_W l $RES_L nx $columns guard 0] \
+    res_width res_height
+set res_pitch [expr {($res_width - $RES_W) / ($columns - 1)}]
+set res_right [expr {$res_width + 2 * $RING_CLEARANCE}]
+
+set stage_tallest 0.0
+lassign [place $STAGE_PAIR 0.0 -400.0] stage_pair_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set stage_nfet_left [expr {$stage_pair_right + $GROUP_GAP}]
+lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set stage_pfet_left [expr {$stage_nfet_right + $GROUP_GAP}]
+lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
 
 set near_spines {o1 o1b tail inm inp}
-set spine_x [expr {$pair_right + $SPINE_OFFSET}]
+set spine_x [expr {max($pair_right, $res_right) + $SPINE_OFFSET}]
 foreach net $near_spines {
     set spine($net) $spine_x
     set spine_x [expr {$spine_x + $SPINE_PITCH}]
 }
-set stage_left [expr {$spine_x - $SPINE_PITCH + $SPINE_OFFSET - $RING_CLEARANCE}]
-lassign [place $STAGE_NFETS $stage_left -100.0] load_right tallest
-set load_tallest [expr {max($load_tallest, $tallest)}]
-set stage_pfet_left [expr {$load_right + $GROUP_GAP}]
-lassign [place $STAGE_PFETS $stage_pfet_left -100.0] stage_pfet_right tallest
-set load_tallest [expr {max($load_tallest, $tallest)}]
 
 # ============================================================================
-# Bias leg and tail
+# Bias leg and tails
 # ============================================================================
 
 set cursor 0.0
@@ -321,8 +312,8 @@ set y [expr {$top - $RING_CLEARANCE - $bias_tallest / 2.0}]
 set bottom [expr {$y - $bias_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
 
-# tail comes last, so that the tail spine clears every stub from above
-channel {vdd vbt ibias vss tail} bias
+# tail comes last, so that its spine clears every stub from above
+channel {vdd vbt ibias vss tail2 n3 n4 tail} bias
 wire $BIAS_PFETS $y bias bias_gates
 wire $BIAS_NFETS $y bias bias_gates
 ring n vdd 0.0 $bias_right $top $bottom bias bottom
@@ -333,40 +324,94 @@ ring p vss $bias_nfet_left $bias_nfet_right $top $bottom bias bottom
 # ============================================================================
 
 # Each row has a well of its own, so that o1 and o1b pass between them over
-# the substrate rather than over tail, which follows the input.  Tracks that
-# follow the input are kept apart from o1.
+# the substrate.  Tracks that follow the input are kept apart from o1.
 channel {inp inm} pair_gates
 set top $cursor
 set upper_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
 set bottom [expr {$upper_y - $pair_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor [expr {$bottom - $WELL_MARGIN}]
-channel {o1 o1b tail inm inp} pair_middle
+channel {o1 o1b tail vdd inm inp} pair_middle
 wire $UPPER_PAIR $upper_y pair_middle pair_gates PAIR_NETS
-ring n tail $pair_left $pair_right $top $bottom pair_middle bottom
+ring n vdd 0.0 $pair_right $top $bottom pair_middle bottom
 
 set top [expr {$cursor - $WELL_MARGIN}]
 set lower_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
 set bottom [expr {$lower_y - $pair_tallest / 2.0 - $RING_CLEARANCE}]
-set cursor $bottom
-channel {tail vbt pd o1b o1} lower
-wire $LOWER_PAIR $lower_y lower pair_middle PAIR_NETS 1
-ring n tail $pair_left $pair_right $top $bottom lower bottom
+set cursor [expr {$bottom - $WELL_MARGIN}]
+channel {tail vdd o1b o1} lower
+wire $LOWER_PAIR $lower_y lower pair_middle PAIR_NETS
+ring n vdd 0.0 $pair_right $top $bottom lower bottom
 
 # ============================================================================
-# Load and second stage
+# Resistor loads
 # ============================================================================
 
+# Each load runs from its top end on column 1 or 2 down and up the array in
+# series to vss at the top of column 15 or 16.  Links of R1 and of R2 cross,
+# so they take metal2 at two heights in the heads: R1 nearer the end.
+set res_top $cursor
+set res_y [expr {$res_top - $RING_CLEARANCE - $res_height / 2.0}]
+set res_bottom [expr {$res_y - $res_height / 2.0 - $RING_CLEARANCE}]
+set cursor $res_bottom
+select cell XRLOAD
+move [on_grid [expr {$RING_CLEARANCE + $res_width / 2.0}]] [on_grid [expr {$res_y + 300.0}]]
+select clear
+set head_top [expr {$res_y + $res_height / 2.0}]
+set head_bottom [expr {$res_y - $res_height / 2.0}]
+
+proc column_x {column} {
+    global RING_CLEARANCE RES_W res_pitch
+    return [expr {$RING_CLEARANCE + $RES_W / 2.0 + $column * $res_pitch}]
+}
+
+# link between units UNIT and UNIT + 1 of a load, at the END (top or bottom)
+proc link {first unit} {
+    global head_top head_bottom HEAD_NEAR HEAD_FAR STUB
+    set x0 [column_x [expr {$first + 2 * $unit}]]
+    set x1 [column_x [expr {$first + 2 * $unit + 2}]]
+    set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
+    set y [expr {$unit % 2 ? $head_top - $depth : $head_bottom + $depth}]
+    via1 $x0 $y
+    via1 $x1 $y
+    rect metal2 $x0 [expr {$y - $STUB}] $x1 [expr {$y + $STUB}]
+}
+
+foreach first {1 2} net {o1 o1b} {
+    for {set unit 0} {$unit < $RES_UNITS - 1} {incr unit} {
+        link $first $unit
+    }
+    set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
+    join [column_x $first] [expr {$head_top - $depth}] lower $net
+}
+
+# vss ends and both dummies to the ring
+set vss_heads [list 0 top 0 bottom [expr {$columns - 1}] top [expr {$columns - 1}] bottom \
+    [expr {2 * $RES_UNITS - 1}] top [expr {2 * $RES_UNITS}] top]
+foreach {column side} $vss_heads {
+    set x [column_x $column]
+    set edge [expr {$side eq "top" ? $res_top : $res_bottom}]
+    set head [expr {$side eq "top" ? $head_top - $HEAD_NEAR : $head_bottom + $HEAD_NEAR}]
+    rect metal1 [expr {$x - $HEAD_HALF}] $head [expr {$x + $HEAD_HALF}] $edge
+}
+
+# ============================================================================
+# Second stage and output
+# ============================================================================
+
+# o1 and o1b come first, so that their spines clear every stub from below
+channel {o1 o1b n3 n4 n5 m pdb vss} stage_gates
 set top $cursor
-set y [expr {$top - $RING_CLEARANCE - $load_tallest / 2.0}]
-set bottom [expr {$y - $load_tallest / 2.0 - $RING_CLEARANCE}]
+set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
+set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
-channel {vss out vdd} load
-wire $LOAD $y load lower LOAD_NETS 1
-wire $STAGE_NFETS $y load lower
-wire $STAGE_PFETS $y load lower
-strap $LOWER_PAIR PAIR_NETS $LOAD LOAD_NETS lower
-ring p vss 0.0 $load_right $top $bottom load bottom
-ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom load bottom
+channel {vss vdd tail2 n3 n4 n5 m out} stage
+ring p vss 0.0 $res_right $res_top $res_bottom stage_gates bottom
+wire $STAGE_PAIR $y stage stage_gates
+wire $STAGE_NFETS $y stage stage_gates
+wire $STAGE_PFETS $y stage stage_gates
+ring n tail2 0.0 $stage_pair_right $top $bottom stage bottom
+ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
+ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
 
 # ============================================================================
 # Spines, buses and pins
@@ -377,10 +422,12 @@ foreach key [array names track] {
     lassign [split $key ,] channel net
     lappend channels($net) $track($key)
 }
-set spine_x [expr {max($bias_nfet_right, $stage_pfet_right) + $SPINE_OFFSET}]
-foreach net {vbt pd ibias vss vdd} {
-    set spine($net) $spine_x
-    set spine_x [expr {$spine_x + $SPINE_PITCH}]
+set spine_x [expr {max($bias_nfet_right, $stage_pfet_right, $spine_x) + $SPINE_OFFSET}]
+foreach net [lsort [array names channels]] {
+    if {[llength $channels($net)] > 1 && ![info exists spine($net)]} {
+        set spine($net) $spine_x
+        set spine_x [expr {$spine_x + $SPINE_PITCH}]
+    }
 }
 
 foreach key [array names track] {
@@ -392,11 +439,9 @@ foreach key [array names track] {
         set start [expr {min($start, $spine($net))}]
         bus $y $start [expr {max([lindex $xs end] + $BUS_WIDTH / 2.0, $spine($net))}]
         via2 $spine($net) $y
-    } elseif {[llength $channels($net)] == 1} {
+    } else {
         set end($net) [expr {max([lindex $xs end] + $BUS_WIDTH / 2.0, $start + $BUS_MIN_LENGTH)}]
         bus $y $start $end($net)
-    } else {
-        error "$net: on more than one channel with no spine"
     }
 }
 foreach net [array names spine] {
@@ -405,19 +450,20 @@ foreach net [array names spine] {
         [expr {$spine($net) + $STUB}] [lindex $ys end]
 }
 
-foreach net {inp inm ibias pd vss vdd} {
-    set bottom [lindex [lsort -real $channels($net)] 0]
-    pin $net metal2 [expr {$spine($net) - $STUB}] $bottom [expr {$spine($net) + $STUB}] \
-        [expr {$bottom + $PIN_SIZE}]
-}
-foreach net {out pdb} {
-    set y [lindex $channels($net) 0]
-    pin $net metal3 [expr {$end($net) - $PIN_SIZE}] [expr {$y - $BUS_WIDTH / 2.0}] \
-        $end($net) [expr {$y + $BUS_WIDTH / 2.0}]
+foreach net {vdd vss inp inm ibias pd pdb out} {
+    if {[info exists spine($net)]} {
+        set bottom [lindex [lsort -real $channels($net)] 0]
+        pin $net metal2 [expr {$spine($net) - $STUB}] $bottom [expr {$spine($net) + $STUB}] \
+            [expr {$bottom + $PIN_SIZE}]
+    } else {
+        set y [lindex $channels($net) 0]
+        pin $net metal3 [expr {$end($net) - $PIN_SIZE}] [expr {$y - $BUS_WIDTH / 2.0}] \
+            $end($net) [expr {$y + $BUS_WIDTH / 2.0}]
+    }
 }
 
 # inner nets that the benches probe
-foreach net {tail o1 o1b vbt} {
+foreach net {tail o1 o1b vbt m} {
     set top [lindex [lsort -real $channels($net)] end]
     rect metal2 [expr {$spine($net) - $STUB}] [expr {$top - $PIN_SIZE}] \
         [expr {$spine($net) + $STUB}] $top
