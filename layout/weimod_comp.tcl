@@ -106,7 +106,7 @@ proc move_to {name x y} {
 # box.  Fingers is a count, or the letters of a unit row, which gets a
 # dummy named with L or R added at each end.
 proc place {devices x0 {y 0.0}} {
-    global RING_CLEARANCE DEVICE_GAP DUMMY_GAP DIFF_REACH SD_OFFSET centre placed
+    global RING_CLEARANCE DEVICE_GAP DUMMY_GAP DIFF_REACH SD_OFFSET centre placed width
     set x [expr {$x0 + $RING_CLEARANCE}]
     set tallest 0.0
     foreach {name model w l fingers nets} $devices {
@@ -120,6 +120,7 @@ proc place {devices x0 {y 0.0}} {
             set size [device $model $part $x $y w $w l $l nf $nf guard 0]
             set placed($part) $y
             set centre($part) $x
+            set width($part) [lindex $size 0]
             set half [expr {[lindex $size 0] / 2.0}]
             if {$previous eq ""} {
                 set target [expr {$x + $half}]
@@ -225,12 +226,9 @@ proc ring {kind net x0 x1 top bottom key edge} {
 
 # name model w l fingers {drain gate source}, left to right
 set BIAS_PFETS [list \
-    XMPD pfet_01v8 $SWITCH_W   $SWITCH_L   1             {vbt pdb vdd} \
-    XMBT pfet_01v8 $DIODE_W    $DIODE_L    1             {vbt vbt vdd} \
-    XMT  pfet_01v8 $TAIL_W     $TAIL_L     $TAIL_FINGERS {tail vbt vdd} \
-    XMT2 pfet_01v8 $TAIL2_W    $TAIL_L     $TAIL_FINGERS {tail2 vbt vdd} \
-    XMS3 pfet_01v8 $STANDING_W $STANDING_L 1             {n3 vbt vdd} \
-    XMS4 pfet_01v8 $STANDING_W $STANDING_L 1             {n4 vbt vdd} \
+    XMPD pfet_01v8 $SWITCH_W $SWITCH_L 1             {vbt pdb vdd} \
+    XMBT pfet_01v8 $DIODE_W  $DIODE_L  1             {vbt vbt vdd} \
+    XMT  pfet_01v8 $TAIL_W   $TAIL_L   $TAIL_FINGERS {tail vbt vdd} \
 ]
 set BIAS_NFETS [list \
     XMND nfet_01v8 $SWITCH_W $SWITCH_L 1 {ibias pd vss} \
@@ -241,20 +239,27 @@ set STAGE_PAIR [list \
     XMP30 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n3 o1 tail2} \
     XMP40 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n4 o1b tail2} \
 ]
+set STAGE_PFETS [list \
+    XMT2  pfet_01v8     $TAIL2_W    $TAIL_L     $TAIL_FINGERS {tail2 vbt vdd} \
+    XMS3  pfet_01v8     $STANDING_W $STANDING_L 1             {n3 vbt vdd} \
+    XMS4  pfet_01v8     $STANDING_W $STANDING_L 1             {n4 vbt vdd} \
+    XMPN  pfet_01v8     $SWITCH_W   $SWITCH_L   1             {n5 pdb vdd} \
+    XMP9  pfet_01v8     $MIRROR_W   $MIRROR_L   1             {n5 n5 vdd} \
+    XMP10 pfet_01v8     $MIRROR_W   $MIRROR_L   1             {m n5 vdd} \
+    XMPM  pfet_01v8     $SWITCH_W   $SWITCH_L   1             {m pdb vdd} \
+    XMPO  pfet_01v8_hvt 1.0         $SWITCH_L   1             {out m vdd} \
+]
 set STAGE_NFETS [list \
-    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n3 n3 vss} \
+    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1 {out m vss} \
     XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {m n3 vss} \
+    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n3 n3 vss} \
     XMN6 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n4 n4 vss} \
     XMN8 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n5 n4 vss} \
-    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1 {out m vss} \
 ]
-set STAGE_PFETS [list \
-    XMP9  pfet_01v8     $MIRROR_W $MIRROR_L 1 {n5 n5 vdd} \
-    XMP10 pfet_01v8     $MIRROR_W $MIRROR_L 1 {m n5 vdd} \
-    XMPN  pfet_01v8     $SWITCH_W $SWITCH_L 1 {n5 pdb vdd} \
-    XMPM  pfet_01v8     $SWITCH_W $SWITCH_L 1 {m pdb vdd} \
-    XMPO  pfet_01v8_hvt 1.0       $SWITCH_L 1 {out m vdd} \
-]
+
+# Nets of the second stage alone join their two channels straight down in
+# the gap right of a device, not at the edge, to keep them light.
+array set LOCAL_SPINES {m XMPM n5 XMP9 n3 XMN5 n4 XMN6}
 set UPPER_PAIR [list XPAIRU pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 0] tail]
 set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] tail]
 
@@ -287,11 +292,11 @@ set res_right [expr {$res_width + 2 * $RING_CLEARANCE}]
 set stage_tallest 0.0
 lassign [place $STAGE_PAIR 0.0 -400.0] stage_pair_right tallest
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
-set stage_nfet_left [expr {$stage_pair_right + $GROUP_GAP}]
-lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
-set stage_tallest [expr {max($stage_tallest, $tallest)}]
-set stage_pfet_left [expr {$stage_nfet_right + $GROUP_GAP}]
+set stage_pfet_left [expr {$stage_pair_right + $GROUP_GAP}]
 lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set stage_nfet_left [expr {$stage_pfet_right + $GROUP_GAP}]
+lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
 
 set near_spines {o1 o1b tail inm inp}
@@ -313,7 +318,7 @@ set bottom [expr {$y - $bias_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
 
 # tail comes last, so that its spine clears every stub from above
-channel {vdd vbt ibias vss tail2 n3 n4 tail} bias
+channel {vdd vbt ibias vss tail} bias
 wire $BIAS_PFETS $y bias bias_gates
 wire $BIAS_NFETS $y bias bias_gates
 ring n vdd 0.0 $bias_right $top $bottom bias bottom
@@ -398,13 +403,15 @@ foreach {column side} $vss_heads {
 # Second stage and output
 # ============================================================================
 
-# o1 and o1b come first, so that their spines clear every stub from below
-channel {o1 o1b n3 n4 n5 m pdb vss} stage_gates
+# o1 and o1b come first, so that their spines clear every stub from below.
+# m, n5, n3 and n4 lie next to the row in both channels, because m slews on
+# about 1 uA and every femtofarad on it adds to the delay.
+channel {o1 o1b vbt pdb vss n4 n3 n5 m} stage_gates
 set top $cursor
 set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
-channel {vss vdd tail2 n3 n4 n5 m out} stage
+channel {m n5 n3 n4 tail2 out vdd vss} stage
 ring p vss 0.0 $res_right $res_top $res_bottom stage_gates bottom
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
@@ -422,7 +429,10 @@ foreach key [array names track] {
     lassign [split $key ,] channel net
     lappend channels($net) $track($key)
 }
-set spine_x [expr {max($bias_nfet_right, $stage_pfet_right, $spine_x) + $SPINE_OFFSET}]
+foreach {net device} [array get LOCAL_SPINES] {
+    set spine($net) [expr {$centre($device) + $width($device) / 2.0 + $DEVICE_GAP / 2.0}]
+}
+set spine_x [expr {max($bias_nfet_right, $stage_nfet_right, $spine_x) + $SPINE_OFFSET}]
 foreach net [lsort [array names channels]] {
     if {[llength $channels($net)] > 1 && ![info exists spine($net)]} {
         set spine($net) $spine_x
