@@ -53,6 +53,11 @@ set HEAD_NEAR      0.5   ;# resistor head end to its outer via1
 set HEAD_FAR       1.6   ;# resistor head end to its inner via1
 set HEAD_HALF      0.125 ;# half width of a resistor head's metal1
 set PIN_SIZE       0.5
+set LOCAL_WIDTH    0.3   ;# metal3 minimum, for a path over the row
+
+# m slews on about 1 uA, so it stays off the channels and takes a short
+# metal3 path over the second-stage row.
+set LOCAL_NETS {m}
 
 start_cell weimod_comp
 
@@ -60,11 +65,33 @@ start_cell weimod_comp
 # Placement and wiring procedures
 # ============================================================================
 
-# Stub from (X, Y) to the track of NET in channel KEY, which then reaches it
+# Stub from (X, Y) to the track of NET in channel KEY, which then reaches it.
+# A net of LOCAL_NETS takes a via stack there instead, for its own path.
 proc join {x y key net {along v}} {
-    global track reach
+    global track reach LOCAL_NETS stops
+    if {$net in $LOCAL_NETS} {
+        via1 $x $y $along
+        via2 $x $y
+        lappend stops($net) [list $x $y]
+        return
+    }
     stub $x $y $track($key,$net) $along
     lappend reach($key,$net) $x
+}
+
+# Metal3 path through the stops of a local net, left to right, over the row
+proc local_path {net} {
+    global stops LOCAL_WIDTH
+    set half [expr {$LOCAL_WIDTH / 2.0}]
+    set points [lsort -real -index 0 $stops($net)]
+    lassign [lindex $points 0] xa ya
+    foreach point [lrange $points 1 end] {
+        lassign $point xb yb
+        rect metal3 [expr {$xa - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$ya + $half}]
+        rect metal3 [expr {$xb - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$yb + $half}]
+        set xa $xb
+        set ya $yb
+    }
 }
 
 proc gate_offset {model} {
@@ -259,7 +286,7 @@ set STAGE_NFETS [list \
 
 # Nets of the second stage alone join their two channels straight down in
 # the gap right of a device, not at the edge, to keep them light.
-array set LOCAL_SPINES {m XMPM n5 XMP9 n3 XMN5 n4 XMN6}
+array set LOCAL_SPINES {n5 XMP9 n3 XMN5 n4 XMN6}
 set UPPER_PAIR [list XPAIRU pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 0] tail]
 set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] tail]
 
@@ -404,14 +431,13 @@ foreach {column side} $vss_heads {
 # ============================================================================
 
 # o1 and o1b come first, so that their spines clear every stub from below.
-# m, n5, n3 and n4 lie next to the row in both channels, because m slews on
-# about 1 uA and every femtofarad on it adds to the delay.
-channel {o1 o1b vbt pdb vss n4 n3 n5 m} stage_gates
+# n5, n3 and n4 lie next to the row in both channels.
+channel {o1 o1b vbt pdb vss n4 n3 n5} stage_gates
 set top $cursor
 set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
-channel {m n5 n3 n4 tail2 out vdd vss} stage
+channel {n5 n3 n4 tail2 out vdd vss} stage
 ring p vss 0.0 $res_right $res_top $res_bottom stage_gates bottom
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
@@ -419,6 +445,9 @@ wire $STAGE_PFETS $y stage stage_gates
 ring n tail2 0.0 $stage_pair_right $top $bottom stage bottom
 ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
 ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
+foreach net $LOCAL_NETS {
+    local_path $net
+}
 
 # ============================================================================
 # Spines, buses and pins
@@ -473,11 +502,16 @@ foreach net {vdd vss inp inm ibias pd pdb out} {
 }
 
 # inner nets that the benches probe
-foreach net {tail o1 o1b vbt m} {
+foreach net {tail o1 o1b vbt} {
     set top [lindex [lsort -real $channels($net)] end]
     rect metal2 [expr {$spine($net) - $STUB}] [expr {$top - $PIN_SIZE}] \
         [expr {$spine($net) + $STUB}] $top
     label $net c metal2
+}
+foreach net $LOCAL_NETS {
+    lassign [lindex $stops($net) 0] x y
+    centred metal3 $x $y $LOCAL_WIDTH $LOCAL_WIDTH
+    label $net c metal3
 }
 
 finish_cell weimod_comp
