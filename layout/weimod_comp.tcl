@@ -294,9 +294,10 @@ set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] 
 # Placement
 # ============================================================================
 
-# Rows top down: bias and tails, the two pair rows, the loads, and the
-# second stage with the output inverter.  o1, o1b, tail, inp and inm have
-# their spines just right of the pair and the loads.
+# Rows top down: bias and tails, the two pair rows with the loads beside
+# them, and the second stage with the output inverter.  o1, o1b, tail, inp
+# and inm have their spines between the pair and the loads, and MP30 and
+# MP40 sit under them, so that o1 and o1b stay short.
 lassign [place $BIAS_PFETS 0.0] bias_right bias_tallest
 set bias_nfet_left [expr {$bias_right + $GROUP_GAP}]
 lassign [place $BIAS_NFETS $bias_nfet_left] bias_nfet_right tallest
@@ -314,10 +315,23 @@ set columns [expr {2 * $RES_UNITS + 2}]
 lassign [device res_high_po_0p35 XRLOAD 0.0 -300.0 w $RES_W l $RES_L nx $columns guard 0] \
     res_width res_height
 set res_pitch [expr {($res_width - $RES_W) / ($columns - 1)}]
-set res_right [expr {$res_width + 2 * $RING_CLEARANCE}]
+
+set near_spines {o1 o1b tail inm inp}
+set spine_x [expr {$pair_right + $SPINE_OFFSET}]
+foreach net $near_spines {
+    set spine($net) $spine_x
+    set spine_x [expr {$spine_x + $SPINE_PITCH}]
+}
+set res_left [expr {max($spine_x - $SPINE_PITCH + $SPINE_OFFSET, $bias_nfet_right + $GROUP_GAP)}]
+set res_right [expr {$res_left + $res_width + 2 * $RING_CLEARANCE}]
 
 set stage_tallest 0.0
 lassign [place $STAGE_PAIR 0.0 -400.0] stage_pair_right tallest
+set stage_left [expr {$spine(o1) - $centre(XMP30)}]
+foreach {name model w l fingers nets} $STAGE_PAIR {
+    move_to $name [expr {$centre($name) + $stage_left}] -400.0
+}
+set stage_pair_right [expr {$stage_pair_right + $stage_left}]
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
 set stage_pfet_left [expr {$stage_pair_right + $GROUP_GAP}]
 lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
@@ -326,12 +340,6 @@ set stage_nfet_left [expr {$stage_pfet_right + $GROUP_GAP}]
 lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
 
-set near_spines {o1 o1b tail inm inp}
-set spine_x [expr {max($pair_right, $res_right) + $SPINE_OFFSET}]
-foreach net $near_spines {
-    set spine($net) $spine_x
-    set spine_x [expr {$spine_x + $SPINE_PITCH}]
-}
 
 # ============================================================================
 # Bias leg and tails
@@ -357,6 +365,7 @@ ring p vss $bias_nfet_left $bias_nfet_right $top $bottom bias bottom
 
 # Each row has a well of its own, so that o1 and o1b pass between them over
 # the substrate.  Tracks that follow the input are kept apart from o1.
+set pair_top $cursor
 channel {inp inm} pair_gates
 set top $cursor
 set upper_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
@@ -378,22 +387,25 @@ ring n vdd 0.0 $pair_right $top $bottom lower bottom
 # Resistor loads
 # ============================================================================
 
-# Each load runs from its top end on column 1 or 2 down and up the array in
-# series to vss at the top of column 15 or 16.  Links of R1 and of R2 cross,
-# so they take metal2 at two heights in the heads: R1 nearer the end.
-set res_top $cursor
-set res_y [expr {$res_top - $RING_CLEARANCE - $res_height / 2.0}]
-set res_bottom [expr {$res_y - $res_height / 2.0 - $RING_CLEARANCE}]
-set cursor $res_bottom
+# Each load runs from its bottom end on column 1 or 2 up and down the array
+# in series to vss at the bottom of column 15 or 16, so that o1 and o1b meet
+# the second stage straight below.  Links of R1 and of R2 cross, so they
+# take metal2 at two heights in the heads: R1 nearer the end.
+set res_bottom $cursor
+set res_y [expr {$res_bottom + $RING_CLEARANCE + $res_height / 2.0}]
+set res_top [expr {$res_y + $res_height / 2.0 + $RING_CLEARANCE}]
+if {$res_top > $pair_top && $res_left < $bias_nfet_right + $GROUP_GAP} {
+    error "loads reach the bias row"
+}
 select cell XRLOAD
-move [on_grid [expr {$RING_CLEARANCE + $res_width / 2.0}]] [on_grid [expr {$res_y + 300.0}]]
+move [on_grid [expr {$res_left + $RING_CLEARANCE + $res_width / 2.0}]] [on_grid [expr {$res_y + 300.0}]]
 select clear
 set head_top [expr {$res_y + $res_height / 2.0}]
 set head_bottom [expr {$res_y - $res_height / 2.0}]
 
 proc column_x {column} {
-    global RING_CLEARANCE RES_W res_pitch
-    return [expr {$RING_CLEARANCE + $RES_W / 2.0 + $column * $res_pitch}]
+    global RING_CLEARANCE RES_W res_pitch res_left
+    return [expr {$res_left + $RING_CLEARANCE + $RES_W / 2.0 + $column * $res_pitch}]
 }
 
 # link between units UNIT and UNIT + 1 of a load, at the END (top or bottom)
@@ -402,23 +414,21 @@ proc link {first unit} {
     set x0 [column_x [expr {$first + 2 * $unit}]]
     set x1 [column_x [expr {$first + 2 * $unit + 2}]]
     set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
-    set y [expr {$unit % 2 ? $head_top - $depth : $head_bottom + $depth}]
+    set y [expr {$unit % 2 ? $head_bottom + $depth : $head_top - $depth}]
     via1 $x0 $y
     via1 $x1 $y
     rect metal2 $x0 [expr {$y - $STUB}] $x1 [expr {$y + $STUB}]
 }
 
-foreach first {1 2} net {o1 o1b} {
+foreach first {1 2} {
     for {set unit 0} {$unit < $RES_UNITS - 1} {incr unit} {
         link $first $unit
     }
-    set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
-    join [column_x $first] [expr {$head_top - $depth}] lower $net
 }
 
 # vss ends and both dummies to the ring
 set vss_heads [list 0 top 0 bottom [expr {$columns - 1}] top [expr {$columns - 1}] bottom \
-    [expr {2 * $RES_UNITS - 1}] top [expr {2 * $RES_UNITS}] top]
+    [expr {2 * $RES_UNITS - 1}] bottom [expr {2 * $RES_UNITS}] bottom]
 foreach {column side} $vss_heads {
     set x [column_x $column]
     set edge [expr {$side eq "top" ? $res_top : $res_bottom}]
@@ -438,11 +448,15 @@ set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
 channel {n5 n3 n4 tail2 out vdd vss} stage
-ring p vss 0.0 $res_right $res_top $res_bottom stage_gates bottom
+ring p vss $res_left $res_right $res_top $res_bottom stage_gates bottom
+foreach first {1 2} net {o1 o1b} {
+    set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
+    join [column_x $first] [expr {$head_bottom + $depth}] stage_gates $net
+}
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
 wire $STAGE_PFETS $y stage stage_gates
-ring n tail2 0.0 $stage_pair_right $top $bottom stage bottom
+ring n tail2 $stage_left $stage_pair_right $top $bottom stage bottom
 ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
 ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
 foreach net $LOCAL_NETS {
