@@ -326,7 +326,8 @@ set res_left [expr {max($spine_x - $SPINE_PITCH + $SPINE_OFFSET, $bias_nfet_righ
 set res_right [expr {$res_left + $res_width + 2 * $RING_CLEARANCE}]
 
 set stage_tallest 0.0
-lassign [place $STAGE_PAIR 0.0 -400.0] stage_pair_right tallest
+lassign [place $STAGE_PAIR 0.0 -400.0] stage_pair_right stage_pair_tallest
+set tallest $stage_pair_tallest
 set stage_left [expr {$spine(o1) - $centre(XMP30)}]
 foreach {name model w l fingers nets} $STAGE_PAIR {
     move_to $name [expr {$centre($name) + $stage_left}] -400.0
@@ -456,7 +457,9 @@ foreach first {1 2} net {o1 o1b} {
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
 wire $STAGE_PFETS $y stage stage_gates
-ring n tail2 $stage_left $stage_pair_right $top $bottom stage bottom
+# the tail2 well is kept to its own two devices, because all of it loads tail2
+set half [expr {$stage_pair_tallest / 2.0 + $RING_CLEARANCE}]
+ring n tail2 $stage_left $stage_pair_right [expr {$y + $half}] [expr {$y - $half}] stage bottom
 ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
 ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
 foreach net $LOCAL_NETS {
