@@ -46,6 +46,7 @@ set DUMMY_GAP      0.3   ;# diffusion of a unit row to its dummies'
 set GROUP_GAP      2.5   ;# between two rings side by side
 set SPINE_OFFSET   1.5   ;# ring or device to the nearest spine
 set SPINE_PITCH    0.8
+set NEAR_PITCH     1.2   ;# spines beside the pair, o1 and o1b apart
 set BUS_WIDTH      0.3   ;# the minimum, to keep o1 and o1b light
 set BUS_MIN_LENGTH 1.0   ;# a track alone, over the metal3 minimum area
 set STRIP_END      0.16  ;# via1 centre inside the end of a source or drain strip
@@ -320,9 +321,9 @@ set near_spines {o1 o1b tail inm inp}
 set spine_x [expr {$pair_right + $SPINE_OFFSET}]
 foreach net $near_spines {
     set spine($net) $spine_x
-    set spine_x [expr {$spine_x + $SPINE_PITCH}]
+    set spine_x [expr {$spine_x + $NEAR_PITCH}]
 }
-set res_left [expr {max($spine_x - $SPINE_PITCH + $SPINE_OFFSET, $bias_nfet_right + $GROUP_GAP)}]
+set res_left [expr {max($spine_x - $NEAR_PITCH + $SPINE_OFFSET, $bias_nfet_right + $GROUP_GAP)}]
 set res_right [expr {$res_left + $res_width + 2 * $RING_CLEARANCE}]
 
 set stage_tallest 0.0
@@ -372,7 +373,7 @@ set top $cursor
 set upper_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
 set bottom [expr {$upper_y - $pair_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor [expr {$bottom - $WELL_MARGIN}]
-channel {o1 o1b tail vdd inm inp} pair_middle
+channel {o1 vdd o1b tail inm inp} pair_middle
 wire $UPPER_PAIR $upper_y pair_middle pair_gates PAIR_NETS
 ring n vdd 0.0 $pair_right $top $bottom pair_middle bottom
 
@@ -380,7 +381,7 @@ set top [expr {$cursor - $WELL_MARGIN}]
 set lower_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
 set bottom [expr {$lower_y - $pair_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor [expr {$bottom - $WELL_MARGIN}]
-channel {tail vdd o1b o1} lower
+channel {o1 vdd o1b tail} lower
 wire $LOWER_PAIR $lower_y lower pair_middle PAIR_NETS
 ring n vdd 0.0 $pair_right $top $bottom lower bottom
 
@@ -441,9 +442,10 @@ foreach {column side} $vss_heads {
 # Second stage and output
 # ============================================================================
 
-# o1 and o1b come first, so that their spines clear every stub from below.
+# o1 and o1b come first, a vss track apart, so that their spines clear every
+# stub from below.
 # n5, n3 and n4 lie next to the row in both channels.
-channel {o1 o1b vbt pdb vss n4 n3 n5} stage_gates
+channel {o1 vss o1b vbt pdb n4 n3 n5} stage_gates
 set top $cursor
 set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
