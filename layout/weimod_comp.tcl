@@ -444,13 +444,14 @@ foreach {column side} $vss_heads {
 
 # o1 and o1b come first, a vss track apart, so that their spines clear every
 # stub from below.
-# n5, n3 and n4 lie next to the row in both channels.
-channel {o1 vss o1b vbt pdb n4 n3 n5} stage_gates
+# n5, n3 and n4 lie next to the row in both channels, n3 and n4 a quiet
+# track apart.
+channel {o1 vss o1b vbt n4 pdb n3 n5} stage_gates
 set top $cursor
 set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
-channel {n5 n3 n4 tail2 out vdd vss} stage
+channel {n5 n3 vdd n4 tail2 out vss} stage
 ring p vss $res_left $res_right $res_top $res_bottom stage_gates bottom
 foreach first {1 2} net {o1 o1b} {
     set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
