@@ -10,12 +10,13 @@ S {}
 E {}
 T {weimod_comp   ramp comparator} -200 -560 0 0 0.5 0.5 {}
 T {icmp from the mirror sets the bias leg, and vbt biases both tails and the standing currents.
-The preamplifier drives resistor loads, and the second stage folds n4 onto m through MP9 and MP10.
+The preamplifier drives resistor loads. Four copies of n3's current pull m down against a reference
+of twice the second-stage tail, so m falls when the ramp crosses vref.
 Matched devices are drawn unit by unit: the pair ABBA over BAAB, and the loads interleaved ABAB with a dummy at each end.} -200 -500 0 0 0.25 0.25 {}
 T {bias} 0 -360 0 0 0.3 0.3 {}
 T {first stage and resistor loads} 560 -360 0 0 0.3 0.3 {}
-T {second stage and mirrors} 2100 -360 0 0 0.3 0.3 {}
-T {output} 3080 -360 0 0 0.3 0.3 {}
+T {second stage} 2100 -360 0 0 0.3 0.3 {}
+T {output stage} 2780 -360 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -400 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 760 2 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -120 -300 0 0 {name=p3 lab=inp}
@@ -23,9 +24,9 @@ C {devices/ipin.sym} -120 -260 0 0 {name=p4 lab=inm}
 C {devices/iopin.sym} -200 500 2 0 {name=p5 lab=ibias}
 C {devices/ipin.sym} -120 -200 0 0 {name=p6 lab=pd}
 C {devices/ipin.sym} -120 -160 0 0 {name=p7 lab=pdb}
-C {devices/opin.sym} 3300 200 0 0 {name=p8 lab=out}
-N -200 -400 3120 -400 {lab=vdd}
-N -200 760 3120 760 {lab=vss}
+C {devices/opin.sym} 4460 200 0 0 {name=p8 lab=out}
+N -200 -400 4280 -400 {lab=vdd}
+N -200 760 4280 760 {lab=vss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.5/0.15: bias off
@@ -186,19 +187,26 @@ saturated along the ramp,
 gain about 3} 900 140 0 0 0.2 0.2 {}
 N 880 100 880 130 {lab=o1b}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 160 0 0 {name=R2A L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 190 880 200 {}
+N 880 190 880 200 {lab=r21}
+C {devices/lab_wire.sym} 880 200 3 0 {name=l201 sig_type=std_logic lab=r21}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 230 0 0 {name=R2B L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 260 880 270 {}
+N 880 260 880 270 {lab=r22}
+C {devices/lab_wire.sym} 880 270 3 0 {name=l202 sig_type=std_logic lab=r22}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 300 0 0 {name=R2C L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 330 880 340 {}
+N 880 330 880 340 {lab=r23}
+C {devices/lab_wire.sym} 880 340 3 0 {name=l203 sig_type=std_logic lab=r23}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 370 0 0 {name=R2D L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 400 880 410 {}
+N 880 400 880 410 {lab=r24}
+C {devices/lab_wire.sym} 880 410 3 0 {name=l204 sig_type=std_logic lab=r24}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 440 0 0 {name=R2E L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 470 880 480 {}
+N 880 470 880 480 {lab=r25}
+C {devices/lab_wire.sym} 880 480 3 0 {name=l205 sig_type=std_logic lab=r25}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 510 0 0 {name=R2F L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 540 880 550 {}
+N 880 540 880 550 {lab=r26}
+C {devices/lab_wire.sym} 880 550 3 0 {name=l206 sig_type=std_logic lab=r26}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 580 0 0 {name=R2G L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 880 610 880 620 {}
+N 880 610 880 620 {lab=r27}
+C {devices/lab_wire.sym} 880 620 3 0 {name=l207 sig_type=std_logic lab=r27}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 650 0 0 {name=R2H L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 680 880 760 {lab=vss}
 N 840 160 840 760 {lab=vss}
@@ -215,19 +223,26 @@ T {XR1A..H: load of o1,
 as XR2} 1700 140 0 0 0.2 0.2 {}
 N 1680 100 1680 130 {lab=o1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 160 0 0 {name=R1A L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 190 1680 200 {}
+N 1680 190 1680 200 {lab=r11}
+C {devices/lab_wire.sym} 1680 200 3 0 {name=l208 sig_type=std_logic lab=r11}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 230 0 0 {name=R1B L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 260 1680 270 {}
+N 1680 260 1680 270 {lab=r12}
+C {devices/lab_wire.sym} 1680 270 3 0 {name=l209 sig_type=std_logic lab=r12}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 300 0 0 {name=R1C L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 330 1680 340 {}
+N 1680 330 1680 340 {lab=r13}
+C {devices/lab_wire.sym} 1680 340 3 0 {name=l210 sig_type=std_logic lab=r13}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 370 0 0 {name=R1D L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 400 1680 410 {}
+N 1680 400 1680 410 {lab=r14}
+C {devices/lab_wire.sym} 1680 410 3 0 {name=l211 sig_type=std_logic lab=r14}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 440 0 0 {name=R1E L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 470 1680 480 {}
+N 1680 470 1680 480 {lab=r15}
+C {devices/lab_wire.sym} 1680 480 3 0 {name=l212 sig_type=std_logic lab=r15}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 510 0 0 {name=R1F L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 540 1680 550 {}
+N 1680 540 1680 550 {lab=r16}
+C {devices/lab_wire.sym} 1680 550 3 0 {name=l213 sig_type=std_logic lab=r16}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 580 0 0 {name=R1G L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 610 1680 620 {}
+N 1680 610 1680 620 {lab=r17}
+C {devices/lab_wire.sym} 1680 620 3 0 {name=l214 sig_type=std_logic lab=r17}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 650 0 0 {name=R1H L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 680 1680 760 {lab=vss}
 N 1640 160 1640 760 {lab=vss}
@@ -240,17 +255,27 @@ N 1660 510 1640 510 {lab=vss}
 N 1660 580 1640 580 {lab=vss}
 N 1660 650 1640 650 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2380 -200 0 0 {name=MT2 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {10/1: second-stage
-tail, 2.2 uA} 2410 -300 0 0 0.2 0.2 {}
-N 2400 -400 2400 -230 {lab=vdd}
-N 2400 -170 2400 -100 {lab=tail2}
-N 2360 -200 2330 -200 {lab=vbt}
-C {devices/lab_pin.sym} 2330 -200 0 0 {name=l29 sig_type=std_logic lab=vbt}
-N 2400 -200 2450 -200 {lab=vdd}
-C {devices/lab_pin.sym} 2450 -200 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=MT2A L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2320 -400 2320 -230 {lab=vdd}
+N 2320 -170 2320 -100 {lab=tail2}
+N 2280 -200 2250 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2250 -200 0 0 {name=l101 sig_type=std_logic lab=vbt}
+N 2320 -200 2350 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2350 -200 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {4/1: second-stage tail,
+1.8 uA, two units of
+the reference unit} 2330 -330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -200 0 0 {name=MT2B L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2480 -400 2480 -230 {lab=vdd}
+N 2480 -170 2480 -100 {lab=tail2}
+N 2440 -200 2410 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2410 -200 0 0 {name=l103 sig_type=std_logic lab=vbt}
+N 2480 -200 2510 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2510 -200 0 1 {name=l104 sig_type=std_logic lab=vdd}
+
 N 2220 -100 2520 -100 {lab=tail2}
-C {devices/lab_wire.sym} 2300 -100 0 0 {name=l31 sig_type=std_logic lab=tail2}
+C {devices/lab_wire.sym} 2400 -100 0 0 {name=l31 sig_type=std_logic lab=tail2}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MP30 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {2/1 lvt: second-stage
@@ -295,102 +320,162 @@ C {devices/lab_pin.sym} 2650 250 0 1 {name=l41 sig_type=std_logic lab=vbt}
 N 2580 250 2550 250 {lab=vdd}
 C {devices/lab_pin.sym} 2550 250 0 0 {name=l42 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 660 0 1 {name=MN5 L=1.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {1/1.5 lvt: diode load,
-lvt for headroom
-under tail2} 2100 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 660 0 1 {name=MN5 L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {0.5/0.75 lvt: diode
+load, small so n3
+moves fast} 2100 700 0 0 0.2 0.2 {}
 N 2220 690 2220 760 {lab=vss}
 N 2260 660 2260 600 {lab=n3}
 N 2260 600 2220 600 {lab=n3}
-N 2260 660 2300 660 {lab=n3}
 N 2220 660 2190 660 {lab=vss}
 C {devices/lab_pin.sym} 2190 660 0 0 {name=l43 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 660 0 0 {name=MN7 L=1.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {1/1.5 lvt: 1:1
-mirror of MN5} 2350 700 0 0 0.2 0.2 {}
-N 2340 690 2340 760 {lab=vss}
-N 2340 630 2340 560 {lab=m}
-C {devices/lab_pin.sym} 2340 560 3 1 {name=l44 sig_type=std_logic lab=m}
-N 2340 660 2370 660 {lab=vss}
-C {devices/lab_pin.sym} 2370 660 0 1 {name=l45 sig_type=std_logic lab=vss}
-
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 660 0 1 {name=MN6 L=1.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {1/1.5 lvt:
-diode load} 2420 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 660 0 1 {name=MN6 L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {0.5/0.75 lvt: diode
+load, as MN5} 2400 700 0 0 0.2 0.2 {}
 N 2520 690 2520 760 {lab=vss}
 N 2560 660 2560 600 {lab=n4}
 N 2560 600 2520 600 {lab=n4}
-N 2560 660 2700 660 {lab=n4}
 N 2520 660 2490 660 {lab=vss}
 C {devices/lab_pin.sym} 2490 660 0 0 {name=l46 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 660 0 0 {name=MN8 L=1.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {1/1.5 lvt: 1:1
-mirror of MN6} 2750 700 0 0 0.2 0.2 {}
-N 2740 690 2740 760 {lab=vss}
-N 2740 660 2770 660 {lab=vss}
-C {devices/lab_pin.sym} 2770 660 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=MT3A L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2820 -400 2820 -230 {lab=vdd}
+N 2820 -170 2820 -100 {lab=m}
+N 2780 -200 2750 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2750 -200 0 0 {name=l105 sig_type=std_logic lab=vbt}
+N 2820 -200 2850 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2850 -200 0 1 {name=l106 sig_type=std_logic lab=vdd}
+T {4/1, four units: reference of
+twice the second-stage tail,
+so m trips at balance} 2830 -330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=MPN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.5/0.15: holds n5
-at vdd in power-down} 2540 -300 0 0 0.2 0.2 {}
-N 2620 -400 2620 -230 {lab=vdd}
-N 2620 -170 2620 -120 {lab=n5}
-N 2620 -120 2740 -120 {lab=n5}
-N 2580 -200 2550 -200 {lab=pdb}
-C {devices/lab_pin.sym} 2550 -200 0 0 {name=l48 sig_type=std_logic lab=pdb}
-N 2620 -200 2650 -200 {lab=vdd}
-C {devices/lab_pin.sym} 2650 -200 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -200 0 0 {name=MT3B L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2980 -400 2980 -230 {lab=vdd}
+N 2980 -170 2980 -100 {lab=m}
+N 2940 -200 2910 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2910 -200 0 0 {name=l107 sig_type=std_logic lab=vbt}
+N 2980 -200 3010 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3010 -200 0 1 {name=l108 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2760 -200 0 1 {name=MP9 L=1.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1/1.5: MP9 and MP10
-fold n4's current onto m,
-which falls when the ramp
-crosses vref} 2760 -120 0 0 0.2 0.2 {}
-N 2740 -400 2740 -230 {lab=vdd}
-N 2740 -170 2740 630 {lab=n5}
-C {devices/lab_wire.sym} 2740 420 3 0 {name=l50 sig_type=std_logic lab=n5}
-N 2780 -200 2780 -140 {lab=n5}
-N 2780 -140 2740 -140 {lab=n5}
-N 2780 -200 2820 -200 {lab=n5}
-N 2740 -200 2710 -200 {lab=vdd}
-C {devices/lab_pin.sym} 2710 -200 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -200 0 0 {name=MT3C L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3140 -400 3140 -230 {lab=vdd}
+N 3140 -170 3140 -100 {lab=m}
+N 3100 -200 3070 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3070 -200 0 0 {name=l109 sig_type=std_logic lab=vbt}
+N 3140 -200 3170 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3170 -200 0 1 {name=l110 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2840 -200 0 0 {name=MP10 L=1.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 2860 -400 2860 -230 {lab=vdd}
-N 2860 -170 2860 200 {lab=m}
-C {devices/lab_wire.sym} 2860 120 3 0 {name=l52 sig_type=std_logic lab=m}
-N 2860 -200 2890 -200 {lab=vdd}
-C {devices/lab_pin.sym} 2890 -200 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3280 -200 0 0 {name=MT3D L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3300 -400 3300 -230 {lab=vdd}
+N 3300 -170 3300 -100 {lab=m}
+N 3260 -200 3230 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3230 -200 0 0 {name=l111 sig_type=std_logic lab=vbt}
+N 3300 -200 3330 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3330 -200 0 1 {name=l112 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MPM L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 -200 0 0 {name=MSRA L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3460 -400 3460 -230 {lab=vdd}
+N 3460 -170 3460 -100 {lab=m}
+N 3420 -200 3390 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3390 -200 0 0 {name=l113 sig_type=std_logic lab=vbt}
+N 3460 -200 3490 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3490 -200 0 1 {name=l114 sig_type=std_logic lab=vdd}
+T {0.5/2: four copies of the
+standing current of n3} 3470 -330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MSRB L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3620 -400 3620 -230 {lab=vdd}
+N 3620 -170 3620 -100 {lab=m}
+N 3580 -200 3550 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3550 -200 0 0 {name=l115 sig_type=std_logic lab=vbt}
+N 3620 -200 3650 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3650 -200 0 1 {name=l116 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3760 -200 0 0 {name=MSRC L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3780 -400 3780 -230 {lab=vdd}
+N 3780 -170 3780 -100 {lab=m}
+N 3740 -200 3710 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3710 -200 0 0 {name=l117 sig_type=std_logic lab=vbt}
+N 3780 -200 3810 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3810 -200 0 1 {name=l118 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3920 -200 0 0 {name=MSRD L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3940 -400 3940 -230 {lab=vdd}
+N 3940 -170 3940 -100 {lab=m}
+N 3900 -200 3870 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3870 -200 0 0 {name=l119 sig_type=std_logic lab=vbt}
+N 3940 -200 3970 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3970 -200 0 1 {name=l120 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -200 0 0 {name=MPM L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4100 -400 4100 -230 {lab=vdd}
+N 4100 -170 4100 -100 {lab=m}
+N 4060 -200 4030 -200 {lab=pdb}
+C {devices/lab_pin.sym} 4030 -200 0 0 {name=l121 sig_type=std_logic lab=pdb}
+N 4100 -200 4130 -200 {lab=vdd}
+C {devices/lab_pin.sym} 4130 -200 0 1 {name=l122 sig_type=std_logic lab=vdd}
 T {0.5/0.15: holds m
-at vdd in power-down} 2960 -300 0 0 0.2 0.2 {}
-N 3020 -400 3020 -230 {lab=vdd}
-N 3020 -170 3020 -120 {lab=m}
-N 3020 -120 2860 -120 {lab=m}
-N 2980 -200 2950 -200 {lab=pdb}
-C {devices/lab_pin.sym} 2950 -200 0 0 {name=l54 sig_type=std_logic lab=pdb}
-N 3020 -200 3050 -200 {lab=vdd}
-C {devices/lab_pin.sym} 3050 -200 0 1 {name=l55 sig_type=std_logic lab=vdd}
+at vdd in power-down} 4110 -330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3100 100 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+N 2820 -100 4160 -100 {lab=m}
+C {devices/lab_wire.sym} 2900 -100 0 0 {name=l52 sig_type=std_logic lab=m}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 660 0 0 {name=MN7A L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2820 630 2820 560 {lab=m}
+N 2820 690 2820 760 {lab=vss}
+N 2780 660 2750 660 {lab=n3}
+C {devices/lab_pin.sym} 2750 660 0 0 {name=l123 sig_type=std_logic lab=n3}
+N 2820 660 2850 660 {lab=vss}
+C {devices/lab_pin.sym} 2850 660 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {0.5/0.75 lvt, four units:
+copies of MN5 pull m down} 2830 700 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 660 0 0 {name=MN7B L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2980 630 2980 560 {lab=m}
+N 2980 690 2980 760 {lab=vss}
+N 2940 660 2910 660 {lab=n3}
+C {devices/lab_pin.sym} 2910 660 0 0 {name=l125 sig_type=std_logic lab=n3}
+N 2980 660 3010 660 {lab=vss}
+C {devices/lab_pin.sym} 3010 660 0 1 {name=l126 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 660 0 0 {name=MN7C L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 3140 630 3140 560 {lab=m}
+N 3140 690 3140 760 {lab=vss}
+N 3100 660 3070 660 {lab=n3}
+C {devices/lab_pin.sym} 3070 660 0 0 {name=l127 sig_type=std_logic lab=n3}
+N 3140 660 3170 660 {lab=vss}
+C {devices/lab_pin.sym} 3170 660 0 1 {name=l128 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3280 660 0 0 {name=MN7D L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 3300 630 3300 560 {lab=m}
+N 3300 690 3300 760 {lab=vss}
+N 3260 660 3230 660 {lab=n3}
+C {devices/lab_pin.sym} 3230 660 0 0 {name=l129 sig_type=std_logic lab=n3}
+N 3300 660 3330 660 {lab=vss}
+C {devices/lab_pin.sym} 3330 660 0 1 {name=l130 sig_type=std_logic lab=vss}
+
+N 2820 560 4160 560 {lab=m}
+C {devices/lab_wire.sym} 2900 560 0 0 {name=l44 sig_type=std_logic lab=m}
+N 4160 -100 4160 200 {lab=m}
+N 4160 200 4160 560 {lab=m}
+
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4260 100 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 T {1/0.15 hvt: output pull-up,
 off in power-down,
-hvt for leakage} 3140 20 0 0 0.2 0.2 {}
-N 3120 -400 3120 70 {lab=vdd}
-N 3120 130 3120 270 {lab=out}
-N 3120 200 3300 200 {lab=out}
-N 3080 100 3080 300 {lab=m}
-N 2860 200 3080 200 {lab=m}
-N 3120 100 3150 100 {lab=vdd}
-C {devices/lab_pin.sym} 3150 100 0 1 {name=l56 sig_type=std_logic lab=vdd}
+hvt for leakage} 4300 20 0 0 0.2 0.2 {}
+N 4280 -400 4280 70 {lab=vdd}
+N 4280 130 4280 270 {lab=out}
+N 4280 200 4460 200 {lab=out}
+N 4240 100 4240 300 {lab=m}
+N 4160 200 4240 200 {lab=m}
+N 4280 100 4310 100 {lab=vdd}
+C {devices/lab_pin.sym} 4310 100 0 1 {name=l56 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3100 300 0 0 {name=MNO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 300 0 0 {name=MNO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.5/0.15: output pull-down,
 holds out low
-in power-down} 3140 340 0 0 0.2 0.2 {}
-N 3120 330 3120 760 {lab=vss}
-N 3120 300 3150 300 {lab=vss}
-C {devices/lab_pin.sym} 3150 300 0 1 {name=l57 sig_type=std_logic lab=vss}
+in power-down} 4300 340 0 0 0.2 0.2 {}
+N 4280 330 4280 760 {lab=vss}
+N 4280 300 4310 300 {lab=vss}
+C {devices/lab_pin.sym} 4310 300 0 1 {name=l57 sig_type=std_logic lab=vss}
