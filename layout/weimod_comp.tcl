@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] weimod_common.tc
 set PAIR_W        5.0     ;# one of four units of MP1 and of MP2
 set PAIR_L        2.0
 set TAIL_W        7.0     ;# a finger of MT
-set TAIL2_W       5.0     ;# a finger of MT2
+set UNIT_W        4.0     ;# MT2A and MT2B, MT3A to MT3D
 set TAIL_L        1.0
 set TAIL_FINGERS  2
 set DIODE_W       4.0     ;# MBT
@@ -21,8 +21,9 @@ set STANDING_W    0.5     ;# MS3 and MS4
 set STANDING_L    2.0
 set STAGE_W       2.0     ;# MP30 and MP40
 set STAGE_L       1.0
-set MIRROR_W      1.0     ;# MN5 to MN8, MP9 and MP10
-set MIRROR_L      1.5
+set MIRROR_W      0.5     ;# MN5, MN6, MN7A to MN7D
+set MIRROR_L      0.75
+set COPIES        4       ;# MN7, MT3 and MSR units, one finger each
 set SWITCH_W      0.5
 set SWITCH_L      0.15
 set RES_W         0.35    ;# a load unit
@@ -54,7 +55,7 @@ set HEAD_NEAR      0.5   ;# resistor head end to its outer via1
 set HEAD_FAR       1.6   ;# resistor head end to its inner via1
 set HEAD_HALF      0.125 ;# half width of a resistor head's metal1
 set PIN_SIZE       0.5
-set LOCAL_WIDTH    0.3   ;# metal3 minimum, for a path over the row
+set LOCAL_WIDTH    0.38  ;# covers a via2 pad, so no notch at a corner
 
 # m slews on about 1 uA, so it stays off the channels and takes a short
 # metal3 path over the second-stage row.
@@ -268,26 +269,24 @@ set STAGE_PAIR [list \
     XMP40 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n4 o1b tail2} \
 ]
 set STAGE_PFETS [list \
-    XMT2  pfet_01v8     $TAIL2_W    $TAIL_L     $TAIL_FINGERS {tail2 vbt vdd} \
-    XMS3  pfet_01v8     $STANDING_W $STANDING_L 1             {n3 vbt vdd} \
-    XMS4  pfet_01v8     $STANDING_W $STANDING_L 1             {n4 vbt vdd} \
-    XMPN  pfet_01v8     $SWITCH_W   $SWITCH_L   1             {n5 pdb vdd} \
-    XMP9  pfet_01v8     $MIRROR_W   $MIRROR_L   1             {n5 n5 vdd} \
-    XMP10 pfet_01v8     $MIRROR_W   $MIRROR_L   1             {m n5 vdd} \
-    XMPM  pfet_01v8     $SWITCH_W   $SWITCH_L   1             {m pdb vdd} \
-    XMPO  pfet_01v8_hvt 1.0         $SWITCH_L   1             {out m vdd} \
+    XMT2  pfet_01v8     $UNIT_W     $TAIL_L     2       {tail2 vbt vdd} \
+    XMS4  pfet_01v8     $STANDING_W $STANDING_L 1       {n4 vbt vdd} \
+    XMS3  pfet_01v8     $STANDING_W $STANDING_L 1       {n3 vbt vdd} \
+    XMSR  pfet_01v8     $STANDING_W $STANDING_L $COPIES {m vbt vdd} \
+    XMT3  pfet_01v8     $UNIT_W     $TAIL_L     $COPIES {m vbt vdd} \
+    XMPM  pfet_01v8     $SWITCH_W   $SWITCH_L   1       {m pdb vdd} \
+    XMPO  pfet_01v8_hvt 1.0         $SWITCH_L   1       {out m vdd} \
 ]
 set STAGE_NFETS [list \
-    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1 {out m vss} \
-    XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {m n3 vss} \
-    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n3 n3 vss} \
-    XMN6 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n4 n4 vss} \
-    XMN8 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1 {n5 n4 vss} \
+    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1       {out m vss} \
+    XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L $COPIES {m n3 vss} \
+    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n3 n3 vss} \
+    XMN6 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n4 n4 vss} \
 ]
 
 # Nets of the second stage alone join their two channels straight down in
 # the gap right of a device, not at the edge, to keep them light.
-array set LOCAL_SPINES {n5 XMP9 n3 XMN5 n4 XMN6}
+array set LOCAL_SPINES {n3 XMN5 n4 XMN6}
 set UPPER_PAIR [list XPAIRU pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 0] tail]
 set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] tail]
 
@@ -444,14 +443,13 @@ foreach {column side} $vss_heads {
 
 # o1 and o1b come first, a vss track apart, so that their spines clear every
 # stub from below.
-# n5, n3 and n4 lie next to the row in both channels, n3 and n4 a quiet
-# track apart.
-channel {o1 vss o1b vbt n4 pdb n3 n5} stage_gates
+# n3 and n4 lie next to the row in both channels, a quiet track apart.
+channel {o1 vss o1b vbt n4 pdb n3} stage_gates
 set top $cursor
 set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
 set cursor $bottom
-channel {n5 n3 vdd n4 tail2 out vss} stage
+channel {n3 vdd n4 tail2 out vss} stage
 ring p vss $res_left $res_right $res_top $res_bottom stage_gates bottom
 foreach first {1 2} net {o1 o1b} {
     set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
