@@ -268,20 +268,22 @@ set STAGE_PAIR [list \
     XMP30 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n3 o1 tail2} \
     XMP40 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n4 o1b tail2} \
 ]
-set STAGE_PFETS [list \
-    XMT2  pfet_01v8     $UNIT_W     $TAIL_L     2       {tail2 vbt vdd} \
-    XMS4  pfet_01v8     $STANDING_W $STANDING_L 1       {n4 vbt vdd} \
-    XMS3  pfet_01v8     $STANDING_W $STANDING_L 1       {n3 vbt vdd} \
-    XMSR  pfet_01v8     $STANDING_W $STANDING_L $COPIES {m vbt vdd} \
-    XMT3  pfet_01v8     $UNIT_W     $TAIL_L     $COPIES {m vbt vdd} \
-    XMPM  pfet_01v8     $SWITCH_W   $SWITCH_L   1       {m pdb vdd} \
-    XMPO  pfet_01v8_hvt 1.0         $SWITCH_L   1       {out m vdd} \
+set TAIL2_PFETS [list \
+    XMS4 pfet_01v8 $STANDING_W $STANDING_L 1 {n4 vbt vdd} \
+    XMT2 pfet_01v8 $UNIT_W     $TAIL_L     2 {tail2 vbt vdd} \
+    XMS3 pfet_01v8 $STANDING_W $STANDING_L 1 {n3 vbt vdd} \
 ]
 set STAGE_NFETS [list \
-    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1       {out m vss} \
-    XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L $COPIES {m n3 vss} \
-    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n3 n3 vss} \
     XMN6 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n4 n4 vss} \
+    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n3 n3 vss} \
+    XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L $COPIES {m n3 vss} \
+    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1       {out m vss} \
+]
+set STAGE_PFETS [list \
+    XMPO pfet_01v8_hvt 1.0         $SWITCH_L   1       {out m vdd} \
+    XMPM pfet_01v8     $SWITCH_W   $SWITCH_L   1       {m pdb vdd} \
+    XMT3 pfet_01v8     $UNIT_W     $TAIL_L     $COPIES {m vbt vdd} \
+    XMSR pfet_01v8     $STANDING_W $STANDING_L $COPIES {m vbt vdd} \
 ]
 
 # Nets of the second stage alone join their two channels straight down in
@@ -334,12 +336,24 @@ foreach {name model w l fingers nets} $STAGE_PAIR {
 }
 set stage_pair_right [expr {$stage_pair_right + $stage_left}]
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
-set stage_pfet_left [expr {$stage_pair_right + $GROUP_GAP}]
-lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
-set stage_tallest [expr {max($stage_tallest, $tallest)}]
-set stage_nfet_left [expr {$stage_pfet_right + $GROUP_GAP}]
+set stage_nfet_left [expr {$stage_pair_right + $GROUP_GAP}]
 lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set stage_pfet_left [expr {$stage_nfet_right + $GROUP_GAP}]
+lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+
+# MT2 and the standing-current devices go left of MP30, under the pair,
+# with MS3 next to it.
+lassign [place $TAIL2_PFETS 0.0 -400.0] tail2_pfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set shift [expr {$stage_left - $GROUP_GAP - $tail2_pfet_right}]
+if {$shift < 0} {error "no room for MT2, MS3 and MS4 left of MP30"}
+foreach {name model w l fingers nets} $TAIL2_PFETS {
+    move_to $name [expr {$centre($name) + $shift}] -400.0
+}
+set tail2_pfet_left $shift
+set tail2_pfet_right [expr {$tail2_pfet_right + $shift}]
 
 
 # ============================================================================
@@ -458,11 +472,13 @@ foreach first {1 2} net {o1 o1b} {
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
 wire $STAGE_PFETS $y stage stage_gates
+wire $TAIL2_PFETS $y stage stage_gates
 # the tail2 well is kept to its own two devices, because all of it loads tail2
 set half [expr {$stage_pair_tallest / 2.0 + $RING_CLEARANCE}]
 ring n tail2 $stage_left $stage_pair_right [expr {$y + $half}] [expr {$y - $half}] stage bottom
 ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
 ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
+ring n vdd $tail2_pfet_left $tail2_pfet_right $top $bottom stage bottom
 foreach net $LOCAL_NETS {
     local_path $net
 }
@@ -479,7 +495,7 @@ foreach key [array names track] {
 foreach {net device} [array get LOCAL_SPINES] {
     set spine($net) [expr {$centre($device) + $width($device) / 2.0 + $DEVICE_GAP / 2.0}]
 }
-set spine_x [expr {max($bias_nfet_right, $stage_nfet_right, $spine_x) + $SPINE_OFFSET}]
+set spine_x [expr {max($bias_nfet_right, $stage_pfet_right, $spine_x) + $SPINE_OFFSET}]
 foreach net [lsort [array names channels]] {
     if {[llength $channels($net)] > 1 && ![info exists spine($net)]} {
         set spine($net) $spine_x
