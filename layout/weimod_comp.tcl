@@ -57,6 +57,13 @@ set HEAD_HALF      0.125 ;# half width of a resistor head's metal1
 set PIN_SIZE       0.5
 set LOCAL_WIDTH    0.38  ;# covers a via2 pad, so no notch at a corner
 
+# Wide devices on o1, o1b, n3, n4, tail2 and m are contacted on the middle
+# quarter of each source and drain only, and their stubs land there.  Full
+# straps would add their sidewall to the neighbouring strips and gates.
+foreach part {XPAIRU XPAIRL XMP30 XMP40 XMT2 XMT3} {
+    set SHORT_STRAPS($part) {diffcov 25 viasrc 25 viadrn 25}
+}
+
 # m slews on about 1 uA, so it stays off the channels and takes a short
 # metal3 path over the second-stage row.
 set LOCAL_NETS {m}
@@ -135,7 +142,7 @@ proc move_to {name x y} {
 # box.  Fingers is a count, or the letters of a unit row, which gets a
 # dummy named with L or R added at each end.
 proc place {devices x0 {y 0.0}} {
-    global RING_CLEARANCE DEVICE_GAP DUMMY_GAP DIFF_REACH SD_OFFSET centre placed width
+    global RING_CLEARANCE DEVICE_GAP DUMMY_GAP DIFF_REACH SD_OFFSET centre placed width SHORT_STRAPS
     set x [expr {$x0 + $RING_CLEARANCE}]
     set tallest 0.0
     foreach {name model w l fingers nets} $devices {
@@ -146,7 +153,8 @@ proc place {devices x0 {y 0.0}} {
         }
         set previous ""
         foreach {part nf} $parts {
-            set size [device $model $part $x $y w $w l $l nf $nf guard 0]
+            set options [expr {[info exists SHORT_STRAPS($part)] ? $SHORT_STRAPS($part) : {}}]
+            set size [device $model $part $x $y w $w l $l nf $nf guard 0 {*}$options]
             set placed($part) $y
             set centre($part) $x
             set width($part) [lindex $size 0]
@@ -176,10 +184,13 @@ proc place {devices x0 {y 0.0}} {
 # takes its nets from the array UNITS, and leaves its drains to a strap if
 # STRAPPED.
 proc wire {devices y below above {units ""} {strapped 0}} {
-    global centre PAD_HALF SD_OFFSET STRIP_END
+    global centre PAD_HALF SD_OFFSET STRIP_END SHORT_STRAPS
     foreach {name model w l fingers nets} $devices {
         set gate_y [expr {$y + $w / 2.0 + [gate_offset $model]}]
         set via_y [expr {$y - $w / 2.0 + $STRIP_END}]
+        if {[info exists SHORT_STRAPS($name)]} {
+            set via_y $y
+        }
 
         if {[string is integer $fingers]} {
             move_to $name $centre($name) $y
