@@ -49,6 +49,7 @@ set SPINE_OFFSET   1.5   ;# ring or device to the nearest spine
 set SPINE_PITCH    0.8
 set NEAR_PITCH     1.2   ;# spines beside the pair, o1 and o1b apart
 set BUS_WIDTH      0.3   ;# the minimum, to keep o1 and o1b light
+set BUS_PITCH      1.3
 set BUS_MIN_LENGTH 1.0   ;# a track alone, over the metal3 minimum area
 set STRIP_END      0.16  ;# via1 centre inside the end of a source or drain strip
 set HEAD_NEAR      0.5   ;# resistor head end to its outer via1
@@ -329,7 +330,7 @@ lassign [device res_high_po_0p35 XRLOAD 0.0 -300.0 w $RES_W l $RES_L nx $columns
     res_width res_height
 set res_pitch [expr {($res_width - $RES_W) / ($columns - 1)}]
 
-set near_spines {o1 o1b tail inm inp}
+set near_spines {o1 tail inm o1b inp}
 set spine_x [expr {$pair_right + $SPINE_OFFSET}]
 foreach net $near_spines {
     set spine($net) $spine_x
