@@ -42,9 +42,10 @@ array set PAIR_NETS {A {inp o1} B {inm o1b}}
 
 set RING_CLEARANCE 1.0   ;# device box to its ring centreline
 set WELL_MARGIN    0.5   ;# n-well past the n-tap ring centreline
-set DEVICE_GAP     1.0   ;# between the boxes of neighbouring devices
+set DEVICE_GAP     0.7   ;# between the boxes of neighbouring devices
 set DUMMY_GAP      0.3   ;# diffusion of a unit row to its dummies'
 set GROUP_GAP      2.5   ;# between two rings side by side
+set OUTPUT_GAP     1.4   ;# the same across m, well to tap
 set SPINE_OFFSET   1.5   ;# ring or device to the nearest spine
 set SPINE_PITCH    0.8
 set NEAR_PITCH     1.2   ;# spines beside the pair, o1 and o1b apart
@@ -351,7 +352,7 @@ set stage_tallest [expr {max($stage_tallest, $tallest)}]
 set stage_nfet_left [expr {$stage_pair_right + $GROUP_GAP}]
 lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
-set stage_pfet_left [expr {$stage_nfet_right + $GROUP_GAP}]
+set stage_pfet_left [expr {$stage_nfet_right + $OUTPUT_GAP}]
 lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
 set stage_tallest [expr {max($stage_tallest, $tallest)}]
 
