@@ -186,7 +186,7 @@ proc place {devices x0 {y 0.0}} {
 # takes its nets from the array UNITS, and leaves its drains to a strap if
 # STRAPPED.
 proc wire {devices y below above {units ""} {strapped 0}} {
-    global centre PAD_HALF SD_OFFSET STRIP_END SHORT_STRAPS
+    global centre PAD_HALF SD_OFFSET STRIP_END SHORT_STRAPS DIODES LOCAL_GATES
     foreach {name model w l fingers nets} $devices {
         set gate_y [expr {$y + $w / 2.0 + [gate_offset $model]}]
         set via_y [expr {$y - $w / 2.0 + $STRIP_END}]
@@ -209,7 +209,16 @@ proc wire {devices y below above {units ""} {strapped 0}} {
                 rect metal1 [expr {$x0 - $span}] [expr {$gate_y - $PAD_HALF}] \
                     [expr {$x0 + $span}] [expr {$gate_y + $PAD_HALF}]
             }
-            join $x0 $gate_y $above $gate h
+            if {$name in $DIODES} {
+                # drain strip up to a bar over the upper pad
+                set strip_x [expr {$x0 - $pitch / 2.0}]
+                rect metal1 [expr {$strip_x - $PAD_HALF}] $y [expr {$strip_x + $PAD_HALF}] \
+                    [expr {$gate_y + $PAD_HALF}]
+                rect metal1 [expr {$strip_x - $PAD_HALF}] [expr {$gate_y - $PAD_HALF}] \
+                    $x0 [expr {$gate_y + $PAD_HALF}]
+            } elseif {$name ni $LOCAL_GATES} {
+                join $x0 $gate_y $above $gate h
+            }
             gate_pad $x0 [expr {2 * $y - $gate_y}] $l -1
             continue
         }
@@ -299,9 +308,10 @@ set STAGE_PFETS [list \
     XMSR pfet_01v8     $STANDING_W $STANDING_L $COPIES {m vbt vdd} \
 ]
 
-# Nets of the second stage alone join their two channels straight down in
-# the gap right of a device, not at the edge, to keep them light.
-array set LOCAL_SPINES {n3 XMN5 n4 XMN6}
+# The diode loads tie their gates to their drains on metal1, and MN7 takes
+# its gate from MN5 on a metal1 bar, so n3 and n4 stay in one channel.
+set DIODES      {XMN5 XMN6}
+set LOCAL_GATES {XMN7}
 set UPPER_PAIR [list XPAIRU pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 0] tail]
 set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] tail]
 
@@ -470,8 +480,7 @@ foreach {column side} $vss_heads {
 
 # o1 and o1b come first, a vss track apart, so that their spines clear every
 # stub from below.
-# n3 and n4 lie next to the row in both channels, a quiet track apart.
-channel {o1 vss o1b vbt n4 pdb n3} stage_gates
+channel {o1 vss o1b vbt pdb} stage_gates
 set top $cursor
 set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
 set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
@@ -484,6 +493,8 @@ foreach first {1 2} net {o1 o1b} {
 }
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
+set gate_y [expr {$y + $MIRROR_W / 2.0 + $NGATE_OFFSET}]
+rect metal1 $centre(XMN5) [expr {$gate_y - $PAD_HALF}] $centre(XMN7) [expr {$gate_y + $PAD_HALF}]
 wire $STAGE_PFETS $y stage stage_gates
 wire $TAIL2_PFETS $y stage stage_gates
 # the tail2 well is kept to its own two devices, because all of it loads tail2
@@ -504,9 +515,6 @@ foreach net $LOCAL_NETS {
 foreach key [array names track] {
     lassign [split $key ,] channel net
     lappend channels($net) $track($key)
-}
-foreach {net device} [array get LOCAL_SPINES] {
-    set spine($net) [expr {$centre($device) + $width($device) / 2.0 + $DEVICE_GAP / 2.0}]
 }
 set spine_x [expr {max($bias_nfet_right, $stage_pfet_right, $spine_x) + $SPINE_OFFSET}]
 foreach net [lsort [array names channels]] {
