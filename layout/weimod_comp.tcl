@@ -45,12 +45,12 @@ set WELL_MARGIN    0.5   ;# n-well past the n-tap ring centreline
 set DEVICE_GAP     0.7   ;# between the boxes of neighbouring devices
 set DUMMY_GAP      0.3   ;# diffusion of a unit row to its dummies'
 set GROUP_GAP      2.5   ;# between two rings side by side
-set OUTPUT_GAP     1.4   ;# the same across m, well to tap
+set OUTPUT_GAP     1.4   ;# pull-down ring to output well, the m crossing
 set SPINE_OFFSET   1.5   ;# ring or device to the nearest spine
 set SPINE_PITCH    0.8
 set NEAR_PITCH     1.2   ;# spines beside the pair, o1 and o1b apart
 set BUS_WIDTH      0.3   ;# the minimum, to keep o1 and o1b light
-set BUS_PITCH      1.3
+set BUS_PITCH      1.3   ;# wider than the shared pitch, against coupling
 set BUS_MIN_LENGTH 1.0   ;# a track alone, over the metal3 minimum area
 set STRIP_END      0.16  ;# via1 centre inside the end of a source or drain strip
 set HEAD_NEAR      0.5   ;# resistor head end to its outer via1
@@ -182,9 +182,10 @@ proc place {devices x0 {y 0.0}} {
 # Moves DEVICES to height Y and wires them: sources and drains down to the
 # channel BELOW, gates up to the channel ABOVE.  A plain device has its
 # drains on the outer regions if it has an odd number of fingers, else on
-# the inner ones, and its gates joined over the upper pads.  A unit row
-# takes its nets from the array UNITS, and leaves its drains to a strap if
-# STRAPPED.
+# the inner ones, and its gates joined over the upper pads.  A diode ties
+# its gate to its drain on metal1, and a device of LOCAL_GATES is left for
+# a bar drawn by the caller.  A unit row takes its nets from the array
+# UNITS, and leaves its drains to a strap if STRAPPED.
 proc wire {devices y below above {units ""} {strapped 0}} {
     global centre PAD_HALF SD_OFFSET STRIP_END SHORT_STRAPS DIODES LOCAL_GATES
     foreach {name model w l fingers nets} $devices {
@@ -320,9 +321,10 @@ set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] 
 # ============================================================================
 
 # Rows top down: bias and tails, the two pair rows with the loads beside
-# them, and the second stage with the output inverter.  o1, o1b, tail, inp
-# and inm have their spines between the pair and the loads, and MP30 and
-# MP40 sit under them, so that o1 and o1b stay short.
+# them, and the second stage with the output stage.  o1, o1b, tail, inp and
+# inm have their spines between the pair and the loads, and MP30 and MP40
+# sit under them, so that o1 and o1b stay short.  Every device on m is in
+# the pull-down ring and the output well on either side of one gap.
 lassign [place $BIAS_PFETS 0.0] bias_right bias_tallest
 set bias_nfet_left [expr {$bias_right + $GROUP_GAP}]
 lassign [place $BIAS_NFETS $bias_nfet_left] bias_nfet_right tallest
@@ -493,6 +495,7 @@ foreach first {1 2} net {o1 o1b} {
 }
 wire $STAGE_PAIR $y stage stage_gates
 wire $STAGE_NFETS $y stage stage_gates
+# MN7 gates from MN5
 set gate_y [expr {$y + $MIRROR_W / 2.0 + $NGATE_OFFSET}]
 rect metal1 $centre(XMN5) [expr {$gate_y - $PAD_HALF}] $centre(XMN7) [expr {$gate_y + $PAD_HALF}]
 wire $STAGE_PFETS $y stage stage_gates
