@@ -25,11 +25,11 @@ etopd topd 0 xdut.x 0 1
 xtop topd topg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 etailg tailg 0 xdut.xcomp.vbt 0 1
 etaild taild 0 xdut.xcomp.tail 0 1
-xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 epairg pairg 0 xdut.ramp 0 1
 epaird paird 0 xdut.xcomp.o1 0 1
 epairs pairs 0 xdut.xcomp.tail 0 1
-xpair paird pairg pairs pairs sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpair paird pairg pairs vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1

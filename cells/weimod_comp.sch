@@ -24,9 +24,9 @@ C {devices/ipin.sym} -120 -260 0 0 {name=p4 lab=inm}
 C {devices/iopin.sym} -200 500 2 0 {name=p5 lab=ibias}
 C {devices/ipin.sym} -120 -200 0 0 {name=p6 lab=pd}
 C {devices/ipin.sym} -120 -160 0 0 {name=p7 lab=pdb}
-C {devices/opin.sym} 4460 200 0 0 {name=p8 lab=out}
-N -200 -400 4280 -400 {lab=vdd}
-N -200 760 4280 760 {lab=vss}
+C {devices/opin.sym} 4620 200 0 0 {name=p8 lab=out}
+N -200 -400 4440 -400 {lab=vdd}
+N -200 760 4440 760 {lab=vss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.5/0.15: bias off
@@ -79,9 +79,9 @@ N 480 -200 730 -200 {lab=vbt}
 N 440 -200 360 -200 {lab=vdd}
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MT L=1 W=14 nf=1 mult=1 ad=4.06 pd=28.58 as=4.06 ps=28.58 nrd=0.0207143 nrs=0.0207143 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {14/1: first-stage
-tail, 3.1 uA} 780 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MT L=1 W=18 nf=1 mult=1 ad=5.22 pd=36.58 as=5.22 ps=36.58 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {18/1: first-stage
+tail, 4.0 uA} 780 -300 0 0 0.2 0.2 {}
 N 770 -400 770 -230 {lab=vdd}
 N 770 -170 770 -80 {lab=tail}
 N 770 -200 820 -200 {lab=vdd}
@@ -178,36 +178,36 @@ N 1380 100 2150 100 {lab=o1}
 C {devices/lab_wire.sym} 2060 100 0 0 {name=l28 sig_type=std_logic lab=o1}
 
 T {XR2A..H: load of o1b,
-eight 0.35 x 25 um units
-in series, 224 kOhm.
+eight 0.35 x 20 um units
+in series, 180 kOhm.
 The whole tail current
 drops less than the tail's
 headroom, so the pair stays
 saturated along the ramp,
 gain about 3} 900 140 0 0 0.2 0.2 {}
 N 880 100 880 130 {lab=o1b}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 160 0 0 {name=R2A L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 160 0 0 {name=R2A L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 190 880 200 {lab=r21}
 C {devices/lab_wire.sym} 880 200 3 0 {name=l201 sig_type=std_logic lab=r21}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 230 0 0 {name=R2B L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 230 0 0 {name=R2B L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 260 880 270 {lab=r22}
 C {devices/lab_wire.sym} 880 270 3 0 {name=l202 sig_type=std_logic lab=r22}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 300 0 0 {name=R2C L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 300 0 0 {name=R2C L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 330 880 340 {lab=r23}
 C {devices/lab_wire.sym} 880 340 3 0 {name=l203 sig_type=std_logic lab=r23}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 370 0 0 {name=R2D L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 370 0 0 {name=R2D L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 400 880 410 {lab=r24}
 C {devices/lab_wire.sym} 880 410 3 0 {name=l204 sig_type=std_logic lab=r24}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 440 0 0 {name=R2E L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 440 0 0 {name=R2E L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 470 880 480 {lab=r25}
 C {devices/lab_wire.sym} 880 480 3 0 {name=l205 sig_type=std_logic lab=r25}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 510 0 0 {name=R2F L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 510 0 0 {name=R2F L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 540 880 550 {lab=r26}
 C {devices/lab_wire.sym} 880 550 3 0 {name=l206 sig_type=std_logic lab=r26}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 580 0 0 {name=R2G L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 580 0 0 {name=R2G L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 610 880 620 {lab=r27}
 C {devices/lab_wire.sym} 880 620 3 0 {name=l207 sig_type=std_logic lab=r27}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 650 0 0 {name=R2H L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 650 0 0 {name=R2H L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 880 680 880 760 {lab=vss}
 N 840 160 840 760 {lab=vss}
 N 860 160 840 160 {lab=vss}
@@ -222,28 +222,28 @@ N 860 650 840 650 {lab=vss}
 T {XR1A..H: load of o1,
 as XR2} 1700 140 0 0 0.2 0.2 {}
 N 1680 100 1680 130 {lab=o1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 160 0 0 {name=R1A L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 160 0 0 {name=R1A L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 190 1680 200 {lab=r11}
 C {devices/lab_wire.sym} 1680 200 3 0 {name=l208 sig_type=std_logic lab=r11}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 230 0 0 {name=R1B L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 230 0 0 {name=R1B L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 260 1680 270 {lab=r12}
 C {devices/lab_wire.sym} 1680 270 3 0 {name=l209 sig_type=std_logic lab=r12}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 300 0 0 {name=R1C L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 300 0 0 {name=R1C L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 330 1680 340 {lab=r13}
 C {devices/lab_wire.sym} 1680 340 3 0 {name=l210 sig_type=std_logic lab=r13}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 370 0 0 {name=R1D L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 370 0 0 {name=R1D L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 400 1680 410 {lab=r14}
 C {devices/lab_wire.sym} 1680 410 3 0 {name=l211 sig_type=std_logic lab=r14}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 440 0 0 {name=R1E L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 440 0 0 {name=R1E L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 470 1680 480 {lab=r15}
 C {devices/lab_wire.sym} 1680 480 3 0 {name=l212 sig_type=std_logic lab=r15}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 510 0 0 {name=R1F L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 510 0 0 {name=R1F L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 540 1680 550 {lab=r16}
 C {devices/lab_wire.sym} 1680 550 3 0 {name=l213 sig_type=std_logic lab=r16}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 580 0 0 {name=R1G L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 580 0 0 {name=R1G L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 610 1680 620 {lab=r17}
 C {devices/lab_wire.sym} 1680 620 3 0 {name=l214 sig_type=std_logic lab=r17}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 650 0 0 {name=R1H L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 650 0 0 {name=R1H L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1680 680 1680 760 {lab=vss}
 N 1640 160 1640 760 {lab=vss}
 N 1660 160 1640 160 {lab=vss}
@@ -280,19 +280,20 @@ C {devices/lab_wire.sym} 2400 -100 0 0 {name=l31 sig_type=std_logic lab=tail2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MP30 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {2/1 lvt: second-stage
 pair on o1 and o1b
-(0 to 0.45 V)} 2240 -60 0 0 0.2 0.2 {}
+(0 to 0.7 V), well on vdd
+to keep it out of triode} 2240 -60 0 0 0.2 0.2 {}
 N 2150 0 2150 100 {lab=o1}
 N 2150 0 2180 0 {lab=o1}
 N 2220 -100 2220 -30 {lab=tail2}
-N 2220 0 2250 0 {lab=tail2}
-C {devices/lab_pin.sym} 2250 0 0 1 {name=l32 sig_type=std_logic lab=tail2}
+N 2220 0 2250 0 {lab=vdd}
+C {devices/lab_pin.sym} 2250 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 2220 30 2220 630 {lab=n3}
 C {devices/lab_wire.sym} 2220 420 3 0 {name=l33 sig_type=std_logic lab=n3}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 0 0 1 {name=MP40 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2520 -100 2520 -30 {lab=tail2}
-N 2520 0 2490 0 {lab=tail2}
-C {devices/lab_pin.sym} 2490 0 0 0 {name=l34 sig_type=std_logic lab=tail2}
+N 2520 0 2490 0 {lab=vdd}
+C {devices/lab_pin.sym} 2490 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 N 2560 0 2590 0 {lab=o1b}
 C {devices/lab_pin.sym} 2590 0 0 1 {name=l35 sig_type=std_logic lab=o1b}
 N 2520 30 2520 630 {lab=n4}
@@ -381,8 +382,10 @@ N 3420 -200 3390 -200 {lab=vbt}
 C {devices/lab_pin.sym} 3390 -200 0 0 {name=l113 sig_type=std_logic lab=vbt}
 N 3460 -200 3490 -200 {lab=vdd}
 C {devices/lab_pin.sym} 3490 -200 0 1 {name=l114 sig_type=std_logic lab=vdd}
-T {0.5/2: four copies of the
-standing current of n3} 3470 -330 0 0 0.2 0.2 {}
+T {0.5/2: five copies of the
+standing current of n3; the
+fifth cancels the copies'
+DIBL at mid-rail} 3470 -330 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MSRB L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 3620 -400 3620 -230 {lab=vdd}
@@ -408,17 +411,25 @@ C {devices/lab_pin.sym} 3870 -200 0 0 {name=l119 sig_type=std_logic lab=vbt}
 N 3940 -200 3970 -200 {lab=vdd}
 C {devices/lab_pin.sym} 3970 -200 0 1 {name=l120 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4080 -200 0 0 {name=MPM L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -200 0 0 {name=MSRE L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 4100 -400 4100 -230 {lab=vdd}
 N 4100 -170 4100 -100 {lab=m}
-N 4060 -200 4030 -200 {lab=pdb}
-C {devices/lab_pin.sym} 4030 -200 0 0 {name=l121 sig_type=std_logic lab=pdb}
+N 4060 -200 4030 -200 {lab=vbt}
+C {devices/lab_pin.sym} 4030 -200 0 0 {name=l419 sig_type=std_logic lab=vbt}
 N 4100 -200 4130 -200 {lab=vdd}
-C {devices/lab_pin.sym} 4130 -200 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {0.5/0.15: holds m
-at vdd in power-down} 4110 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4130 -200 0 1 {name=l420 sig_type=std_logic lab=vdd}
 
-N 2820 -100 4160 -100 {lab=m}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -200 0 0 {name=MPM L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4260 -400 4260 -230 {lab=vdd}
+N 4260 -170 4260 -100 {lab=m}
+N 4220 -200 4190 -200 {lab=pdb}
+C {devices/lab_pin.sym} 4190 -200 0 0 {name=l121 sig_type=std_logic lab=pdb}
+N 4260 -200 4290 -200 {lab=vdd}
+C {devices/lab_pin.sym} 4290 -200 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {0.5/0.15: holds m
+at vdd in power-down} 4270 -330 0 0 0.2 0.2 {}
+
+N 2820 -100 4320 -100 {lab=m}
 C {devices/lab_wire.sym} 2900 -100 0 0 {name=l52 sig_type=std_logic lab=m}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 660 0 0 {name=MN7A L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -455,27 +466,27 @@ C {devices/lab_pin.sym} 3230 660 0 0 {name=l129 sig_type=std_logic lab=n3}
 N 3300 660 3330 660 {lab=vss}
 C {devices/lab_pin.sym} 3330 660 0 1 {name=l130 sig_type=std_logic lab=vss}
 
-N 2820 560 4160 560 {lab=m}
+N 2820 560 4320 560 {lab=m}
 C {devices/lab_wire.sym} 2900 560 0 0 {name=l44 sig_type=std_logic lab=m}
-N 4160 -100 4160 200 {lab=m}
-N 4160 200 4160 560 {lab=m}
+N 4320 -100 4320 200 {lab=m}
+N 4320 200 4320 560 {lab=m}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4260 100 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4420 100 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 T {1/0.15 hvt: output pull-up,
 off in power-down,
-hvt for leakage} 4300 20 0 0 0.2 0.2 {}
-N 4280 -400 4280 70 {lab=vdd}
-N 4280 130 4280 270 {lab=out}
-N 4280 200 4460 200 {lab=out}
-N 4240 100 4240 300 {lab=m}
-N 4160 200 4240 200 {lab=m}
-N 4280 100 4310 100 {lab=vdd}
-C {devices/lab_pin.sym} 4310 100 0 1 {name=l56 sig_type=std_logic lab=vdd}
+hvt for leakage} 4460 20 0 0 0.2 0.2 {}
+N 4440 -400 4440 70 {lab=vdd}
+N 4440 130 4440 270 {lab=out}
+N 4440 200 4620 200 {lab=out}
+N 4400 100 4400 300 {lab=m}
+N 4320 200 4400 200 {lab=m}
+N 4440 100 4470 100 {lab=vdd}
+C {devices/lab_pin.sym} 4470 100 0 1 {name=l56 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4260 300 0 0 {name=MNO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4420 300 0 0 {name=MNO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.5/0.15: output pull-down,
 holds out low
-in power-down} 4300 340 0 0 0.2 0.2 {}
-N 4280 330 4280 760 {lab=vss}
-N 4280 300 4310 300 {lab=vss}
-C {devices/lab_pin.sym} 4310 300 0 1 {name=l57 sig_type=std_logic lab=vss}
+in power-down} 4460 340 0 0 0.2 0.2 {}
+N 4440 330 4440 760 {lab=vss}
+N 4440 300 4470 300 {lab=vss}
+C {devices/lab_pin.sym} 4470 300 0 1 {name=l57 sig_type=std_logic lab=vss}

@@ -927,3 +927,44 @@ by 6.1 % at 0.86 V at ff_hot. The current at ramp voltages from 0 to 0.5 V
 differed by less than 0.2 %, so the ramp's own voltage was not the cause.
 Each point of the table now gets a 20 ns transient from its own operating
 point, and the worst error fell to 0.20 % at ss_cold and 0.18 % at ff_hot.
+
+33. A resistor-loaded preamplifier and a reference-current output stage
+=======================================================================
+
+The comparator is now a resistor-loaded preamplifier followed by a second
+stage that compares currents. The lvt pair keeps its eight 5/2 units in
+common centroid, now on a vdd well, and its loads are two res_high_po_0p35
+resistors of 180 kΩ, each drawn as eight interleaved 20 µm units between
+dummies. The whole 4.0 µA tail drops about 0.72 V across one load, which
+stays under the tail at a ramp of 0.05 V at every corner, so the pair never
+leaves saturation, and the preamplifier's gain is about 3. The second stage is an
+lvt 2/1 pair on a 1.8 µA tail with lvt diode loads, also on a vdd well. Four
+copies of the n3 diode pull m down against a reference of twice the
+second-stage tail and five copies of n3's standing current, so m falls when
+the currents balance, and an inverter with an hvt pull-up drives cmpout.
+Before the crossing the ramp-side copies are off and the output stage
+carries almost no current.
+
+The first drawing of the preamplifier kept the folded PMOS mirror of the
+trials in note 29 as its output stage. It met the delay on the schematic
+(13.4, 13.1 and 15.9 ns in the comparator bench at tt, ss_cold and ff_hot),
+but once drawn the wiring doubled it to 28.3, 28.3 and 32.1 ns. The node m
+carried 7.8 fF of wire and slewed on about 1 µA, so each fF cost about 1 ns,
+and the preamplifier outputs carried 21 fF each behind their 224 kΩ loads.
+A compacted drawing brought m to 3.3 fF and o1 and o1b to 15 to 17 fF, and
+the delay to 22.0, 21.9 and 24.8 ns. The reference-current stage replaced
+the mirror, which removes the folded mirror's slow turn-off and the standing
+current of its extra leg and spends that current on the four copies, so m
+slews about four times faster.
+
+Two corrections followed on the schematic. With the second-stage pair's well
+on its source, its drains sat 0.13 V below its tail at ff_hot, so the pair
+was close to triode, its gain fell, and the 7 % that the copies carry above
+the n3 diode at mid-rail (their drain-induced barrier lowering) showed as a
+trip 9.0 mV early. The well on vdd lifts tail2 and halves that error, and a
+fifth copy of the standing current in the reference cancels most of the rest
+(−0.5, 1.1 and −2.2 mV at tt, ss_cold and ff_hot). The offset sigma over 30
+samples at tt is 9.1 mV on the schematic, against 2.83 mV for the previous
+comparator. Loads matched well enough for 3 mV would need several times the
+area and current that the delay and supply budgets leave (note 29), so the
+stretch row stays missed and is listed in ``signoff/pending``.

@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] weimod_common.tc
 
 set PAIR_W        5.0     ;# one of four units of MP1 and of MP2
 set PAIR_L        2.0
-set TAIL_W        7.0     ;# a finger of MT
+set TAIL_W        9.0     ;# a finger of MT
 set UNIT_W        4.0     ;# MT2A and MT2B, MT3A to MT3D
 set TAIL_L        1.0
 set TAIL_FINGERS  2
@@ -23,11 +23,11 @@ set STAGE_W       2.0     ;# MP30 and MP40
 set STAGE_L       1.0
 set MIRROR_W      0.5     ;# MN5, MN6, MN7A to MN7D
 set MIRROR_L      0.75
-set COPIES        4       ;# MN7, MT3 and MSR units, one finger each
+set COPIES        4       ;# MN7 and MT3 units, one finger each
 set SWITCH_W      0.5
 set SWITCH_L      0.15
 set RES_W         0.35    ;# a load unit
-set RES_L         25.0
+set RES_L         20.0
 set RES_UNITS     8       ;# a side, in series
 
 # Unit rows, one letter a unit: A for MP1 (inp, o1) and B for MP2 (inm, o1b).
@@ -306,7 +306,7 @@ set STAGE_PFETS [list \
     XMPO pfet_01v8_hvt 1.0         $SWITCH_L   1       {out m vdd} \
     XMPM pfet_01v8     $SWITCH_W   $SWITCH_L   1       {m pdb vdd} \
     XMT3 pfet_01v8     $UNIT_W     $TAIL_L     $COPIES {m vbt vdd} \
-    XMSR pfet_01v8     $STANDING_W $STANDING_L $COPIES {m vbt vdd} \
+    XMSR pfet_01v8     $STANDING_W $STANDING_L [expr {$COPIES + 1}] {m vbt vdd} \
 ]
 
 # The diode loads tie their gates to their drains on metal1, and MN7 takes
@@ -500,9 +500,9 @@ set gate_y [expr {$y + $MIRROR_W / 2.0 + $NGATE_OFFSET}]
 rect metal1 $centre(XMN5) [expr {$gate_y - $PAD_HALF}] $centre(XMN7) [expr {$gate_y + $PAD_HALF}]
 wire $STAGE_PFETS $y stage stage_gates
 wire $TAIL2_PFETS $y stage stage_gates
-# the tail2 well is kept to its own two devices, because all of it loads tail2
+# the stage pair's well is on vdd, its own ring
 set half [expr {$stage_pair_tallest / 2.0 + $RING_CLEARANCE}]
-ring n tail2 $stage_left $stage_pair_right [expr {$y + $half}] [expr {$y - $half}] stage bottom
+ring n vdd $stage_left $stage_pair_right [expr {$y + $half}] [expr {$y - $half}] stage bottom
 ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
 ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
 ring n vdd $tail2_pfet_left $tail2_pfet_right $top $bottom stage bottom
