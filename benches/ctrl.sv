@@ -186,6 +186,16 @@ module ctrl;
     // Cases
     // ========================================================================
 
+    // Off-time started by the bench's trip driver, from a settled on-time
+    task automatic start_off_time(input string what, output realtime start);
+        drive_trip = 1'b1;
+        edges(4);
+        send_ton_end();
+        start = $realtime - 1;
+        #(SETTLE_NS - 1);
+        expect_outputs(0, 0, 1, 0, {what, ", off-time starts"});
+    endtask
+
     // Trip across the clock phase
     // trip rises PHASE after the fourth edge of an off-time. The next
     // ton_end is registered at the first edge after the trip, or one edge
@@ -202,12 +212,7 @@ module ctrl;
         string   what;
 
         what = $sformatf("trip %0.1f ns after an edge", phase_ns);
-        drive_trip = 1'b1;
-        edges(4);
-        send_ton_end();
-        start = $realtime - 1;
-        #(SETTLE_NS - 1);
-        expect_outputs(0, 0, 1, 0, {what, ", off-time starts"});
+        start_off_time(what, start);
 
         rises      = gate_rises;
         trip_at    = start + 3 * PERIOD_NS + phase_ns;
@@ -257,12 +262,7 @@ module ctrl;
         string   what;
 
         what = $sformatf("ton_end registered before a trip %0.1f ns after an edge", phase_ns);
-        drive_trip = 1'b1;
-        edges(4);
-        send_ton_end();
-        start = $realtime - 1;
-        #(SETTLE_NS - 1);
-        expect_outputs(0, 0, 1, 0, {what, ", off-time starts"});
+        start_off_time(what, start);
 
         rises      = gate_rises;
         first_edge = start + 4 * PERIOD_NS;

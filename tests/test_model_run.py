@@ -4,7 +4,6 @@
 
 import importlib.util
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,9 +16,6 @@ CASES  = ROOT / "tests" / "cases" / "model"
 SPEC = importlib.util.spec_from_file_location("model_run", SCRIPT)
 RUN = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(RUN)
-
-ICARUS = shutil.which("iverilog") and shutil.which("vvp")
-
 
 def write_rows(path, rows):
     path.write_text("".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
@@ -382,7 +378,6 @@ def expected_off_time(params, volts):
     return params["start_delay"] + ramp + expected_delay(params["delay"], slope)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is not installed")
 @pytest.mark.parametrize("case", ["params_flat.txt", "params_square.txt", "params_ramp.txt"])
 def test_model_off_time(tmp_path, case):
     params = RUN.read_params(CASES / case)
@@ -393,7 +388,6 @@ def test_model_off_time(tmp_path, case):
                                                            abs=3e-12)
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is not installed")
 def test_model_refuses_bad_params(tmp_path):
     with pytest.raises(RUN.RunError, match="vvp failed"):
         RUN.run_model(tmp_path, CASES / "params_no_levels.txt", 1.8, "sweep")
@@ -402,7 +396,6 @@ def test_model_refuses_bad_params(tmp_path):
 
 
 # The built-in values must give the parameter file's own off-time.
-@pytest.mark.skipif(not ICARUS, reason="Icarus is not installed")
 def test_model_typical_values(tmp_path):
     sweep = RUN.run_model(tmp_path, "", 1.8, "typical")
     assert 150e-9 < RUN.at_level(sweep, 0.15) < 220e-9
@@ -410,7 +403,6 @@ def test_model_typical_values(tmp_path):
     assert RUN.summary(sweep)["drops"] == 0
 
 
-@pytest.mark.skipif(not ICARUS, reason="Icarus is not installed")
 def test_model_reset_and_power_down(tmp_path):
     binary = tmp_path / "reset_case.vvp"
     params = CASES / "params_step.txt"
