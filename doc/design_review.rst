@@ -338,11 +338,11 @@ named.
        2.38 ns from trip to gate and 5.34 ns from clk through pd_sync and
        off's clear to gate at the slow corner.
      - medium
-     - None in the flow, because enabling the arcs also puts many paths
-       from pd under the 5 ns bound. The whole-circuit benches time these
-       paths with unit delays.
-     - not covered in CI; the datasheet lists it under what is not
-       verified.
+     - None at first, because enabling the arcs also puts many paths from
+       pd under the 5 ns bound. Later covered as R18 below: pd forces gate
+       and rst through logic, and a second OpenSTA report times the arcs.
+     - rows ``controller_trip_gate``, ``controller_trip_rst`` and
+       ``controller_pd_gate`` (section 5, R18).
    * - 18
      - The controller bench cannot see a gate taken straight from ready.
      - Ten deliberate RTL faults were run through the bench and nine were
@@ -360,9 +360,8 @@ named.
      - The whole curve is compared outside the rows: ``make model-sweep``
        gives the span from 400 ns to 2.5 µs within 0.7 to 1.0 mV of the
        sweep bench at the three corners.
-     - ``make model-sweep``, recorded in the datasheet; the planted fault
-       ``ramp_wire_load`` shows that the rows see a change in the level
-       above the blocks (dv300_mv 20.1 mV at tt).
+     - superseded by R14 and R15 (section 5): the model now takes every
+       parameter from block runs and is compared at every sweep level.
    * - 20
      - The loop bench lost a cycle at 1.1 V at ss_cold.
      - The longer wake-up moved the first 1.1 V off-time into the VCTRL
@@ -371,3 +370,127 @@ named.
      - low
      - The run ends at 30 µs (design notes, 22).
      - row ``function_cycles`` at every corner.
+
+5. Review of the whole specification's first build
+==================================================
+
+The first build of the whole specification was reviewed by reading every
+netlist, layout script, bench, the model, the controller and its benches, and
+by running the circuit outside CI with seeds the project never used. Its
+findings are kept below with the fix and the row or run that covers each.
+Unless another run is named, the figures after each fix come from
+``signoff run signoff/weimod.toml`` at commit 13fe42a (SIGNOFF PASS), with
+the four drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The wiring between blocks was guessed.
+     - ramp 30 fF, cmpout, vref and the rails nothing. At ss_cold +100 fF
+       on the ramp adds 7.5 ns and +20 fF on cmpout 2.7 ns; the slowest of
+       200 samples would reach about 215 ns.
+     - medium
+     - Worst-case estimates until the core is drawn as one: ramp 100 fF,
+       cmpout 20 fF, vref 50 fF (design notes, 27).
+     - every core bench; ``offtime_low_samples`` at most 197.3 ns at
+       ss_cold. The assembled, extracted core is still to be drawn.
+   * - R10
+     - The comparator's first stage saturated and loaded the ramp.
+     - ss_cold: pair in deep triode through the ramp, slope up 6.6 % from
+       0.05 to 0.49 V, 18.9 of 28.3 µA in the comparator, delay over 20 ns
+       at sf.
+     - high
+     - A resistor-loaded lvt preamplifier on a vdd well and a
+       reference-current output stage (design notes, 29 and 33).
+     - ``sweep.pair_margin_mv`` 203, 394 and 68 mV and
+       ``sweep.slope_change_pct`` −0.76, −0.73 and −0.43 % at tt, ss_cold
+       and ff_hot; row ``active_current_budget`` 19.0 µA; the comparator's
+       own row 17.6, 18.8 and 17.4 ns; the delay over the whole range in
+       ``signoff/pending`` or design notes, 34. The offset stretch row is
+       missed (7.96 mV).
+   * - R11
+     - Power-down current was the leakage of two minimum-length standard
+       PMOS.
+     - ff, 1.98 V, 85 °C: 147.8 nA, and up to 184.7 nA over 30 seeds.
+     - medium
+     - pfet_01v8_hvt for the driver's output PMOS and the mirror's pd
+       inverter (design notes, 25).
+     - row ``powerdown_current_samples``, 30 samples at ff_hot: at most
+       2.50 nA.
+   * - R12
+     - The bench sink sat at the edge of saturation at ss_cold.
+     - ibias pin at 0.414 V, the sink's bottom device 3 mV from triode.
+     - medium
+     - The sink's cascode bias lowered; the pin's range stated in the
+       datasheet (design notes, 26).
+     - sweep bench figures ``sink_margin_mv`` and
+       ``sink_cascode_margin_mv``: 121 and 108 mV at ss_cold.
+   * - R13
+     - The mirror array is not the common-centroid, dummied array
+       described.
+     - reference units 3/4/2 over the rows, dummies only at row ends,
+       edge rows closer to the well edge, I1 mostly in the edge rows.
+     - medium
+     - Open: redrawn with the assembled core. The README now describes the
+       array as drawn.
+     - ``signoff/pending`` (mirror_array).
+   * - R14
+     - The model rows were circular.
+     - C and the start delay fitted at the checked points; the model's
+       decks copied the core.
+     - high
+     - Every parameter from block runs at points fixed in advance, the
+       runs on weimod_core's own file, and a transistor sweep compared at
+       every level (design notes, 32).
+     - model rows, at most 0.054 mV and 0.116 %; row
+       ``model_sweep_agreement``, at most 0.22 %.
+   * - R15
+     - The model fault was caught only through a stale copy.
+     - the ramp-load fault moved the model rows only because the model's
+       decks kept their own 30 fF.
+     - medium
+     - Fault ``ramp_load_typo``: the core's ramp load typed as 1000 fF,
+       seen by the block runs.
+     - caught by ``model_view_offtime_low`` (255.2 ns at ss_cold).
+   * - R16
+     - A stale ton_end still cut an on-time short.
+     - a pd pulse 275 to 300 ns into an on-time at off-times of 180 and
+       199 ns gave one on-time of 120 to 151 ns.
+     - high
+     - ton_end counts only if gate was 1 at the edge that registered it
+       (design notes, 30).
+     - ctrlcase at 80 pulse positions and four off-times, 0 short
+       on-times; pdpulse_low at VCTRL 0.15 V at every corner, 0.
+   * - R17
+     - A sweep point with no trip passed at tt and ff_hot.
+     - misses judged only over the ss_cold samples; falls across a miss
+       skipped; NaN read as a miss.
+     - medium
+     - Misses held at 0 at every corner, falls judged between tripped
+       points, NaN an error (design notes, 28).
+     - row ``sweep_misses``; measurement tests.
+   * - R18
+     - The asynchronous trip and pd paths to gate were not timed.
+     - the flow's STA drops clear arcs; the order of pd's two paths rested
+       on reasoning.
+     - medium
+     - pd forces gate and rst through logic; a second OpenSTA report times
+       the set and clear arcs (design notes, 31).
+     - rows ``controller_trip_gate`` 4.44 ns, ``controller_trip_rst``
+       3.50 ns, ``controller_pd_gate`` 2.65 ns against 5 ns.
+   * - R19
+     - CI could pass with tests skipped; KLayout was missing from the
+       README's tools.
+     - four model tests skipped without ``vvp``.
+     - low
+     - ``.ci/run`` fails on any skipped or erroring test, and the README
+       lists every tool.
+     - ``.ci/run``.

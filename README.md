@@ -12,8 +12,8 @@ overdrive and the off-time grows hyperbolically.
     T_off = C·V_ref / (I2·(31 − 30·u)) + t_d      u = ((V_CTRL − V_T) / (V_full − V_T))²,  0 ≤ u ≤ 1
 
 Below V_T the ramp runs on 31·I2 and the off-time sits on its floor near
-180 ns. Above V_full M1 takes all of I1, and the off-time levels off near
-5.1 µs at tt (drawn core cells, extracted). A SystemVerilog cycle controller
+170 ns. Above V_full M1 takes all of I1, and the off-time levels off near
+4.75 µs at tt (drawn core cells, extracted). A SystemVerilog cycle controller
 starts each off-time on the clock edge that samples ton_end, ends it on the
 trip without waiting for a clock edge, enforces a minimum and a maximum
 off-time, and holds gate low until the macro has settled after power-down.
@@ -57,10 +57,10 @@ wire loads between blocks (`spice/weimod_core.spice`).
 
 | cell | drawn as | area |
 |------|----------|------|
-| weimod_mirror | 9 reference, 30 I1 and 1 I2 units of W/L 2/4 with their cascodes in one common-centroid array, I2 and the reference units at the centre, dummies at the ends | 4228 µm² |
+| weimod_mirror | 9 reference, 30 I1 and 1 I2 units of W/L 2/4 in one array, I2 at the centre; the reference units lie 3, 4 and 2 over the three rows, dummies stand only at the row ends, and the reference and I2 cascodes sit in the bias row, so the array is not yet a full common centroid (design review, R13) | 4228 µm² |
 | weimod_steer | M1 as two 2/8 units between dummies, the I1 cascode MS as ten fingers | 707 µm² |
 | weimod_tcap | four 14.8 µm cap_mim_m3_1 plates, 2 pF with their edges and the pair's gate, and the 2/0.15 reset nfet | 1348 µm² |
-| weimod_comp | lvt pair as four 5/2 units a side in two rows (ABBA over BAAB), nfet loads as two 2/2 units a side (ABBA), dummies at every row end | 2461 µm² |
+| weimod_comp | lvt pair as four 5/2 units a side in two rows (ABBA over BAAB) on a vdd well, dummies at every row end; each resistor load as eight 20 µm res_high_po units, the two loads interleaved between dummies; second stage, reference-current output and inverter in one row | 5289 µm² |
 
 The picture below is rendered from the built GDS by `make layout-png`
 (`scripts/layout_png.py`, KLayout), at the commit printed in it.
@@ -88,8 +88,8 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 
 ## 3. Results
 
-`signoff run signoff/weimod.toml` at commit 6712751 ended SIGNOFF PASS in
-703 s on 8 cores, with every row of the specification and of the project met
+`signoff run signoff/weimod.toml` at commit 13fe42a ended SIGNOFF PASS in
+1100 s on 8 cores, with every row of the specification and of the project met
 at tt, ss_cold and ff_hot, and its four planted faults caught. The four drawn
 cells' own configurations each ended SIGNOFF PASS at the same commit. The
 table below gives the worst value of each row of the specification in that
@@ -100,55 +100,64 @@ each corner, over mismatch and over the whole specified range.
 
 | row (bench) | limit | worst | where | datasheet |
 |-------------|-------|-------|-------|-----------|
-| off-time at VCTRL 0.15 V (offtime.t015_ns) | ≤ 220 ns | 199.1 ns | ss_cold | 4 |
-| off-time at VCTRL 1.1 V (offtime.t110_us) | ≥ 3.5 µs | 4.60 µs | ff_hot | 4 |
+| off-time at VCTRL 0.15 V (offtime.t015_ns) | ≤ 220 ns | 188.6 ns | ss_cold | 4 |
+| off-time at VCTRL 1.1 V (offtime.t110_us) | ≥ 3.5 µs | 4.26 µs | ff_hot | 4 |
 | falling sweep steps (sweep.drops) | 0 | 0 | every corner | 4 |
-| span from 400 ns to 2.5 µs (sweep.span_mv) | 35 to 130 mV | 73.4 mV | ss_cold | 4, 5 |
-| 30 samples at ss_cold: trips missed, falling steps, span | 0, 0, 35 to 130 mV | 0, 0, 71.3 mV | ss_cold | 4 |
-| off-time sigma/mean at 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0136 | tt | 4, 5 |
+| span from 400 ns to 2.5 µs (sweep.span_mv) | 35 to 130 mV | 67.9 mV | ss_cold | 4, 5 |
+| 30 samples at ss_cold: trips missed, falling steps, span | 0, 0, 35 to 130 mV | 0, 0, 66.0 mV | ss_cold | 4 |
+| off-time sigma/mean at 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0206 | tt | 4, 5 |
 | wake-up, pd release to the first settled off-time (wake.t_us) | ≤ 2 µs | 1.462 µs | ff_hot | 4, 5 |
-| active supply current (supply.iactive_ua) | ≤ 50 µA | 27.2 µA | tt | 4 |
-| power-down current (supply.ipd_na) | ≤ 200 nA | 147.5 nA | ff_hot | 4 |
-| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.41 mV | ff_hot | 7 |
-| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.45 % | ff_hot | 7 |
-| whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 201.5 ns, 4.60 µs | ss_cold, ff_hot | 4 |
-| whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 78.4 mV | tt | 4 |
+| active supply current (supply.iactive_ua) | ≤ 50 µA | 19.0 µA | tt | 4 |
+| power-down current (supply.ipd_na) | ≤ 200 nA | 2.04 nA | ff_hot | 4 |
+| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.054 mV | ss_cold | 7 |
+| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.116 % | ss_cold | 7 |
+| whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 191.0 ns, 4.26 µs | ss_cold, ff_hot | 4 |
+| whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 72.3 mV | tt | 4 |
 | controller bench: failed checks, unknown outputs after reset (ctrl) | 0, 0 | 0, 0 | logic | 6 |
-| controller flow: setup slack, hold slack, violations (flow) | ≥ 0, ≥ 0, 0 | 2.079 ns, 0.193 ns, 0 | slow, fast | 6 |
-| supply step of 100 mV (psrr.shift_pct), stretch | ≤ 2 % | 1.63 % | tt | 4 |
-| comparator offset sigma (offset.vos_mv), stretch | ≤ 3 mV | 2.35 mV | tt | 4 |
+| controller flow: setup slack, hold slack, violations (flow) | ≥ 0, ≥ 0, 0 | 1.348 ns, 0.194 ns, 0 | slow, fast | 6 |
+| supply step of 100 mV (psrr.shift_pct), stretch | ≤ 2 % | 2.19 % (missed) | tt | 4 |
+| comparator offset sigma (offset.vos_mv), stretch | ≤ 3 mV | 7.96 mV (missed) | tt | 4 |
 
 The project's own rows hold the off-time at 0.15 V under 220 ns in each of
-30 samples at ss_cold (at most 205.4 ns) and at 1.1 V over 3.5 µs in each of
-30 samples at ff_hot (at least 4.37 µs), count rises of gate that no trip
-explains in the wake and loop benches (none), run the second review's
-pd-pulse case on the logic (ctrlcase) and on the whole circuit at every
-corner (pdpulse, no on-time cut short), and run the controller bench on the
-routed netlist as well as the RTL. The four planted faults, each a patch in
-`tests/faults/` that `signoff run` applies to a copy, were caught in the run
-above: a steering device at minimum length moves the span to 27.6 mV at
-ss_cold, a ramp wire load typed as 300 fF moves the model's VCTRL for 300 ns
-by 20.3 mV, a controller that keeps a stale ton_end cuts 12 on-times short,
-and a minimum off-time of one clock fails 5 checks of the controller bench.
-The comparator's configuration holds the layout fault, which LVS caught.
+30 samples at ss_cold (at most 197.3 ns) and at 1.1 V over 3.5 µs in each of
+30 samples at ff_hot (at least 4.05 µs), the power-down current under 200 nA
+in each of 30 samples at ff_hot (at most 2.50 nA), the active current at tt
+under the plan's 20 µA budget (19.0 µA), and missed sweep trips at 0 at every
+corner. They count rises of gate that no trip explains in the wake and loop
+benches (none), run the pd-pulse case on the logic at 80 pulse positions and
+four off-times (ctrlcase, no on-time cut short) and on the whole circuit at
+VCTRL 1.1 V and 0.15 V at every corner (pdpulse, pdpulse_low, none), hold
+the flow's asynchronous delays from trip and pd to gate and rst under 5 ns
+(4.44 ns from trip to gate at the slow corner), run the controller bench on
+the routed netlist as well as the RTL, and hold the model's off-time within
+5 % of the transistors' at each of 96 sweep levels (at most 0.22 %). The four
+planted faults, each a patch in `tests/faults/` that `signoff run` applies
+to a copy, were caught in the run above: a steering device at minimum length
+moves the span to 25.2 mV at ss_cold, a ramp wire load typed as 1000 fF in
+place of 100 fF takes the model's own off-time at 0.15 V to 255.2 ns at
+ss_cold, a controller that drops the check of gate at the edge that
+registered ton_end cuts 6 on-times short, and a minimum off-time of one clock
+fails 5 checks of the controller bench. The comparator's configuration holds
+the layout fault (a resistor link left out), which LVS caught.
 
-`.ci/run` on a clean clone of commit fd98b88 with an empty HOME took 825 s
-(13.8 minutes) on 8 cores: `make test` (181 passed), `make sim`, and
-SIGNOFF PASS on `signoff/weimod.toml` and on the four cells' configurations.
-The benches and cells had not changed since the run above, which the CI run
-repeated figure for figure. `signoff run --release signoff/weimod.toml` at
-the same commit ended SIGNOFF PASS in 668 s, with nothing open.
+The two stretch rows are missed. The supply step moves the off-time by
+2.19 % against 2 %; with the mirror simulated from its schematic instead of
+its extraction the figure is 0.57 %, so the sensitivity sits in the mirror's
+drawn wiring, which is redrawn with the assembled core. The comparator's
+offset sigma is 7.96 mV against 3 mV, the price of a first stage that stays
+in saturation within the delay and supply budgets (design notes, 29 and 33).
+Both stand in `signoff/pending`.
 
-`signoff/pending` holds one item, a budget of the plan rather than a row:
-the ramp-crossing-to-trip delay is 20.2 to 20.7 ns at the four sf points of
-the specified range against 20 ns.
+`signoff/pending` lists the two missed stretch rows, the comparator's delay
+budget and first-stage saturation at a few points of the whole range, and
+the mirror array still to be redrawn.
 
 Over the whole range that the specification allows, outside CI, `make range`
 runs the sweep, offtime and wake benches at every combination of ss, ff, sf
 and fs with 1.62 and 1.98 V and −40 and 85 °C, and at the two crossings of
 passives against transistors, then 30 mismatch samples of the sweep at the
-points nearest each end of the span band. The design notes (18) and the
-datasheet hold its figures.
+points nearest each end of the span band. The design notes (18 and 34) and
+the datasheet hold its figures.
 
 ## 4. Use
 

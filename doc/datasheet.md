@@ -18,8 +18,8 @@ off-time grows hyperbolically:
     T_off = C·V_ref / (I2·(31 − 30·u)) + t_d      u = ((V_CTRL − V_T) / (V_full − V_T))²,  0 ≤ u ≤ 1
 
 Below V_T the ramp runs on 31·I2 and the off-time sits on its floor near
-180 ns. Above V_full M1 takes all of I1, the ramp runs on I2 alone, and the
-off-time levels off near 5.1 µs at tt. The cascode of the I1 branch is also
+170 ns. Above V_full M1 takes all of I1, the ramp runs on I2 alone, and the
+off-time levels off near 4.75 µs at tt. The cascode of the I1 branch is also
 the steering device, so M1 never discharges the capacitor.
 
 A cycle controller in SystemVerilog starts each off-time at the clock edge
@@ -53,7 +53,7 @@ input and trip as an output.
 | vdd     | supply    | 1.62 to 1.98 V |
 | vss     | ground    | substrate and ground |
 | vctrl   | input     | 0 V to vdd from the error amplifier, through 10 kΩ |
-| ibias   | input     | 2.0 µA drawn out of the pin by the chip's NMOS bias sink, which may stay on in power-down. The pin sits at 0.41 V (ss_cold) to 0.98 V (ff_hot) when active, so the sink must hold its current down to 0.40 V. In power-down the pin is open and the sink pulls it to vss. |
+| ibias   | input     | 2.0 µA drawn out of the pin by the chip's NMOS bias sink, which may stay on in power-down. The pin sits at 0.41 V at ss_cold and 0.98 V at ff_hot when active, and at 0.39 to 1.00 V over the whole range (sf, 1.62 V, −40 °C and fs, 1.98 V, 85 °C), so the sink must hold its current down to 0.38 V. In power-down the pin is open and the sink pulls it to vss. |
 | vref    | input     | 0.5 V from the chip's reference, 1 kΩ source |
 | pd      | input     | 1 powers the macro down and resets the controller |
 | clk     | input     | 20 MHz |
@@ -98,41 +98,47 @@ The runs are named by letter:
 
 | run | command | commit |
 |-----|---------|--------|
-| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 703 s) | 6712751 |
-| B | `signoff sim signoff/range/weimod_range.toml sweep offtime` at 19 points, nominal | 3b4e6d7 (cells and core benches unchanged since) |
-| C | `signoff sim signoff/range/weimod_range.toml wake` at 19 points, nominal | 21b5e8b |
-| D | `signoff sim signoff/weimod.toml noise --corner tt,ss_cold,ff_hot` | 6712751 |
-| E | `signoff sim signoff/weimod.toml model --corner C --samples 0 --out build/model_C` for C in tt, ss_cold, ff_hot | 7aeae28 |
+| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 1100 s) | 13fe42a |
+| B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 13fe42a |
+| C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 13fe42a |
+| D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | c7c23e5 (cells and benches as at 13fe42a) |
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
-| off-time at VCTRL 0.15 V | reset release to trip | 161.7 ns | 179.7 ns | 199.1 ns | 161.7 to 199.1 ns | ≤ 220 ns | extracted | A, B |
-| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 190.4 ns | | 205.4 ns | | ≤ 220 ns | extracted | A |
-| off-time at VCTRL 1.1 V | reset release to trip | 4.60 µs | 5.09 µs | 5.64 µs | 4.60 to 5.64 µs | ≥ 3.5 µs | extracted | A, B |
-| off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.37 µs | | 4.86 µs | | ≥ 3.5 µs | extracted | A |
-| off-time sigma/mean at VCTRL 0.15 V | tt, 30 samples | | 1.36 % | | | ≤ 4 % | extracted | A |
-| VCTRL span, 400 ns to 2.5 µs | | 73.4 mV | 77.0 mV | 77.0 mV | 56.5 to 99.8 mV | 35 to 130 mV | extracted | A, B |
-| VCTRL span, 30 samples | ss_cold | 71.3 mV | | 76.6 mV | | 35 to 130 mV | extracted | A |
+| off-time at VCTRL 0.15 V | reset release to trip | 153.6 ns | 169.7 ns | 188.6 ns | 150.8 to 189.6 ns | ≤ 220 ns | extracted | A, B |
+| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 181.7 ns | | 197.3 ns | | ≤ 220 ns | extracted | A |
+| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.30 µs | 4.23 to 5.32 µs | ≥ 3.5 µs | extracted | A, B |
+| off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.05 µs | | 4.51 µs | | ≥ 3.5 µs | extracted | A |
+| off-time sigma/mean at VCTRL 0.15 V | tt, 30 samples | | 2.06 % | | | ≤ 4 % | extracted | A |
+| VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.1 to 94.1 mV | 35 to 130 mV | extracted | A, B |
+| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.5 mV | RANGE_MISMATCH_SPAN | 35 to 130 mV | extracted | A, C |
 | falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | extracted | A, B |
-| full-diversion VCTRL, V_full | | 0.863 V | 0.887 V | 0.901 V | 0.849 to 0.918 V | | extracted | A, B |
-| wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | extracted, logic | A, C |
-| active supply current | off-time cycles | 26.3 µA | 27.2 µA | | | ≤ 50 µA at tt | extracted | A |
-| power-down current, ibias sink on | | | 0.76 nA | 147.5 nA | | ≤ 200 nA at ff_hot | extracted | A |
-| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 1.63 % | | | ≤ 2 % (stretch) | extracted | A |
-| comparator offset sigma | tt, 30 samples | | 2.35 mV | | | ≤ 3 mV (stretch) | extracted | A |
-| ramp crossing to trip delay | 3 V/µs ramp | 15.3 ns | 17.7 ns | 19.6 ns | 14.6 to 20.7 ns | budget 20 ns | extracted | A, B |
-| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 164.0 ns | 182.0 ns | 201.5 ns | | ≤ 220 ns | extracted, logic | A |
-| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.60 µs | 5.10 µs | 5.64 µs | | ≥ 3.5 µs | extracted, logic | A |
-| whole circuit, VCTRL span | tt, 47 levels | | 78.4 mV | | | 35 to 130 mV | extracted, logic | A |
-| off-time jitter at VCTRL 0.15 V, estimate | | 133 ps | 139 ps | 146 ps | | | extracted, .noise | D |
-| off-time jitter at VCTRL 1.1 V, estimate | | 1.96 ns | 1.98 ns | 2.03 ns | | | extracted, .noise | D |
+| full-diversion VCTRL, V_full | | 0.860 V | 0.887 V | 0.905 V | 0.849 to 0.918 V | | extracted | A, B |
+| wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | extracted, logic | A, B |
+| active supply current | off-time cycles | | 19.0 µA | 20.0 µA | | ≤ 50 µA at tt, ≤ 20 µA at tt (plan) | extracted | A |
+| power-down current, ibias sink on | | | 1.67 nA | 2.04 nA | | ≤ 200 nA at ff_hot | extracted | A |
+| power-down current, 30 samples | ff_hot | 1.63 nA | | 2.50 nA | | ≤ 200 nA | extracted | A |
+| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 2.19 % | | | ≤ 2 % (stretch, missed) | extracted | A |
+| comparator offset sigma | tt, 30 samples | | 7.96 mV | | | ≤ 3 mV (stretch, missed) | extracted | A |
+| ramp crossing to trip delay | 3 V/µs ramp | 17.2 ns | 18.0 ns | 19.8 ns | 14.6 to 21.3 ns | budget 20 ns | extracted | A, B |
+| smallest saturation margin of the ramp-side pair, 0.05 V to the crossing | VCTRL 0.15 V | 68 mV | 203 mV | 394 mV | −145 to 515 mV | plan: ≥ 0 | extracted | A, B |
+| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.76 % | −0.76 % | −0.43 % | −0.95 to 2.22 % | plan: within 2 % | extracted | A, B |
+| ibias pin voltage, active | | 0.414 V | 0.704 V | 0.983 V | 0.386 to 0.998 V | | extracted | A, B |
+| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.9 ns | 172.0 ns | 191.0 ns | | ≤ 220 ns | extracted, logic | A |
+| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.73 µs | 5.31 µs | | ≥ 3.5 µs | extracted, logic | A |
+| whole circuit, VCTRL span | tt, 47 levels | | 72.3 mV | | | 35 to 130 mV | extracted, logic | A |
+| off-time jitter at VCTRL 0.15 V, estimate | | JIT015 | | | | | extracted, .noise | D |
+| off-time jitter at VCTRL 1.1 V, estimate | | JIT110 | | | | | extracted, .noise | D |
 
-The off-time sigma/mean includes the bench's bias sink, whose own spread is 0.56 % of
-ibias (design notes, 9). The whole-range span spans 56.5 mV (ff, 1.98 V,
-−40 °C) to 99.8 mV (ss, 1.62 V, 85 °C), and 30 samples at the four points
-nearest the ends of the band stay between 54.5 and 102.4 mV (design notes,
-18). The delay row misses its plan budget at the four sf points of the
-range, where the off-time rows still hold; it stands in `signoff/pending`.
+The off-time sigma/mean includes the bench's bias sink, whose own spread is
+0.56 % of ibias (design notes, 9), and the comparator's offset, which at
+7.96 mV is about 1.5 % of the off-time at 0.15 V. The whole-range span runs
+from 51.1 mV (ff, 1.98 V, −40 °C) to 94.1 mV (ss, 1.62 V, 85 °C). The delay
+misses the plan's 20 ns budget at ss, 1.62 V, 85 °C (21.3 ns) and fs,
+1.62 V, 85 °C (20.3 ns), and the ramp-side pair leaves saturation near the
+start of the ramp at fs, 1.62 V and 1.98 V, 85 °C and at ff_hot with the
+resistors high, where the slope changes by up to 2.2 %. The off-time rows
+hold at all of them. These stand in `signoff/pending` (design notes, 34).
 
 ## 5. Typical performance curves
 
@@ -173,7 +179,7 @@ lasts until the next ton_end. Its functions are listed below.
 | function | value | behaviour |
 |----------|-------|-----------|
 | rst hold | 2 clock edges and the synchronised trip at 0 | a new off-time waits for both; a ton_end that arrives during an off-time or the hold is kept |
-| stale ton_end | ton_end sampled while gate is 0 | discarded |
+| stale ton_end | ton_end sampled while gate is 0, or registered at an edge where gate was still 0 | discarded; the user's timer must register ton_end from gate as sampled at the same clock edges, so a timer that synchronises gate through more flops must itself drop the ton_end of an on-time that pd cut short |
 | minimum off-time | 2 clocks (100 ns) | a trip that rises before it is held, and acts at the second edge |
 | maximum off-time | 160 clocks (8.0 µs) | gate and rst rise, tmax is set; tmax clears at the edge that starts the next off-time, or on pd |
 | wake-up | 28 clocks after the two-flop pd synchroniser, 1.46 µs after pd falls | gate 0, rst 1, ton_end ignored, ready 0; the count's last step waits for the synchronised trip at 0; ready rises and the first off-time starts at the same edge |
@@ -195,23 +201,35 @@ sky130hd (`flow/run_flow.py`), with the slow (ss, −40 °C, 1.60 V) and fast
 
 | figure | slow | fast | limit |
 |--------|------|------|-------|
-| worst setup slack | 2.079 ns | 4.061 ns | ≥ 0 |
-| worst hold slack | 0.731 ns | 0.193 ns | ≥ 0 |
+| worst setup slack | 1.348 ns | 3.926 ns | ≥ 0 |
+| worst hold slack | 0.746 ns | 0.194 ns | ≥ 0 |
 | detailed-routing DRC and antenna violations | 0 | | 0 |
+| trip rise to gate rise, through the clear of off | 4.437 ns | 1.311 ns | ≤ 5 ns |
+| trip rise to rst rise | 3.503 ns | 1.113 ns | ≤ 5 ns |
+| pd rise to gate fall, latest path | 2.650 ns | 0.851 ns | ≤ 5 ns |
+| pd rise to rst rise, latest path | 5.371 ns | 1.617 ns | figure only |
 
 The die is 70 µm by 70 µm. The SDC bounds the paths from trip and pd, and to
 gate and rst, at 5 ns, and gives ton_end an input delay of 10 ns and ready
-and tmax an output delay of 10 ns. Paths through a flop's asynchronous set or
-clear are not timed by the flow (section 10).
+and tmax an output delay of 10 ns. pd forces gate low and rst high through
+logic, not through a flop's clear. The slack report leaves the flops'
+asynchronous set and clear arcs out, so a second OpenSTA report with those
+arcs enabled (`flow/async_delay.tcl`) gives the asynchronous delays in the
+table below, each held to the same 5 ns bound except pd to rst, whose latest
+path runs through the clear of off and no longer decides when rst rises.
 
 The self-checking controller bench (`benches/ctrl.sv`) runs the controller
 with the core model in Icarus, once on the RTL and once on the routed netlist
 with the kit's functional cell models. It places trips across the clock phase
 (0.2 to 49.8 ns after an edge), pulses pd in an on-time, an off-time and the
 wake-up count, stops the clock in power-down and in an off-time, and runs
-both guards, the wake-up count and the second review's pd-pulse sequence. In
-run A it made 615 checks on each view with no failure and no unknown output
-after reset from pd asserted.
+both guards, the wake-up count and the second review's pd-pulse sequence,
+and checks that a ton_end registered before a trip starts no off-time. In
+run A it made 627 checks on each view with no failure and no unknown output
+after reset from pd asserted. The logic bench ctrlcase places a 30 ns pd
+pulse at 80 positions 25 ns apart across the on-time, at modelled off-times
+of 180 ns, 199 ns, 400 ns and 4.7 µs, and counted no on-time cut short in
+run A (960 on-times, 6 stale ton_end pulses sampled after gate rose again).
 
 ## 7. Model
 
@@ -255,23 +273,24 @@ with weimod_core at the same corner. It runs the transistors at the sweep
 bench's 96 levels from 0.15 to 1.1 V, and searches them in three runs for
 the VCTRL of 300 ns, 1 µs and 2.5 µs. It also prints the model's own
 off-times and span, which the project's rows hold to the limits of
-section 4. The results of run E are given below.
+section 4. The results of run A are given below.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |--------|----|---------|--------|-------|
-| VCTRL for 300 ns, model against transistors | 0.003 mV | 0.012 mV | 0.042 mV | ≤ 3 mV |
-| VCTRL for 1 µs | 0.037 mV | 0.047 mV | 0.053 mV | ≤ 3 mV |
-| VCTRL for 2.5 µs | 0.023 mV | 0.031 mV | 0.032 mV | ≤ 3 mV |
-| off-time at 0.15 V | 0.037 % | 0.048 % | 0.048 % | ≤ 5 % |
-| off-time at 1.1 V | 0.075 % | 0.091 % | 0.115 % | ≤ 5 % |
-| worst off-time error over the 96 levels | 0.15 % at 0.88 V | 0.20 % at 0.90 V | 0.18 % at 0.85 V | ≤ 5 % |
-| model's own off-time at 0.15 V | 187.3 ns | 206.6 ns | 170.1 ns | ≤ 220 ns |
-| model's own off-time at 1.1 V | 5.26 µs | 5.79 µs | 4.78 µs | ≥ 3.5 µs |
-| model's own span from 400 ns to 2.5 µs | 81.3 mV | 77.4 mV | 80.5 mV | 35 to 130 mV |
+| VCTRL for 300 ns, model against transistors | 0.012 mV | 0.054 mV | 0.002 mV | ≤ 3 mV |
+| VCTRL for 1 µs | 0.028 mV | 0.054 mV | 0.019 mV | ≤ 3 mV |
+| VCTRL for 2.5 µs | 0.023 mV | 0.034 mV | 0.022 mV | ≤ 3 mV |
+| off-time at 0.15 V | 0.009 % | 0.004 % | 0.010 % | ≤ 5 % |
+| off-time at 1.1 V | 0.039 % | 0.116 % | 0.018 % | ≤ 5 % |
+| worst off-time error over the 96 levels | 0.12 % at 0.88 V | 0.22 % at 0.90 V | 0.08 % at 0.85 V | ≤ 5 % |
+| model's own off-time at 0.15 V | 169.6 ns | 188.6 ns | 153.6 ns | ≤ 220 ns |
+| model's own off-time at 1.1 V | 4.75 µs | 5.31 µs | 4.26 µs | ≥ 3.5 µs |
+| model's own span from 400 ns to 2.5 µs | 71.7 mV | 68.8 mV | 70.7 mV | 35 to 130 mV |
 | falling 1 mV steps of the model | 0 | 0 | 0 | |
 
-At tt the ramp capacitance falls along the ramp, from 2.342 pF at 0 V to
-2.194 pF at 0.5 V. The current changes by less than 0.2 % between ramp
+At tt the ramp capacitance stays within 0.8 % along the ramp, from 2.092 pF
+at 0 V to 2.104 pF at 0.5 V, where the previous comparator's pair in triode
+made it fall from 2.342 to 2.194 pF. The current changes by less than 0.2 % between ramp
 voltages of 0 and 0.5 V at every VCTRL of the three corners. The model does
 not include the bias settling after a pd release.
 
@@ -305,17 +324,24 @@ With those shares added back, the jitter stays below 0.1 % of the off-time at
 The mirror, steering cell, capacitor and comparator are drawn by one short
 Magic Tcl script each (`layout/`), placing the kit's own devices with
 `magic::gencell`. The mirror's 9 reference, 30 I1 and 1 I2 units sit in one
-common-centroid array with dummies at its ends. M1 is split into two units in
-a row between dummies. The comparator's input pair is interdigitated. Each
-drawn cell has its own configuration of kind analog, and each ended SIGNOFF
-PASS at commit 6712751 with the results below.
+array with I2 at its centre, but the reference units lie 3, 4 and 2 over
+its rows and dummies stand only at the row ends, so it is not yet a full
+common centroid (design review, R13). M1 is split into two units in a row
+between dummies. The comparator's lvt pair sits in two rows in common
+centroid on a vdd well, and its two resistor loads are interleaved between
+dummies. Each drawn cell has its own configuration of kind analog, and each
+ended SIGNOFF PASS at commit 13fe42a with the results below.
 
 | cell | area | DRC | LVS | wiring capacitance | row | tt | ss_cold | ff_hot |
 |------|------|-----|-----|--------------------|-----|----|---------|--------|
 | weimod_mirror | 4228 µm² | 0 | 56 devices, 10 ports | 749.8 fF | I1/I2, 29.1 to 30.9 | 29.964 | 29.940 | 29.967 |
 | weimod_steer | 707 µm² | 0 | 3 devices, 6 ports | 59.0 fF | V_full, ≤ 1.0 V | 0.882 V | 0.901 V | 0.862 V |
 | weimod_tcap | 1348 µm² | 0 | 5 devices, 3 ports | 90.3 fF | reset clear, ≤ 20 ns | 8.06 ns | 9.41 ns | 6.75 ns |
-| weimod_comp | 2461 µm² | 0 | 21 devices, 8 ports | 189.7 fF | ramp crossing to trip, ≤ 20 ns | 18.21 ns | 19.66 ns | 16.12 ns |
+| weimod_comp | 5289 µm² | 0 | 54 devices, 8 ports | 315.4 fF | ramp crossing to trip, ≤ 20 ns | 17.61 ns | 18.76 ns | 17.39 ns |
+
+The mirror, steering and capacitor figures are those of their unchanged
+rows; the comparator's come from `signoff sim signoff/weimod_comp.toml comp`
+at the same commit.
 
 ![The four drawn cells](layout.png)
 
@@ -325,23 +351,22 @@ The items below were not run or are not covered, and each figure above
 should be read with them.
 
 - weimod_drv and the level above the cells are not drawn, so the wire loads
-  between blocks are estimates. The extraction is capacitance only, with no
-  wire resistance, and no antenna or density check was run beyond
-  signoff's DRC of each cell.
+  between blocks are worst-case estimates (ramp 100 fF, cmpout 20 fF, vref
+  50 fF). The extraction is capacitance only, with no wire resistance, and
+  no antenna or density check was run beyond signoff's DRC of each cell.
 - In the whole-circuit benches the controller is its routed netlist in
-  Icarus with 1 ns per flip-flop and no gate delay, so the flip-flops' analog behaviour and the
-  real trip-to-gate delay are not simulated there. The flow's static timing
-  does not time paths through a flop's asynchronous set or clear. A separate
-  OpenSTA session on the routed design gave 2.38 ns from trip to gate at the
-  slow corner, which is not part of any run above.
+  Icarus with 1 ns per flip-flop and no gate delay, so the flip-flops'
+  analog behaviour and the real trip-to-gate delay are not simulated there.
+  The flow times the asynchronous paths statically (section 6).
 - The controller bench does not see a hazard in which gate would be taken
   straight from ready (design review, 18).
+- The stale ton_end rule assumes that the user's timer registers ton_end
+  from gate as sampled at the same clock edges (section 6).
 - Mismatch is not simulated in the drawn cells' own configurations, and
-  the whole-range run (B) ran mismatch for the span only, at four points.
+  the whole-range run ran mismatch for the span only, at four points.
 - The power-up with pd held low is not simulated; pd must be 1 while vdd
   rises.
 - The jitter is an estimate from `.noise`, not a transient noise run.
-- The ramp-crossing-to-trip delay misses its 20 ns plan budget at the four
-  sf points of the range (20.2 to 20.7 ns). A driver resize gave no gain; a
-  larger comparator bias helped on the schematic but is not drawn (design
-  notes, 24).
+- The two stretch rows are missed: the supply step moves the off-time by
+  2.19 %, a sensitivity traced to the mirror's drawn wiring, and the
+  comparator's offset sigma is 7.96 mV (section 4).
