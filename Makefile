@@ -79,7 +79,7 @@ signoff: all
 # Every process corner at both supply ends and both temperature ends, and the
 # passives crossed against the transistors, then 30 mismatch samples of the
 # sweep at the two lowest-span and the two highest-span points of the nominal
-# run (design notes, 18: 56.5 and 56.5 mV, 99.8 and 99.6 mV, extracted core).
+# run (design notes, 34: 51.1 and 51.2 mV, 94.1 and 93.0 mV, extracted core).
 RANGE_CONFIG  := signoff/range/weimod_range.toml
 RANGE_CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(RANGE_CONFIG) | paste -sd, -)
 RANGE_ENDS    := ff_1v98_cold,ff_1v62_cold,ss_1v62_hot,ss_1v98_hot

@@ -968,3 +968,177 @@ samples at tt is 9.1 mV on the schematic, against 2.83 mV for the previous
 comparator. Loads matched well enough for 3 mV would need several times the
 area and current that the delay and supply budgets leave (note 29), so the
 stretch row stays missed and is listed in ``signoff/pending``.
+
+34. The whole specified range with the new comparator
+=====================================================
+
+``make range`` ran again at commit 13fe42a with the resistor-loaded
+comparator, the worst-case wire loads, the hvt leakage paths and the new
+bench sink, the four drawn cells extracted. Every point met the
+specification's rows: no falling sweep step and no missed trip anywhere, the
+off-time at 0.15 V at most 189.6 ns, at 1.1 V at least 4.23 µs, the wake-up
+at most 1.462 µs, and no rise of gate without a trip before it. The table
+below gives the comparator's figures and the span at each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - span (mV)
+     - delay (ns)
+     - pair margin (mV)
+     - slope change (%)
+     - t015 (ns)
+     - t110 (µs)
+   * - tt, 1.8 V, 27 °C
+     - 70.9
+     - 18.0
+     - 203
+     - −0.76
+     - 169.7
+     - 4.75
+   * - ss_cold
+     - 67.9
+     - 19.8
+     - 394
+     - −0.73
+     - 188.6
+     - 5.30
+   * - ff_hot
+     - 70.1
+     - 17.2
+     - 68
+     - −0.43
+     - 153.6
+     - 4.26
+   * - ss, 1.62 V, 85 °C
+     - 94.1
+     - 21.3
+     - 55
+     - −0.33
+     - 189.6
+     - 5.30
+   * - ss, 1.98 V, −40 °C
+     - 67.1
+     - 17.4
+     - 415
+     - −0.63
+     - 186.0
+     - 5.26
+   * - ss, 1.98 V, 85 °C
+     - 93.0
+     - 19.6
+     - 88
+     - −0.50
+     - 187.8
+     - 5.27
+   * - ff, 1.62 V, −40 °C
+     - 51.2
+     - 16.4
+     - 345
+     - −0.95
+     - 152.9
+     - 4.26
+   * - ff, 1.62 V, 85 °C
+     - 70.6
+     - 18.1
+     - 21
+     - −0.05
+     - 154.9
+     - 4.28
+   * - ff, 1.98 V, −40 °C
+     - 51.1
+     - 14.6
+     - 372
+     - −0.84
+     - 150.8
+     - 4.23
+   * - sf, 1.62 V, −40 °C
+     - 58.9
+     - 18.5
+     - 487
+     - −0.77
+     - 170.8
+     - 4.78
+   * - sf, 1.62 V, 85 °C
+     - 81.2
+     - 19.7
+     - 175
+     - −0.76
+     - 171.5
+     - 4.77
+   * - sf, 1.98 V, −40 °C
+     - 58.5
+     - 16.3
+     - 515
+     - −0.66
+     - 168.3
+     - 4.74
+   * - sf, 1.98 V, 85 °C
+     - 80.4
+     - 18.5
+     - 208
+     - −0.73
+     - 170.1
+     - 4.74
+   * - fs, 1.62 V, −40 °C
+     - 59.0
+     - 18.1
+     - 237
+     - −0.90
+     - 170.2
+     - 4.76
+   * - fs, 1.62 V, 85 °C
+     - 82.8
+     - 20.3
+     - −121
+     - 2.09
+     - 173.6
+     - 4.81
+   * - fs, 1.98 V, −40 °C
+     - 58.5
+     - 15.8
+     - 260
+     - −0.82
+     - 167.6
+     - 4.73
+   * - fs, 1.98 V, 85 °C
+     - 81.6
+     - 18.5
+     - −87
+     - 1.53
+     - 171.2
+     - 4.77
+   * - ss, 1.62 V, −40 °C, RC low
+     - 53.0
+     - 18.5
+     - 514
+     - −0.84
+     - 155.0
+     - 4.30
+   * - ff, 1.98 V, 85 °C, RC high
+     - 90.9
+     - 18.7
+     - −145
+     - 2.22
+     - 189.2
+     - 5.32
+
+Thirty mismatch samples of the sweep at the two lowest-span points (ff,
+1.98 V and 1.62 V, −40 °C) and the two highest (ss, 1.62 V and 1.98 V,
+85 °C) missed no trip, fell at no step, and kept the span between 49.0 and
+97.1 mV. The span band is therefore narrower than before (51.1 to 94.1 mV
+nominal, against 56.5 to 99.8 mV), because the comparator no longer adds
+its triode pair's capacitance to the ramp.
+
+Two budgets of the plan are missed at a few points, where every row of the
+specification still holds. The delay exceeds 20 ns at ss, 1.62 V, 85 °C
+(21.3 ns) and fs, 1.62 V, 85 °C (20.3 ns), the two hot points at the low
+supply whose NMOS is slow. The cause within the comparator was not traced
+further. The ramp-side
+pair leaves saturation near the start of the ramp at fs, 1.62 V and 1.98 V,
+85 °C and at ff, 1.98 V, 85 °C with the resistors high, because there the
+whole tail current across one load exceeds the headroom under the tail at a
+ramp of 0.05 V, and the slope changes by up to 2.2 %. A smaller load would
+cost gain, and so delay at the first two points. Both stand in
+``signoff/pending``.

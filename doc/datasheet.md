@@ -111,7 +111,7 @@ The runs are named by letter:
 | off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.05 µs | | 4.51 µs | | ≥ 3.5 µs | extracted | A |
 | off-time sigma/mean at VCTRL 0.15 V | tt, 30 samples | | 2.06 % | | | ≤ 4 % | extracted | A |
 | VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.1 to 94.1 mV | 35 to 130 mV | extracted | A, B |
-| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.5 mV | RANGE_MISMATCH_SPAN | 35 to 130 mV | extracted | A, C |
+| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.5 mV | 49.0 to 97.1 mV at four points | 35 to 130 mV | extracted | A, C |
 | falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | extracted | A, B |
 | full-diversion VCTRL, V_full | | 0.860 V | 0.887 V | 0.905 V | 0.849 to 0.918 V | | extracted | A, B |
 | wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | extracted, logic | A, B |
