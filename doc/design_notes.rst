@@ -1134,7 +1134,7 @@ its triode pair's capacitance to the ramp.
 Two budgets of the plan are missed at a few points, where every row of the
 specification still holds. The delay exceeds 20 ns at ss, 1.62 V, 85 °C
 (21.3 ns) and fs, 1.62 V, 85 °C (20.3 ns), the two hot points at the low
-supply whose NMOS is slow. The cause within the comparator was not traced
+supply whose PMOS is slow. The cause within the comparator was not traced
 further. The ramp-side
 pair leaves saturation near the start of the ramp at fs, 1.62 V and 1.98 V,
 85 °C and at ff, 1.98 V, 85 °C with the resistors high, because there the
