@@ -101,7 +101,7 @@ The runs are named by letter:
 | A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 1100 s) | 13fe42a |
 | B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 13fe42a |
 | C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 13fe42a |
-| D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | c7c23e5 (cells and benches as at 13fe42a) |
+| D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | bd2da5d (cells and benches as at 13fe42a) |
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
@@ -127,8 +127,8 @@ The runs are named by letter:
 | whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.9 ns | 172.0 ns | 191.0 ns | | ≤ 220 ns | extracted, logic | A |
 | whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.73 µs | 5.31 µs | | ≥ 3.5 µs | extracted, logic | A |
 | whole circuit, VCTRL span | tt, 47 levels | | 72.3 mV | | | 35 to 130 mV | extracted, logic | A |
-| off-time jitter at VCTRL 0.15 V, estimate | | JIT015 | | | | | extracted, .noise | D |
-| off-time jitter at VCTRL 1.1 V, estimate | | JIT110 | | | | | extracted, .noise | D |
+| off-time jitter at VCTRL 0.15 V, estimate | | 143.6 ps | 150.3 ps | 156.2 ps | | | extracted, .noise | D |
+| off-time jitter at VCTRL 1.1 V, estimate | | 2.04 ns | 2.09 ns | 2.18 ns | | | extracted, .noise | D |
 
 The off-time sigma/mean includes the bench's bias sink, whose own spread is
 0.56 % of ibias (design notes, 9), and the comparator's offset, which at
@@ -143,7 +143,7 @@ hold at all of them. These stand in `signoff/pending` (design notes, 34).
 ## 5. Typical performance curves
 
 Each curve below is drawn by `scripts/datasheet_plots.py` (`make
-datasheet-plots`) from the runs of `make datasheet-runs` at commit 21b5e8b,
+datasheet-plots`) from the runs of `make datasheet-runs` at commit bd2da5d,
 with the drawn core cells extracted, and names its run at its foot.
 
 Off-time against VCTRL at the three corners, with the charge equation
@@ -158,8 +158,7 @@ corners with their supplies and passives:
 ![Span against temperature](datasheet_span.png)
 
 Wake-up from power-down at VCTRL 0.15 V, tt, whole circuit. pd falls at
-0.5 µs. The short trip pulse near 1.2 µs comes from the comparator while its
-bias settles, with rst high, and the controller ignores it. The first
+0.5 µs. trip stays low while the comparator's bias settles, and the first
 off-time starts when the wake-up count ends, 1.46 µs after pd falls.
 
 ![Wake-up](datasheet_wake.png)
@@ -305,16 +304,16 @@ The comparator's input-referred noise, taken at its trip point with a DC
 servo, is integrated up to 1/(2π·t_d), the bandwidth that it has while the
 ramp crosses, and divided by the ramp's slope. Both integrals start at
 1 kHz, because slower noise is wander that the driver's current loop
-corrects. The ramp's slope and time use the capacitor alone, 15 to 18 %
-less capacitance than the ramp node holds (C_eff of the model bench), so
-the comparator's part reads 15 to 18 % low and the charge part about 8 %
-low.
+corrects. The ramp's slope and time use the capacitor alone, 10 to 12 %
+less capacitance than the ramp node holds (the model bench's ramp
+capacitance at vref, run A), so the comparator's part reads 10 to 12 % low
+and the charge part about 5 % low.
 
 | corner | VCTRL 0.15 V: charge, comparator, total | VCTRL 1.1 V: charge, comparator, total |
 |--------|------------------------------------------|-----------------------------------------|
-| tt | 132, 44, 139 ps | 1.77, 0.89, 1.98 ns |
-| ss_cold | 141, 37, 146 ps | 1.87, 0.79, 2.03 ns |
-| ff_hot | 123, 49, 133 ps | 1.69, 1.01, 1.96 ns |
+| tt | 144, 44, 150 ps | 1.85, 0.97, 2.09 ns |
+| ss_cold | 151, 38, 156 ps | 1.94, 0.65, 2.04 ns |
+| ff_hot | 135, 49, 144 ps | 1.76, 1.28, 2.18 ns |
 
 With those shares added back, the jitter stays below 0.1 % of the off-time at
 0.15 V and below 0.05 % at 1.1 V.
