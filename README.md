@@ -204,7 +204,7 @@ are still transistors.
 The plot below is off-time against VCTRL from the core sweep at tt, made by
 `make sim` and copied by `make plots` (`signoff sim signoff/weimod.toml sweep
 --corner tt`, drawn core cells extracted; cells and sweep bench as at commit
-52d36fe).
+13fe42a).
 
 ![Off-time against VCTRL at tt](doc/offtime_tt.png)
 
