@@ -49,59 +49,55 @@ def read_text(path):
         raise FlowError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
 
 
-def worst_slack(path):
-    """Worst setup and hold slack in ns over the corners of a slack report."""
+def corner_table(path, names, quantity):
+    """Values of a report with one 'corner name value' line for each corner and name."""
     found = {}
     for number, line in enumerate(read_text(path).splitlines(), 1):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in CHECKS:
+        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in names:
             raise FlowError(f"{path}:{number}: unreadable line {line!r}")
         key = (fields[0], fields[1])
         if key in found:
             raise FlowError(f"{path}:{number}: {fields[0]} {fields[1]} given twice")
-        try:
-            slack = float(fields[2])
-        except ValueError:
-            raise FlowError(f"{path}:{number}: unreadable slack {fields[2]!r}")
-        if not math.isfinite(slack) or abs(slack) >= NO_PATH_NS:
-            raise FlowError(f"{path}:{number}: no timed path ({fields[2]})")
-        found[key] = slack
+        found[key] = (number, fields[2])
 
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS
-               if (corner, check) not in found]
+    missing = [f"{corner} {name}" for corner in CORNERS for name in names
+               if (corner, name) not in found]
     if missing:
-        raise FlowError(f"{path}: no slack for {', '.join(missing)}")
+        raise FlowError(f"{path}: no {quantity} for {', '.join(missing)}")
+    return found
+
+
+def read_number(path, number, text, quantity):
+    try:
+        return float(text)
+    except ValueError:
+        raise FlowError(f"{path}:{number}: unreadable {quantity} {text!r}")
+
+
+def worst_slack(path):
+    """Worst setup and hold slack in ns over the corners of a slack report."""
+    found = {}
+    for key, (number, text) in corner_table(path, CHECKS, "slack").items():
+        slack = read_number(path, number, text, "slack")
+        if not math.isfinite(slack) or abs(slack) >= NO_PATH_NS:
+            raise FlowError(f"{path}:{number}: no timed path ({text})")
+        found[key] = slack
     return tuple(min(found[corner, check] for corner in CORNERS) for check in CHECKS)
 
 
 def async_delays(path):
     """Worst delay in ns of each asynchronous path over the corners of a delay report."""
     found = {}
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in PATHS:
-            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
-        key = (fields[0], fields[1])
-        if key in found:
-            raise FlowError(f"{path}:{number}: {fields[0]} {fields[1]} given twice")
-        if fields[2] == "none":
-            raise FlowError(f"{path}:{number}: no timed path from {fields[1].replace('_', ' to ')}")
-        try:
-            delay = float(fields[2])
-        except ValueError:
-            raise FlowError(f"{path}:{number}: unreadable delay {fields[2]!r}")
+    for key, (number, text) in corner_table(path, PATHS, "delay").items():
+        if text == "none":
+            raise FlowError(f"{path}:{number}: no timed path from {key[1].replace('_', ' to ')}")
+        delay = read_number(path, number, text, "delay")
         if not math.isfinite(delay) or not 0 < delay < NO_PATH_NS:
-            raise FlowError(f"{path}:{number}: delay out of range ({fields[2]})")
+            raise FlowError(f"{path}:{number}: delay out of range ({text})")
         found[key] = delay
-
-    missing = [f"{corner} {name}" for corner in CORNERS for name in PATHS
-               if (corner, name) not in found]
-    if missing:
-        raise FlowError(f"{path}: no delay for {', '.join(missing)}")
     return {name: max(found[corner, name] for corner in CORNERS) for name in PATHS}
 
 
