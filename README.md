@@ -148,6 +148,11 @@ offset sigma is 7.96 mV against 3 mV, the price of a first stage that stays
 in saturation within the delay and supply budgets (design notes, 29 and 33).
 Both stand in `signoff/pending`.
 
+`.ci/run` on a clean clone of commit 044e081 with an empty HOME took 1147 s
+(19.1 minutes) on 8 cores: `make test` (211 passed), `make sim`, and
+SIGNOFF PASS on `signoff/weimod.toml` and on the four cells' configurations,
+with every figure of `signoff/weimod.toml` equal to the run above.
+
 `signoff/pending` lists the two missed stretch rows, the comparator's delay
 budget and first-stage saturation at a few points of the whole range, and
 the mirror array still to be redrawn.
