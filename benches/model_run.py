@@ -396,7 +396,7 @@ def capacitance(wave, levels, amps):
         low = max(level - SLOPE_WINDOW, SLOPE_FLOOR)
         high = low + 2 * SLOPE_WINDOW
         middle = 0.5 * (low + high)
-        current = interpolate(list(levels), amps, min(max(middle, levels[0]), levels[-1]))
+        current = piece_value(levels, amps, middle)
         span = rising_time(wave, high) - rising_time(wave, low)
         if not span > 0:
             raise RunError(f"the ramp does not rise through {low:.3f} .. {high:.3f} V")
