@@ -48,6 +48,13 @@ start_cell weimod_mirror
 array set NET {I x R xr J y B nb C icmp}
 set half_bus [expr {$BUS_WIDTH / 2.0}]
 
+# Stub to the track KEY, noting where that track must reach
+proc stub_to {x y key {along v}} {
+    global track reach
+    stub $x $y $track($key) $along
+    lappend reach($key) $x
+}
+
 # ============================================================================
 # Unit array
 # ============================================================================
@@ -62,12 +69,13 @@ set last_column [expr {($columns - 1) / 2 + $DUMMIES}]
 
 # Channels between the rows, top down: each holds the drain buses of the row
 # above it and the vdd bus of the row below it, nearest that row; the first
-# holds vbp too.
+# holds vbp too.  xr is placed first, with x between it and nb or icmp,
+# because xr's coupling to those quiet nets shifts the mirror on a supply step.
 set cursor 0.0
 for {set row 0} {$row <= $rows} {incr row} {
     set nets {}
     if {$row > 0} {
-        foreach letter {I R J B C} {
+        foreach letter {R I J B C} {
             if {[string first $letter [lindex $PATTERN [expr {$row - 1}]]] >= 0} {
                 lappend nets $NET($letter)
             }
@@ -105,7 +113,7 @@ for {set row 0} {$row < $rows} {incr row} {
             rect metal1 [expr {$x - $strip_x - $PAD_HALF}] [expr {$y + $UNIT_W / 2.0 - $TIE_OVERLAP}] \
                 [expr {$x - $UNIT_L / 2.0 + $TIE_OVERLAP}] [expr {$y + $gate_dy + $PAD_HALF}]
             foreach strip [list [expr {$x - $strip_x}] [expr {$x + $strip_x}]] {
-                stub $strip $y $track($row,vdd)
+                stub_to $strip $y $row,vdd
             }
             continue
         }
@@ -113,8 +121,8 @@ for {set row 0} {$row < $rows} {incr row} {
         set name XM$letter[incr count($letter)]
         if {$letter eq "J"} {set name XMJ}
         device pfet_01v8 $name $x $y w $UNIT_W l $UNIT_L nf 1 guard 0
-        stub [expr {$x + $strip_x}] $y $track($row,vdd)
-        stub [expr {$x - $strip_x}] $y $track([expr {$row + 1}],$NET($letter))
+        stub_to [expr {$x + $strip_x}] $y $row,vdd
+        stub_to [expr {$x - $strip_x}] $y [expr {$row + 1}],$NET($letter)
     }
 
     # gate line to vbp
@@ -126,6 +134,7 @@ for {set row 0} {$row < $rows} {incr row} {
 rect metal2 [expr {$gate_via_x - $STUB}] [expr {$row_y([expr {$rows - 1}]) + $gate_dy}] \
     [expr {$gate_via_x + $STUB}] $track(0,vbp)
 via2 $gate_via_x $track(0,vbp)
+lappend reach(0,vbp) $gate_via_x
 
 # ring and well
 set array_right [expr {$column_x($last_column) + [lindex $unit_size 0] / 2.0 + $RING_CLEARANCE}]
@@ -155,7 +164,9 @@ set BIAS_PFETS [list \
     XMRC  pfet_01v8 $CASC_W $CASC_L   $REF_UNITS vbp vbc xr \
 ]
 set GATE_NETS {pd pdb vbc nb}
-set TERMINAL_NETS {vdd vss vbp xr y ramp vbc pdb ibias nb}
+
+# ibias follows vbp through MSI, so it lies between vdd and vbp, clear of nb
+set TERMINAL_NETS {vdd ibias vbp xr y vbc pdb nb vss ramp}
 
 # packed left to right on y = 0, then moved down once the tallest is known
 set tallest 0.0
@@ -184,6 +195,7 @@ set bias_y [expr {$bias_ring_top - $RING_CLEARANCE - $tallest / 2.0}]
 set bias_ring_bottom [expr {$bias_y - $RING_CLEARANCE - $tallest / 2.0}]
 set cursor $bias_ring_bottom
 channel $TERMINAL_NETS terminals
+set track(shield,vss) [expr {$track(terminals,ramp) - $BUS_PITCH}]
 
 foreach group {nfet pfet} devices [list $BIAS_NFETS $BIAS_PFETS] {
     foreach {name model w l nf drain gate source} $devices {
@@ -197,7 +209,7 @@ foreach group {nfet pfet} devices [list $BIAS_NFETS $BIAS_PFETS] {
         for {set region 0} {$region <= $nf} {incr region} {
             set strip [expr {$centre + ($region - $nf / 2.0) * $finger_pitch}]
             set net [expr {$region % 2 ? $source : $drain}]
-            stub $strip $bias_y $track(terminals,$net)
+            stub_to $strip $bias_y terminals,$net
         }
 
         # gate up from the upper poly contacts, joined across fingers
@@ -208,7 +220,7 @@ foreach group {nfet pfet} devices [list $BIAS_NFETS $BIAS_PFETS] {
             rect metal1 [expr {$centre - $span}] [expr {$gate_y - $PAD_HALF}] \
                 [expr {$centre + $span}] [expr {$gate_y + $PAD_HALF}]
         }
-        stub $centre $gate_y $track(gates,$gate) h
+        stub_to $centre $gate_y gates,$gate h
         gate_pad $centre [expr {2 * $bias_y - $gate_y}] $l -1
     }
 }
@@ -217,7 +229,7 @@ foreach group {nfet pfet} devices [list $BIAS_NFETS $BIAS_PFETS] {
 foreach {group kind net} {nfet p vss pfet n vdd} {
     guard_ring $kind $ring_start($group) $bias_ring_bottom $ring_right($group) $bias_ring_top
     set tie_x [expr {$ring_start($group) + $RING_CLEARANCE / 2.0}]
-    stub $tie_x $bias_ring_bottom $track(terminals,$net)
+    stub_to $tie_x $bias_ring_bottom terminals,$net
 }
 rect nwell [expr {$ring_start(pfet) - $WELL_MARGIN}] [expr {$bias_ring_bottom - $WELL_MARGIN}] \
     [expr {$ring_right(pfet) + $WELL_MARGIN}] [expr {$bias_ring_top + $WELL_MARGIN}]
@@ -233,14 +245,33 @@ foreach net $SPINES {
     set spine_x [expr {$spine_x + $SPINE_PITCH}]
 }
 set cell_right $spine_x
-set left [expr {-$array_right - $RING_CLEARANCE / 2.0}]
 
-# every bus and track runs to its spine, or to the right edge
+# array ring to the vdd buses where they cross it
+foreach key [array names track *,vdd] {
+    if {$key ne "terminals,vdd"} {
+        foreach x [list -$array_right $array_right] {
+            stack $x $track($key) 1 3
+            lappend reach($key) $x
+        }
+    }
+}
+
+# The ramp runs at the bottom of the channel between two vss tracks, away
+# from the nets that follow vdd.  The lower one is tied to the upper one
+# just short of the ramp's first stub.
+set shield_x [expr {[tcl::mathfunc::min {*}$reach(terminals,ramp)] - $BUS_PITCH}]
+foreach key {terminals,vss shield,vss} {
+    via2 $shield_x $track($key)
+}
+rect metal2 [expr {$shield_x - $STUB}] $track(shield,vss) [expr {$shield_x + $STUB}] \
+    $track(terminals,vss)
+lappend reach(shield,vss) $shield_x
+
+# every track from its first stub to its last, then on to its spine or pin
 foreach key [array names track] {
     lassign [split $key ,] channel net
     set y $track($key)
-    set start [expr {$channel eq "gates" || $channel eq "terminals" ? $left : \
-                     $net eq "vbp" ? $gate_via_x : $net eq "vdd" ? $left : $first_drain}]
+    set start [tcl::mathfunc::min {*}$reach($key)]
     if {[info exists spine($net)]} {
         bus $y $start $spine($net)
         via2 $spine($net) $y
@@ -252,15 +283,6 @@ foreach key [array names track] {
 foreach net $SPINES {
     set ys [lsort -real $spine_ys($net)]
     rect metal2 [expr {$spine($net) - $STUB}] [lindex $ys 0] [expr {$spine($net) + $STUB}] [lindex $ys end]
-}
-
-# array ring to the vdd buses where they cross it
-foreach key [array names track] {
-    lassign [split $key ,] channel net
-    if {$net eq "vdd" && $channel ne "terminals"} {
-        stack -$array_right $track($key) 1 3
-        stack $array_right $track($key) 1 3
-    }
 }
 
 foreach net {pdb vbp vbc x icmp} {
