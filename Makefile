@@ -92,6 +92,21 @@ range: all
 	    --out build/range/mismatch
 
 # =============================================================================
+# Comparator offset budget and ramp coupling, outside CI
+# =============================================================================
+
+# Figures only, so signoff run leaves both benches out. The budget runs on
+# the extracted comparator, or on its schematic with BUDGET_VIEW=--schematic.
+.PHONY: budgets
+BUDGET_VIEW ?=
+
+budgets: all
+	$(SIGNOFF) sim signoff/weimod_comp.toml offset_budget --corner tt,ss_cold,ff_hot \
+	    --samples 0 $(BUDGET_VIEW) --out build/budgets/offset
+	$(SIGNOFF) sim signoff/weimod_mirror.toml ramp_coupling --corner tt \
+	    --samples 0 --out build/budgets/coupling
+
+# =============================================================================
 # Model sweep, outside CI
 # =============================================================================
 
