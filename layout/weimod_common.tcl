@@ -134,6 +134,31 @@ proc stub {x y0 y1 {along v}} {
     via2 $x $y1
 }
 
+# Horizontal bar at height Y and vertical bar at X, HALF their width
+proc hbar {layer x0 x1 y {half 0.115}} {
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc vbar {layer x y0 y1 {half 0.13}} {
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# Metal2 from (X, Y0) to (X, Y1) with a via1 at each end whose kind, v or h,
+# is given; an empty kind leaves that end without one.
+proc lead {x y0 y1 {end0 v} {end1 v}} {
+    foreach y [list $y0 $y1] end [list $end0 $end1] {
+        if {$end ne ""} {via1 $x $y $end}
+    }
+    vbar metal2 $x $y0 $y1 [expr {"h" in [list $end0 $end1] ? 0.16 : 0.13}]
+}
+
+# Metal2 from a metal3 track at Y0 to one at Y1, with via2 at both ends
+proc riser {x y0 y1} {
+    via2 $x $y0
+    via2 $x $y1
+    vbar metal2 $x $y0 $y1
+}
+
 # Gives each of NETS a bus height in track(KEY,net), from the cursor down
 proc channel {nets key} {
     global cursor BUS_PITCH CHANNEL_MARGIN track
@@ -188,6 +213,15 @@ proc mirror_x {name} {
     select clear
 }
 
+# Stands a placed device on end, turned a quarter clockwise about (X, Y)
+proc turn {name x y} {
+    select cell $name
+    clockwise 90
+    lassign [box values] x0 y0 x1 y1
+    move [on_grid [expr {$x - ($x0 + $x1) / 2.0}]] [on_grid [expr {$y - ($y0 + $y1) / 2.0}]]
+    select clear
+}
+
 # Guard ring whose tap contacts are centred on the rectangle's edges, with
 # local interconnect and metal1 all round; KIND is p (substrate tap) or n
 # (well tap).  The contacts stop short of the corners, where the tap must
@@ -214,6 +248,18 @@ proc guard_ring {kind x0 y0 x1 y1} {
             rect $layer [expr {$xs - $half}] [expr {$ys - $half}] \
                 [expr {$xe + $half}] [expr {$ye + $half}]
         }
+    }
+}
+
+# Tap strip of KIND n or p along one axis, drawn like one side of a guard ring
+proc tap_strip {kind x0 y0 x1 y1} {
+    global CORNER_INSET
+    set dx [expr {$x1 > $x0 ? $CORNER_INSET : 0}]
+    set dy [expr {$y1 > $y0 ? $CORNER_INSET : 0}]
+    foreach layer [list ${kind}subdiff locali metal1 ${kind}subdiffcont mcon] \
+        grow {0.085 0.085 0.145 0.085 0.085} inset {0 0 0 1 1} {
+        rect $layer [expr {$x0 + $inset * $dx - $grow}] [expr {$y0 + $inset * $dy - $grow}] \
+            [expr {$x1 - $inset * $dx + $grow}] [expr {$y1 - $inset * $dy + $grow}]
     }
 }
 
