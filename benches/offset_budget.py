@@ -55,7 +55,7 @@ def kit_slopes(path):
 
 def slope_of(device, slopes):
     key = (f"sw_mm_vth0_{device.model}" if device.kind == "fet"
-           else "sw_mm_sky130_fd_pr__res_high_po")
+           else "sw_mm_" + re.sub(r"_\d+p\d+$", "", device.model))
     if key not in slopes:
         raise RunError(f"the kit has no {key} for {device.name}")
     return slopes[key]

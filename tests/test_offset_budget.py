@@ -90,6 +90,12 @@ def test_kit_slopes(tmp_path):
         BUDGET.kit_slopes(empty)
 
     _, _, devices = small_cell()
+    unit = next(device for device in devices if device.name == "XRDA[0]")
+    assert BUDGET.slope_of(unit, slopes) == pytest.approx(2.06e-2)
+    extra = BUDGET.parse_devices([["X1", "a", "b", "vss", "sky130_fd_pr__res_xhigh_po_0p35",
+                                   "L=40"]])[0]
+    with pytest.raises(BUDGET.RunError, match="no sw_mm_sky130_fd_pr__res_xhigh_po "):
+        BUDGET.slope_of(extra, slopes)
     hvt = BUDGET.parse_devices([["X1", "d", "g", "s", "b", "sky130_fd_pr__pfet_01v8_hvt",
                                  "L=1", "W=1"]])[0]
     with pytest.raises(BUDGET.RunError, match="no sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"):
