@@ -24,6 +24,8 @@ set SPLIT_PAD_L   0.26    ;# fingers of a shorter gate get one pad each
 set STUB          0.13    ;# half width of a via1 pad and its metal2 stub
 set TIE_OVERLAP   0.3     ;# a dummy's gate tie onto its strip and its pad
 
+set RES_SPACE     0.48    ;# between precision resistors (poly.9)
+
 set TAP_WIDTH     0.17    ;# tap contact strip of a guard ring
 set RING_M1_WIDTH 0.29    ;# metal1 over it, 0.06 past the mcon each side
 set RING_HALF     [expr {$RING_M1_WIDTH / 2.0}]
@@ -301,4 +303,73 @@ proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+}
+
+# ============================================================================
+# Resistor rows
+# ============================================================================
+
+# Places kit resistor arrays side by side, centred on y = 0.  ARRAYS lists
+# for each its row of unit letters, model, unit width, unit length and gap
+# to the array before.  The row is then moved so that columns FIRST and
+# SECOND straddle X.  Each column's letter, centre and half length go to
+# res_letters, res_centres and res_halves.
+proc res_row {arrays first second x} {
+    global RES_SPACE res_letters res_centres res_halves
+    lassign {{} {} {} 0.0} res_letters res_centres res_halves edge
+    foreach {row model width length gap} $arrays {
+        set centre [expr {$edge + $gap + $width / 2.0}]
+        foreach letter [split $row ""] {
+            lappend res_letters $letter
+            lappend res_centres $centre
+            set centre [expr {$centre + $width + $RES_SPACE}]
+        }
+        set edge [expr {$centre - $RES_SPACE - $width / 2.0}]
+    }
+    set shift [expr {$x - ([lindex $res_centres $first] + [lindex $res_centres $second]) / 2.0}]
+    set res_centres [lmap centre $res_centres {expr {$centre + $shift}}]
+    foreach {row model width length gap} $arrays {
+        set count [string length $row]
+        set column [llength $res_halves]
+        set centre [expr {[lindex $res_centres $column] + ($count - 1) * ($width + $RES_SPACE) / 2.0}]
+        set size [device $model XR$column $centre 0 w $width l $length nx $count guard 0]
+        lappend res_halves {*}[lrepeat $count [expr {[lindex $size 1] / 2.0}]]
+    }
+}
+
+proc res_x {column} {
+    return [lindex $::res_centres $column]
+}
+
+# Height on the contact of COLUMN's top end (SIDE 1) or bottom end (-1)
+proc res_end {column side {inset 0.33}} {
+    return [expr {$side * ([lindex $::res_halves $column] - $inset)}]
+}
+
+# Joins the ends of columns FIRST and NEXT on SIDE for each triple in LINKS,
+# on metal1 between neighbours and on metal2 over the units between
+proc res_links {links} {
+    foreach {first next side} $links {
+        lassign [list [res_x $first] [res_x $next]] x0 x1
+        if {$next - $first == 1} {
+            hbar metal1 [expr {$x0 - 0.125}] [expr {$x1 + 0.125}] [res_end $next $side] 0.13
+        } else {
+            set y [res_end $next $side 1.5]
+            foreach x [list $x0 $x1] {lead $x $y $y}
+            hbar metal2 $x0 $x1 $y 0.13
+        }
+    }
+}
+
+# Links the units of each of LETTERS in series, left to right, at the top
+# and the bottom ends in turn
+proc res_series {letters} {
+    foreach letter $letters {
+        set side 1
+        set units [lsearch -all $::res_letters $letter]
+        foreach first [lrange $units 0 end-1] next [lrange $units 1 end] {
+            res_links [list $first $next $side]
+            set side [expr {-$side}]
+        }
+    }
 }

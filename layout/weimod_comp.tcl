@@ -5,74 +5,66 @@
 source [file join [file dirname [file normalize [info script]]] weimod_common.tcl]
 
 # ============================================================================
-# Unit rows and spacing
+# Unit rows and resistor arrays
 # ============================================================================
 
-# Resistor columns: C for RCB, Q for RQ, A and B for RDA and RDB, E and F for
-# R2A and R2B.  In every row D is a dummy and the other letters name units.
-set RES_ROW "DCCCCQQD[string repeat ABBA 6]D[string repeat EFFE 7]EFD"
+# Resistor arrays left to right, one kit model each, with the gap to the one
+# before: C for RCB, Q for RQ, A and B for RDA and RDB, E and F for R2A and
+# R2B, D for a dummy.  The high_po array stands 1.6 um off the xhigh_po ones
+# to keep its rpm implant 0.84 um from their urpm, which neither deck checks.
+set RES_ARRAYS {
+    DCCCCQQD    res_high_po_0p35  0.35 40 0
+    DABBAABBAD  res_xhigh_po_0p69 0.69 39 1.6
+    DEFFED      res_xhigh_po_0p35 0.35 40 0.48
+}
+# Columns whose bottom end is a named node, and bottom ends joined in pairs.
+# R2B ends on its right-hand unit, so that a vdd end stands between the o2a
+# and o2b heads, which would otherwise couple 0.3 fF.
+array set END {ibias 1 vq 4 vbn 6 vdd1 9 o1b 15 o1 16 o2a 19 vdd2 20 o2b 21}
+set JOINS {4 5 -1 9 10 -1 20 22 -1}
+set MIRROR_ROWS {DATBBMAATBD DNUBADUBAUND}
 array set MIRROR_NETS {A sa B sb T tail2 U tail3 N vbn M vbp}
 
-set RES_PITCH  0.83    ;# column pitch of the kit's resistor array
-set RES_SHIFT  2.4     ;# RDA and R2A stand higher by a head and a gap
 set UNIT_PITCH 4.5     ;# vbn mirror units, on end
+set N2_X       0.415   ;# o1b and o1 units straddle N2, over its gate leads
+set PDB_X      16.0    ;# pdb riser, a micron inside the right edge
 
 start_cell weimod_comp
 
-# ============================================================================
-# Resistor array
-# ============================================================================
+# arrays with the o1b and o1 units over N2, series links, joins
+res_row $RES_ARRAYS $END(o1b) $END(o1) $N2_X
+res_series {C Q A B E F}
+res_links $JOINS
+set head [tcl::mathfunc::max {*}$res_halves]
+lassign [list [expr {$head + 0.7}] [expr {$head + 2.0}]] pdb_y vdd_y
 
-# Column 30 (o1b) is at x = 0.  RDA and R2A stand higher than RDB and R2B,
-# so that no head of one load faces one of the other (0.3 fF apiece).
-proc column_x {column} {return [expr {($column - 30) * $::RES_PITCH}]}
-proc column_y {column} {return [expr {[string index $::RES_ROW $column] in {A E} ? $::RES_SHIFT : 0.0}]}
-proc end_y {column side {inset 0.33}} {return [expr {[column_y $column] + $side * ($::head - $inset)}]}
-
-set columns [split $RES_ROW ""]
-for {set column 0} {$column < [llength $columns]} {incr column $run} {
-    set letter [lindex $columns $column]
-    for {set run 1} {[lindex $columns [expr {$column + $run}]] eq $letter} {incr run} {}
-    set x [expr {[column_x $column] + ($run - 1) * $RES_PITCH / 2.0}]
-    set size [device res_high_po_0p35 XR$column $x [column_y $column] w 0.35 l 40 nx $run guard 0]
+# dummies shorted to vdd, the loads' vdd ends taken up on metal4
+foreach column [lsearch -all $res_letters D] {
+    vbar metal1 [res_x $column] [res_end $column -1 0] [res_end $column 1 0] 0.125
+    stub [res_x $column] [res_end $column 1] $vdd_y
 }
-set head [expr {[lindex $size 1] / 2.0}]
-set vdd_end [end_y 9 -1]
-set cell_right [expr {[column_x 63] + 1.0}]
-
-# links at the top and the bottom in turn (metal1 between neighbours), dummies shorted
-foreach letter {C Q A B E F} {
-    set side -1
-    set units [lsearch -all $columns $letter]
-    foreach first [lrange $units 0 end-1] next [lrange $units 1 end] {
-        set side [expr {-$side}]
-        lassign [list [column_x $first] [column_x $next]] x0 x1
-        if {$next - $first == 1} {
-            hbar metal1 [expr {$x0 - 0.125}] [expr {$x1 + 0.125}] [end_y $next $side] 0.13
-        } else {
-            set y [end_y $next $side 1.5]
-            foreach x [list $x0 $x1] {lead $x $y $y}
-            hbar metal2 $x0 $x1 $y 0.13
-        }
-    }
+foreach column [list $END(vdd1) $END(vdd2)] {
+    stack [res_x $column] [res_end $column -1 1.5] 1 4
+    vbar metal4 [res_x $column] [res_end $column -1 1.5] $vdd_y 0.2
+    stack [res_x $column] $vdd_y 3 4
 }
-foreach column [lsearch -all $columns D] {vbar metal1 [column_x $column] -$head $head 0.125}
 
 # ============================================================================
 # Second and third stages
 # ============================================================================
 
-# N2 under the o1b and o1 ends with CB and CA below it, N3 under the o2a and
-# o2b ends with P3 and P4B below it; heights from N2's and N3's top pads
+# N2 under the o1b and o1 ends with CB and CA below it, N3 under R2A and R2B
+# with P3 and P4B below it; heights from N2's and N3's top pads
 set top [expr {-$head - 1.0}]
-foreach {name dy} {n2_y -1.275 n3_y -0.525 cb_y -4.425 p3_y -2.2 p4b_y -3.9 o2b_y 0.6 o2a_y 0.45 \
+lassign [list [expr {$N2_X - 0.645}] [expr {$N2_X + 0.645}] [res_x $END(o2a)] [res_x $END(o2b)]] o1b_x o1_x o2a_x o2b_x
+foreach {name dy} {n2_y -1.275 n3_y -0.525 cb_y -4.425 p3_y -2.2 p4b_y -3.9 o2b_y 0.45 o2a_y 0.85 \
     tail3_y -1.345 cb_pad -3.15 p3_pad -1.63 p4b_pad -3.33 n56_pad -3.375 mpm_pad -2.73 mh_pad -1.38 \
     m_y -3.02 vs3_y -2.65 n5_y -4.8 vdd_tap -0.5 out_y -0.1 vs3_top 0.7 pd_y 1.5 vq_y -0.4 \
     ibias_y -1.2 ptap_y -6.475} {
     set $name [expr {$top + $dy}]
 }
 foreach {name model w l fingers x y} [list \
-    XN2  nfet_01v8     2    1    2 0.415  $n2_y        XN3  nfet_01v8     0.5  0.5  2 3.6    $n3_y \
+    XN2  nfet_01v8     2    1    2 $N2_X  $n2_y        XN3  nfet_01v8     0.5  0.5  2 3.6    $n3_y \
     XCB  nfet_01v8     2    0.5  1 -0.625 $cb_y        XCA  nfet_01v8     2    0.5  1 1.455  $cb_y \
     XQA  nfet_01v8_lvt 2    0.5  4 -3.6   $cb_y        XQB  nfet_01v8_lvt 2    0.5  4 -7.325 $cb_y \
     XP3  pfet_01v8_lvt 0.5  0.5  2 3.6    $p3_y        XP4B pfet_01v8_lvt 0.5  0.5  2 3.6    $p4b_y \
@@ -93,13 +85,12 @@ channel {f1 shield1 f1b shield2 sa vbn sb shield3 tail2 tail3} lower
 # ============================================================================
 
 # caps beside the array, the pair left of them, tail row above, mirror below
-set cap_right [expr {[column_x 0] - 1.675}]
-set pdb_y [expr {$head + $RES_SHIFT + 0.7}]
+set cap_right [expr {[res_x 0] - 1.675}]
 foreach {name base dx} {cell_bottom cursor -1.5  vss_y cell_bottom 0.7  cap_x cap_right -6.18 \
     cap_left cap_right -12.36  ring_right cap_left -3.4  ring_left ring_right -53.84  pair_x ring_right -26.92 \
     f1_x cap_left -1.5  inm_x cap_left -2.2  inp_x ring_left -1.2  vbp_x ring_left -2.0  cell_left ring_left -2.8 \
-    f1_down cap_x 2.0  f1b_down cap_right 0.75  mpd_x pair_x 12.0  mt_left pair_x -11.47  rise_x pair_x 26.75 \
-    shield_x pair_x 25.75  vdd_y pdb_y 1.3  mt_y pdb_y -2.6  gate_y pdb_y -1.78} {
+    f1_down cap_x 2.0  f1b_down cap_right 0.75  mpd_x pair_x 12.0  mt_left pair_x -11.47 \
+    shield_x pair_x 25.75  mt_y pdb_y -2.6  gate_y pdb_y -1.78  cell_right PDB_X 1.0} {
     set $name [expr {[set $base] + $dx}]
 }
 set cursor [expr {$mt_y - 2.5}]
@@ -144,33 +135,41 @@ device cap_mim_m3_1 XCNB $cap_x $cnb_y w 10.5 l 10.5
 
 # Mirror units stand on end.  The rows are half a pitch apart, so vbn leaves
 # from the end of a pad, clear of the other row's drains.
-lassign {4.145 1.775 25.25} strip pad_x v_half
+lassign {4.145 1.775} strip pad_x
+
+# guard ring round the longer lower row, risers outside it
+set v_half [expr {([string length [lindex $MIRROR_ROWS 1]] - 1) / 2.0 * $UNIT_PITCH + 2.75}]
+set rise_x [expr {$pair_x + $v_half + 1.0}]
 set v1_y [expr {$cursor - 5.89}]
 set cursor [expr {$v1_y - $strip - 0.2}]
 channel {sa vbn sb vbp tail2 tail3} mirror
 set v2_y [expr {$cursor - 0.2 - $strip}]
-foreach row {DATBBMAATBD DUNBABANUD} y [list $v1_y $v2_y] side {1 -1} {
+foreach row $MIRROR_ROWS y [list $v1_y $v2_y] side {1 -1} {
     set count [string length $row]
-    set units {}
     for {set slot 0} {$slot < $count} {incr slot} {
         set letter [string index $row $slot]
         set x [expr {$pair_x + ($slot - ($count - 1) / 2.0) * $UNIT_PITCH}]
         device nfet_01v8 XM$side$slot $x $y w 3 l 8 nf 1 guard 0
         turn XM$side$slot $x $y
         rect metal1 [expr {$x - 1.0}] [expr {$y + $side * $strip}] [expr {$x + 1.0}] [expr {$y + $side * 5.29}]
-        if {$letter ne "D"} {
-            stub $x [expr {$y - $side * $strip}] $track(mirror,$MIRROR_NETS($letter))
-            lappend units $x
+        if {$letter eq "D"} {
+            foreach end {1 -1} {
+                rect metal1 [expr {$x + 1.2}] [expr {$y + $end * 3.7}] [expr {$x + 1.89}] [expr {$y + $end * 4.26}]
+            }
             continue
         }
-        foreach end {1 -1} {
-            rect metal1 [expr {$x + 1.2}] [expr {$y + $end * 3.7}] [expr {$x + 1.89}] [expr {$y + $end * 4.26}]
+        stub $x [expr {$y - $side * $strip}] $track(mirror,$MIRROR_NETS($letter))
+        lappend reach($MIRROR_NETS($letter)) $x
+
+        # gates joined along each run of units, vbn from the first of a run
+        if {[string index $row [expr {$slot + 1}]] ne "D"} {
+            hbar metal1 [expr {$x + $pad_x - $PAD_HALF}] [expr {$x + $UNIT_PITCH - $pad_x + $PAD_HALF}] $y
+        }
+        if {[string index $row [expr {$slot - 1}]] eq "D"} {
+            stub [expr {$x + $pad_x}] [expr {$y - $side * 3.5}] $track(mirror,vbn)
+            lappend reach(vbn) [expr {$x + $pad_x}]
         }
     }
-    foreach left [lrange $units 0 end-1] {
-        hbar metal1 [expr {$left + $pad_x - $PAD_HALF}] [expr {$left + $UNIT_PITCH - $pad_x + $PAD_HALF}] $y
-    }
-    stub [expr {[lindex $units 0] + $pad_x}] [expr {$y - $side * 3.5}] $track(mirror,vbn)
 }
 
 # ============================================================================
@@ -178,10 +177,10 @@ foreach row {DATBBMAATBD DUNBABANUD} y [list $v1_y $v2_y] side {1 -1} {
 # ============================================================================
 
 # o1b and o1 straight down over N2's gates to CB and CA, o2b on metal1 and
-# o2a on metal2 to N2 and N3, m on one short line; then the loads' vdd ends
+# o2a on metal2 to N2 and N3, m on one short line
 foreach {x y0 y1 end0 end1} [list \
-    0 [end_y 30 -1] $top v {}       -0.23 $top $cb_y h v            0.83 [end_y 31 -1] $top v {} \
-    1.06 $top $cb_y h v             -0.875 $o2b_y $n2_y v v         2.49 [end_y 33 -1] $o2a_y v {} \
+    $o1b_x [res_end $END(o1b) -1] $top v {}    $o1b_x $top $cb_y h v    -0.875 $o2b_y $n2_y v v \
+    $o1_x [res_end $END(o1) -1] $top v {}      $o1_x $top $cb_y h v     $o2a_x [res_end $END(o2a) -1] $o2a_y v {} \
     1.705 $n2_y $o2a_y v {}         3.205 $top $o2a_y h {}          2.81 $n3_y $p3_y v v \
     4.39 $n3_y $p3_y v v            3.6 $n3_y $tail3_y v {}         2.81 $p3_pad $p3_pad v v \
     4.39 $p3_pad $p3_pad v v        3.6 $p3_y $vs3_y v {}           3.6 $p4b_y $vs3_y v {} \
@@ -189,31 +188,28 @@ foreach {x y0 y1 end0 end1} [list \
     7.65 $p3_y $m_y v {}            10.46 $p3_y $m_y v {}           7.65 $p4b_y $m_y v {} \
     8.56 $n56_pad $m_y h {}         5.57 $n56_pad $n56_pad h h      6.86 $p4b_y $ptap_y v v \
     8.78 $p4b_y $ptap_y v v         14.02 $p3_y $ptap_y v v         5.0 $vs3_y $vs3_y v v \
-    9.55 $m_y $m_y h h              [column_x 8] $vdd_end [end_y 8 -1] {} v   [column_x 9] $vdd_end $vdd_end v v \
-    [expr {$pair_x - 0.6}] $gate_y $gate_y h h] {
+    9.55 $m_y $m_y h h              [expr {$pair_x - 0.6}] $gate_y $gate_y h h] {
     lead $x $y0 $y1 $end0 $end1
 }
 foreach x {6.86 8.44 9.33 10.90 11.88} {lead $x $p3_y $vdd_tap}
 foreach {command a b c d e} [list \
-    hbar metal2 -0.36 0.13 $top 0.13   hbar metal2 0.70 1.19 $top 0.13   hbar metal1 -1.005 4.11 $o2b_y 0.115 \
-    hbar metal2 1.575 3.335 $o2a_y 0.13   hbar metal1 2.68 3.435 $p3_pad 0.115   hbar metal1 3.765 8.275 $p3_pad 0.115 \
+    hbar metal1 -1.005 [expr {$o2b_x + 0.125}] $o2b_y 0.115   hbar metal2 1.575 [expr {$o2a_x + 0.13}] $o2a_y 0.13 \
+    hbar metal1 2.68 3.435 $p3_pad 0.115   hbar metal1 3.765 8.275 $p3_pad 0.115 \
     hbar metal1 2.975 4.225 $p4b_pad 0.115   hbar metal2 3.6 5.0 $vs3_y 0.13   hbar metal2 2.81 6.07 $n5_y 0.13 \
     hbar metal2 7.65 10.46 $m_y 0.13   hbar metal1 5.41 7.485 $n56_pad 0.115   hbar metal1 10.68 11.46 $mpm_pad 0.115 \
     hbar metal1 12.1 12.98 $mh_pad 0.115   hbar metal1 -8.74 -2.185 $cb_pad 0.115 \
-    hbar metal1 -1.68 1.685 $cb_pad 0.115   hbar metal2 [column_x 8] [column_x 9] $vdd_end 0.13 \
-    hbar metal1 [expr {[column_x 4] - 0.125}] [expr {[column_x 5] + 0.125}] [end_y 4 -1] 0.13 \
+    hbar metal1 -1.68 1.685 $cb_pad 0.115 \
     hbar metal1 [expr {$pair_x - 6.98}] [expr {$pair_x + 6.98}] $gate_y 0.115 \
     hbar metal1 $mpd_x [expr {$mpd_x + 0.88}] [expr {$mt_y + 0.57}] 0.115 \
     hbar metal3 $f1_x [expr {$cap_left + 0.5}] [expr {$cnb_y + 4.0}] 0.2 \
     hbar metal4 [expr {$inm_x - 0.5}] $cap_x $track(under,inm) 0.2 \
     hbar metal4 [expr {$ring_right - 3.0}] $cap_x $track(upper,inp) 0.2 \
     hbar metal4 $cell_left $inp_x $track(under,inp) 0.2 \
-    vbar metal1 3.32 $o2b_y [expr {-$head + 0.1}] 0.125   vbar metal1 3.995 $top $o2b_y 0.115 \
+    vbar metal1 $o2b_x $o2b_y [res_end $END(o2b) -1 0.1] 0.125   vbar metal1 3.995 $top $o2b_y 0.115 \
     vbar metal1 3.205 [expr {$p4b_pad - $PAD_HALF}] [expr {2 * $p3_y - $p3_pad}] 0.115 \
     vbar metal4 $inp_x $track(under,inp) $track(upper,inp) 0.2 \
     vbar metal4 $cap_x [expr {$cna_y + 4.0}] [expr {$track(upper,inp) + 0.2}] 0.2 \
-    vbar metal4 [column_x 8] $vdd_end $vdd_y 0.2   vbar metal4 7.65 $vdd_tap $vdd_y 0.2 \
-    vbar metal4 16.0 $track(lower,f1b) $pdb_y 0.2 \
+    vbar metal4 7.65 $vdd_tap $vdd_y 0.2   vbar metal4 $PDB_X $track(lower,f1b) $pdb_y 0.2 \
     rect metal2 5.41 [expr {$p4b_y - 0.16}] 6.2 [expr {$n56_pad + 0.13}] \
     rect metal2 [expr {$pair_x - 1.275}] [expr {$mt_y - 0.16}] [expr {$pair_x - 0.44}] [expr {$gate_y + 0.13}] \
     rect metal3 [expr {$f1_down - 0.3}] [expr {$cnb_y - 6.1}] [expr {$f1_down + 0.3}] [expr {$cnb_y - 5.35}] \
@@ -233,17 +229,17 @@ foreach {command a b c d e} [list \
 foreach {command a b c d} [list \
     stub 5.0 [expr {$p3_y + 0.1}] $vs3_top v   stub 12.32 $p3_y $vs3_top v   stub 9.77 $p3_y $out_y v \
     stub 12.82 $mh_pad $pd_y h   stub 13.8 [expr {$p3_y + 0.525}] $pd_y h   stub -5.46 $cb_pad $vq_y h \
-    stub -1.52 $cb_pad $ibias_y h   stub [column_x 5] [end_y 5 -1] $vq_y v   stub -9.6 $ptap_y $vss_y v \
-    stub [column_x 1] [end_y 1 -1] $ibias_y v   stub [column_x 6] [end_y 6 -1] $track(lower,vbn) v \
-    stub 11.3 $mpm_pad $track(lower,f1b) h   stub 0.415 $n2_y $track(lower,tail2) v   stub 5.5 $ptap_y $vss_y v \
+    stub -1.52 $cb_pad $ibias_y h   stub [res_x $END(vq)] [res_end $END(vq) -1] $vq_y v \
+    stub [res_x $END(ibias)] [res_end $END(ibias) -1] $ibias_y v   stub -9.6 $ptap_y $vss_y v \
+    stub [res_x $END(vbn)] [res_end $END(vbn) -1] $track(lower,vbn) v   stub 5.5 $ptap_y $vss_y v \
+    stub 11.3 $mpm_pad $track(lower,f1b) h   stub $N2_X $n2_y $track(lower,tail2) v \
     stub 8.34 $p4b_y $track(lower,f1) v   stub 13.58 $p3_y $track(lower,vbn) v   gate_pad 9.55 $mh_pad 0.15 1 \
     stub [expr {$mpd_x - 0.22}] $mt_y $track(upper,vbp) v   stub [expr {$mpd_x + 0.22}] $mt_y $vdd_y v \
     stub [expr {$mpd_x + 0.72}] [expr {$mt_y + 0.57}] $pdb_y h   gate_pad 8.56 [expr {$p4b_y - 0.525}] 0.15 -1 \
     stub $pair_x [expr {$pair_top - 0.5}] $track(upper,tail) v   gate_pad 10.68 [expr {$p3_y + 0.53}] 0.15 1 \
     stub [expr {$mt_left + 0.5}] [expr {$mt_y + 2.0}] $vdd_y v   gate_pad 13.8 [expr {$p3_y - 0.525}] 0.15 -1 \
     gate_pad 12.1 [expr {2 * $p3_y - $mh_pad}] 0.15 -1   gate_pad $mpd_x [expr {$mt_y - 0.57}] 0.15 -1 \
-    stack [column_x 8] $vdd_end 2 4   stack [column_x 8] $vdd_y 3 4 \
-    stack 7.65 $vdd_tap 1 4   stack 7.65 $vdd_y 3 4   stack 16.0 $track(lower,f1b) 3 4   stack 16.0 $pdb_y 3 4 \
+    stack 7.65 $vdd_tap 1 4   stack 7.65 $vdd_y 3 4   stack $PDB_X $track(lower,f1b) 3 4   stack $PDB_X $pdb_y 3 4 \
     stack $inp_x $track(upper,inp) 3 4   stack $inp_x $track(under,inp) 3 4   stack 3.6 $tail3_y 2 3 \
     stack [expr {$inm_x - 0.5}] $track(under,inm) 3 4   stack [expr {$ring_right - 3.0}] $track(upper,inp) 3 4] {
     $command $a $b $c $d
@@ -252,7 +248,6 @@ foreach {x net} {-8.905 f1b -8.115 sb -7.325 f1b -6.535 sb -5.745 f1b -5.18 f1 -
     -1.02 f1b 1.85 f1} {
     stub $x $cb_y $track(lower,$net)
 }
-foreach column {0 7 32 61 62 63} {stub [column_x $column] [end_y $column 1] $vdd_y}
 foreach x [list [expr {$pair_x - 20.0}] [expr {$pair_x + 20.0}]] {stub $x [expr {$v2_y - 5.29}] $vss_y}
 foreach net {tailu tailm taill} {
     bus $track(pair,$net) $ring_left $ring_right
@@ -268,8 +263,8 @@ foreach {command a b c} [list \
     bus $track(lower,shield1) $shield_x 2.0   bus $track(lower,shield2) $shield_x 2.0 \
     bus $track(lower,shield3) $shield_x 2.0   bus $track(lower,f1) 8.34 14.8 \
     bus $track(lower,f1b) 11.3 $cell_right   bus $tail3_y 3.6 15.4   bus $vs3_top 5.0 12.32 \
-    bus $vq_y [column_x 5] -5.46   bus $ibias_y $cell_left -1.52   bus $out_y 9.77 $cell_right \
-    bus $pd_y 12.82 $cell_right   bus $pdb_y [expr {$mpd_x + 0.72}] 16.0 \
+    bus $vq_y [res_x $END(vq)] -5.46   bus $ibias_y $cell_left -1.52   bus $out_y 9.77 $cell_right \
+    bus $pd_y 12.82 $cell_right   bus $pdb_y [expr {$mpd_x + 0.72}] $PDB_X \
     bus $track(upper,vbp) $vbp_x [expr {$mpd_x - 0.22}] \
     bus $track(upper,tail) [expr {$pair_x - 7.145}] [expr {$pair_x + 4.855}] \
     bus $track(pair,f1b) [expr {$ring_left + 3.0}] $cap_x \
@@ -278,10 +273,10 @@ foreach {command a b c} [list \
     bus $track(under,inp) $inp_x [expr {$ring_right - 3.0}]   bus $track(mirror,vbp) $vbp_x $pair_x] {
     $command $a $b $c
 }
-foreach net {sa vbn sb tail2 tail3} dx {0 1.0 2.0 4.0 5.0} end {-2.81 13.58 -6.535 0.415 15.4} {
+foreach net {sa vbn sb tail2 tail3} dx {0 1.0 2.0 4.0 5.0} end [list -2.81 13.58 -6.535 $N2_X 15.4] {
     set x [expr {$rise_x + $dx}]
     riser $x $track(lower,$net) $track(mirror,$net)
-    bus $track(mirror,$net) [expr {$pair_x - $v_half}] $x
+    bus $track(mirror,$net) [tcl::mathfunc::min {*}$reach($net)] $x
     bus $track(lower,$net) $x $end
 }
 
