@@ -781,6 +781,15 @@ the load matching at about three times the tail current, and a
 resistor-loaded preamplifier removes the load's threshold mismatch. Neither
 has been tried.
 
+Two figures of this note were wrong. The slope of 9.8 mV·µm for the lvt pair
+unit came from 40 instances and is low, because the kit's own parameter
+(sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt) is 10.89 mV·µm over √(W·L), and
+the budget of note 35 uses the kit's parameters throughout. The conclusion
+that no load holds the pair in saturation with its well on the common
+source holds for diode loads only. The folded first stage of note 35 keeps
+the pair's drains near 0.2 V and holds it in saturation with the well on
+the tail at every point of the range.
+
 30. A ton_end registered while gate was 0 cut an on-time short
 ==============================================================
 
@@ -968,6 +977,19 @@ samples at tt is 9.1 mV on the schematic, against 2.83 mV for the previous
 comparator. Loads matched well enough for 3 mV would need several times the
 area and current that the delay and supply budgets leave (note 29), so the
 stretch row stays missed and is listed in ``signoff/pending``.
+
+That last reason was wrong. The review's budget of the same comparator
+(design review, R25), each device's trip-point sensitivity times the kit's
+mismatch slope, gave 7.4 mV rss at tt on the schematic, and the loads
+carried only 0.28 mV each. The offset sat in the back end behind a
+first-stage gain of about 4.2: the single 0.5/0.75 lvt diode MN5 5.58 mV
+(its error repeated by MN7's four copies), MN7 2.84 mV, MP30 and MP40
+1.82 mV each and MT2 1.22 mV, against 1.72 mV for each half of the pair.
+The tail MT (18/1) also sat in another model bin than its reference MBT
+(4/1), and at a lower Vsd (design review, R27), so it carried 3.0 µA at tt
+rather than the 4.0 µA stated above, and the standing currents were
+0.17 µA rather than 0.1 µA. The headroom figures of this note and of note
+34 are therefore about 25 % off. Note 35 replaces this comparator.
 
 34. The whole specified range with the new comparator
 =====================================================
