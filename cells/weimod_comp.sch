@@ -156,19 +156,18 @@ f1 and f1b alike} 1200 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 130 0 0 {name=l29 lab=inm}
 C {devices/lab_pin.sym} 1180 190 0 0 {name=l30 lab=f1}
 
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1500 -260 0 0 {name=RDA[3:0] L=39 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-T {4 x 39 um xhigh a side, 0.47 MOhm:
-first-stage gain near 5, few units
-and short links keep o1 fast,
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -260 0 0 {name=RDA[11:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {12 x 40 um a side, 0.49 MOhm:
+first-stage gain near 5,
 interleaved ABBA with RDB} 1530 -330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 -290 0 0 {name=l31 lab=vdd,rda[1:3]}
-C {devices/lab_pin.sym} 1500 -230 0 0 {name=l32 lab=rda[1:3],o1}
+C {devices/lab_pin.sym} 1500 -290 0 0 {name=l31 lab=vdd,rda[1:11]}
+C {devices/lab_pin.sym} 1500 -230 0 0 {name=l32 lab=rda[1:11],o1}
 C {devices/lab_pin.sym} 1480 -260 0 0 {name=l33 lab=vss}
 
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 -260 0 0 {name=RDB[3:0] L=39 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -260 0 0 {name=RDB[11:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {RDB: load of o1b} 1830 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -290 0 0 {name=l34 lab=vdd,rdb[1:3]}
-C {devices/lab_pin.sym} 1800 -230 0 0 {name=l35 lab=rdb[1:3],o1b}
+C {devices/lab_pin.sym} 1800 -290 0 0 {name=l34 lab=vdd,rdb[1:11]}
+C {devices/lab_pin.sym} 1800 -230 0 0 {name=l35 lab=rdb[1:11],o1b}
 C {devices/lab_pin.sym} 1780 -260 0 0 {name=l36 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=CA L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -235,23 +234,22 @@ C {devices/lab_pin.sym} 1730 540 0 0 {name=l51 lab=vbn}
 N 1800 540 1840 540 {lab=vss}
 C {devices/lab_pin.sym} 1840 540 0 1 {name=l52 lab=vss}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 -260 0 0 {name=R2A[1:0] L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {2 x 40 um xhigh a side,
-0.59 MOhm: gain near 5;
-its mismatch is divided
-by the first stage's gain} 2430 -330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400 -290 0 0 {name=l53 lab=vdd,r2a[1]}
-C {devices/lab_pin.sym} 2400 -230 0 0 {name=l54 lab=r2a[1],o2a}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -260 0 0 {name=R2A[7:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {8 x 40 um a side, 0.33 MOhm:
+gain near 4 on three tail units,
+few units keep o2a fast} 2430 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 -290 0 0 {name=l53 lab=vdd,r2a[1:7]}
+C {devices/lab_pin.sym} 2400 -230 0 0 {name=l54 lab=r2a[1:7],o2a}
 C {devices/lab_pin.sym} 2380 -260 0 0 {name=l55 lab=vss}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 -260 0 0 {name=R2B[1:0] L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -260 0 0 {name=R2B[7:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {R2B: load of o2b} 2730 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2700 -290 0 0 {name=l56 lab=vdd,r2b[1]}
-C {devices/lab_pin.sym} 2700 -230 0 0 {name=l57 lab=r2b[1],o2b}
+C {devices/lab_pin.sym} 2700 -290 0 0 {name=l56 lab=vdd,r2b[1:7]}
+C {devices/lab_pin.sym} 2700 -230 0 0 {name=l57 lab=r2b[1:7],o2b}
 C {devices/lab_pin.sym} 2680 -260 0 0 {name=l58 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=N2A L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2/1: second-stage pair,
+C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=N2A L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.5/1: second-stage pair,
 small on o1 for speed} 2410 240 0 0 0.2 0.2 {}
 N 2400 170 2400 140 {lab=o2a}
 C {devices/lab_pin.sym} 2400 140 0 0 {name=l89 lab=o2a}
@@ -262,7 +260,7 @@ C {devices/lab_pin.sym} 2330 200 0 0 {name=l59 lab=o1}
 N 2400 200 2440 200 {lab=vss}
 C {devices/lab_pin.sym} 2440 200 0 1 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 1 {name=N2B L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 1 {name=N2B L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {N2B} 2600 240 0 0 0.2 0.2 {}
 N 2700 170 2700 140 {lab=o2b}
 C {devices/lab_pin.sym} 2700 140 0 1 {name=l90 lab=o2b}
@@ -272,9 +270,10 @@ C {devices/lab_pin.sym} 2770 200 0 1 {name=l61 lab=o1b}
 N 2700 200 2660 200 {lab=vss}
 C {devices/lab_pin.sym} 2660 200 0 0 {name=l62 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2530 540 0 0 {name=T2[1:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 units of 3/8:
-second-stage tail} 2560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2530 540 0 0 {name=T2[2:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 units of 3/8:
+second-stage tail, 1.3 uA
+for a fast o2a and o2b} 2560 590 0 0 0.2 0.2 {}
 N 2550 510 2550 300 {lab=tail2}
 N 2550 570 2550 760 {lab=vss}
 N 2510 540 2480 540 {lab=vbn}
@@ -337,10 +336,9 @@ C {devices/lab_pin.sym} 3550 200 0 1 {name=l71 lab=o2a}
 N 3480 200 3440 200 {lab=vss}
 C {devices/lab_pin.sym} 3440 200 0 0 {name=l72 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3310 540 0 0 {name=T3[2:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {3 units of 3/8:
-third-stage tail, m
-slews on 1.3 uA} 3340 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3310 540 0 0 {name=T3[1:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 units of 3/8:
+third-stage tail} 3340 590 0 0 0.2 0.2 {}
 N 3330 510 3330 300 {lab=tail3}
 N 3330 570 3330 760 {lab=vss}
 N 3290 540 3260 540 {lab=vbn}
