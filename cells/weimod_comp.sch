@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 2700 -290 0 0 {name=l56 lab=vdd,r2b[1:7]}
 C {devices/lab_pin.sym} 2700 -230 0 0 {name=l57 lab=r2b[1:7],o2b}
 C {devices/lab_pin.sym} 2680 -260 0 0 {name=l58 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=N2A L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=N2A L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.193333 nrs=0.193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1.5/1: second-stage pair,
 small on o1 for speed} 2410 240 0 0 0.2 0.2 {}
 N 2400 170 2400 140 {lab=o2a}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 2330 200 0 0 {name=l59 lab=o1}
 N 2400 200 2440 200 {lab=vss}
 C {devices/lab_pin.sym} 2440 200 0 1 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 1 {name=N2B L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 1 {name=N2B L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.193333 nrs=0.193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {N2B} 2600 240 0 0 0.2 0.2 {}
 N 2700 170 2700 140 {lab=o2b}
 C {devices/lab_pin.sym} 2700 140 0 1 {name=l90 lab=o2b}
