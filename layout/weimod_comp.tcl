@@ -8,35 +8,36 @@ source [file join [file dirname [file normalize [info script]]] weimod_common.tc
 # Unit rows and resistor arrays
 # ============================================================================
 
-# Resistor arrays left to right, one kit model each, with the gap to the one
-# before: C for RCB, Q for RQ, A and B for RDA and RDB, E and F for R2A and
-# R2B, D for a dummy.  The high_po array stands 1.6 um off the xhigh_po ones
-# to keep its rpm implant 0.84 um from their urpm, which neither deck checks.
-set RES_ARRAYS {
-    DCCCCQQD    res_high_po_0p35  0.35 40 0
-    DABBAABBAD  res_xhigh_po_0p69 0.69 39 1.6
-    DEFFED      res_xhigh_po_0p35 0.35 40 0.48
-}
-# Columns whose bottom end is a named node, and bottom ends joined in pairs.
-# R2B ends on its right-hand unit, so that a vdd end stands between the o2a
-# and o2b heads, which would otherwise couple 0.3 fF.
-array set END {ibias 1 vq 4 vbn 6 vdd1 9 o1b 15 o1 16 o2a 19 vdd2 20 o2b 21}
-set JOINS {4 5 -1 9 10 -1 20 22 -1}
+# Resistor columns: C for RCB, Q for RQ, A and B for RDA and RDB, E and F for
+# R2A and R2B, D for a dummy.  Columns marked 1 in RES_RISE stand LIFT higher,
+# so that no head of one load faces one of the other (0.3 fF apiece, counted
+# twice across the pair).  The o1b and o1 units stay level to keep o1 and o1b
+# alike.  R2B starts on its second unit, so that o2a and o2b end level on
+# either side of a lifted column.
+set RES_ROW  "DCCCCQQD[string repeat ABBA 6]D[string repeat EFFE 4]D"
+set RES_RISE "00000000[string repeat 1001 5]100000101[string repeat 1001 3]0"
+# columns with a named bottom end, bottom ends joined in pairs
+array set END {ibias 1 vq 4 vbn 6 vdd1 8 o1b 30 o1 31 o2a 33 o2b 35 vdd2 47}
+set JOINS {4 5 -1 8 9 -1 47 48 -1}
 set MIRROR_ROWS {DATBBMAATBD DNUBADUBAUND}
-array set MIRROR_NETS {A sa B sb T tail2 U tail3 N vbn M vbp}
+array set MIRROR_NETS {A sa B sb T tail3 U tail2 N vbn M vbp}
 
 set UNIT_PITCH 4.5     ;# vbn mirror units, on end
 set N2_X       0.415   ;# o1b and o1 units straddle N2, over its gate leads
+set LIFT       2.4     ;# a head and a gap
 set PDB_X      16.0    ;# pdb riser, a micron inside the right edge
 
 start_cell weimod_comp
 
-# arrays with the o1b and o1 units over N2, series links, joins
-res_row $RES_ARRAYS $END(o1b) $END(o1) $N2_X
-res_series {C Q A B E F}
+# row with the o1b and o1 units over N2, series links, joins
+res_row [list $RES_ROW res_high_po_0p35 0.35 40 0] $END(o1b) $END(o1) $N2_X \
+    [lmap rise [split $RES_RISE ""] {expr {$rise * $LIFT}}]
+res_series {C Q A B E}
+res_chain [lreplace [lsearch -all $res_letters F] 0 1 $END(o2b) [expr {$END(o2b) - 1}]]
 res_links $JOINS
 set head [tcl::mathfunc::max {*}$res_halves]
-lassign [list [expr {$head + 0.7}] [expr {$head + 2.0}]] pdb_y vdd_y
+set crown [expr {$head + [tcl::mathfunc::max {*}$res_lifts]}]
+lassign [list [expr {$crown + 0.7}] [expr {$crown + 2.0}]] pdb_y vdd_y
 
 # dummies shorted to vdd, the loads' vdd ends taken up on metal4
 foreach column [lsearch -all $res_letters D] {
@@ -57,14 +58,18 @@ foreach column [list $END(vdd1) $END(vdd2)] {
 # with P3 and P4B below it; heights from N2's and N3's top pads
 set top [expr {-$head - 1.0}]
 lassign [list [expr {$N2_X - 0.645}] [expr {$N2_X + 0.645}] [res_x $END(o2a)] [res_x $END(o2b)]] o1b_x o1_x o2a_x o2b_x
-foreach {name dy} {n2_y -1.275 n3_y -0.525 cb_y -4.425 p3_y -2.2 p4b_y -3.9 o2b_y 0.45 o2a_y 0.85 \
+foreach {name dy} {n2_y -1.025 n3_y -0.525 cb_y -4.425 p3_y -2.2 p4b_y -3.9 o2b_y 0.45 o2a_y 0.85 \
     tail3_y -1.345 cb_pad -3.15 p3_pad -1.63 p4b_pad -3.33 n56_pad -3.375 mpm_pad -2.73 mh_pad -1.38 \
     m_y -3.02 vs3_y -2.65 n5_y -4.8 vdd_tap -0.5 out_y -0.1 vs3_top 0.7 pd_y 1.5 vq_y -0.4 \
     ibias_y -1.2 ptap_y -6.475} {
     set $name [expr {$top + $dy}]
 }
+
+# devices whose unused gate contacts are left off, saving pads on fast nets
+set TOP_ONLY    {XN2 XN3 XP4A XP4B XN56 XMNO XMH XMND}
+set BOTTOM_ONLY {XMPO XMPM}
 foreach {name model w l fingers x y} [list \
-    XN2  nfet_01v8     2    1    2 $N2_X  $n2_y        XN3  nfet_01v8     0.5  0.5  2 3.6    $n3_y \
+    XN2  nfet_01v8     1.5  1    2 $N2_X  $n2_y        XN3  nfet_01v8     0.5  0.5  2 3.6    $n3_y \
     XCB  nfet_01v8     2    0.5  1 -0.625 $cb_y        XCA  nfet_01v8     2    0.5  1 1.455  $cb_y \
     XQA  nfet_01v8_lvt 2    0.5  4 -3.6   $cb_y        XQB  nfet_01v8_lvt 2    0.5  4 -7.325 $cb_y \
     XP3  pfet_01v8_lvt 0.5  0.5  2 3.6    $p3_y        XP4B pfet_01v8_lvt 0.5  0.5  2 3.6    $p4b_y \
@@ -72,7 +77,8 @@ foreach {name model w l fingers x y} [list \
     XMPM pfet_01v8_hvt 0.42 0.15 1 10.68  $p3_y        XMH  pfet_01v8_hvt 1    0.15 1 12.1   $p3_y \
     XN56 nfet_01v8     0.5  0.5  2 6.86   $p4b_y       XMNO nfet_01v8     0.5  0.15 1 8.56   $p4b_y \
     XMND nfet_01v8     0.5  0.15 1 13.8   $p3_y] {
-    device $model $name $x $y w $w l $l nf $fingers guard 0
+    set contacts [expr {$name in $TOP_ONLY ? {botc 0} : $name in $BOTTOM_ONLY ? {topc 0} : {}}]
+    device $model $name $x $y w $w l $l nf $fingers guard 0 {*}$contacts
 }
 
 # vss shields between f1 and f1b and between sa and sb, since coupling across
@@ -193,7 +199,9 @@ foreach {x y0 y1 end0 end1} [list \
 }
 foreach x {6.86 8.44 9.33 10.90 11.88} {lead $x $p3_y $vdd_tap}
 foreach {command a b c d e} [list \
-    hbar metal1 -1.005 [expr {$o2b_x + 0.125}] $o2b_y 0.115   hbar metal2 1.575 [expr {$o2a_x + 0.13}] $o2a_y 0.13 \
+    hbar metal1 [res_x $END(o1b)] $o1b_x [res_end $END(o1b) -1] 0.13 \
+    hbar metal1 [res_x $END(o1)] $o1_x [res_end $END(o1) -1] 0.13 \
+    hbar metal1 -1.005 [expr {$o2b_x + 0.125}] $o2b_y 0.115   hbar metal2 1.575 3.335 $o2a_y 0.13 \
     hbar metal1 2.68 3.435 $p3_pad 0.115   hbar metal1 3.765 8.275 $p3_pad 0.115 \
     hbar metal1 2.975 4.225 $p4b_pad 0.115   hbar metal2 3.6 5.0 $vs3_y 0.13   hbar metal2 2.81 6.07 $n5_y 0.13 \
     hbar metal2 7.65 10.46 $m_y 0.13   hbar metal1 5.41 7.485 $n56_pad 0.115   hbar metal1 10.68 11.46 $mpm_pad 0.115 \
@@ -233,12 +241,11 @@ foreach {command a b c d} [list \
     stub [res_x $END(ibias)] [res_end $END(ibias) -1] $ibias_y v   stub -9.6 $ptap_y $vss_y v \
     stub [res_x $END(vbn)] [res_end $END(vbn) -1] $track(lower,vbn) v   stub 5.5 $ptap_y $vss_y v \
     stub 11.3 $mpm_pad $track(lower,f1b) h   stub $N2_X $n2_y $track(lower,tail2) v \
-    stub 8.34 $p4b_y $track(lower,f1) v   stub 13.58 $p3_y $track(lower,vbn) v   gate_pad 9.55 $mh_pad 0.15 1 \
+    stub 8.34 $p4b_y $track(lower,f1) v   stub 13.58 $p3_y $track(lower,vbn) v \
     stub [expr {$mpd_x - 0.22}] $mt_y $track(upper,vbp) v   stub [expr {$mpd_x + 0.22}] $mt_y $vdd_y v \
-    stub [expr {$mpd_x + 0.72}] [expr {$mt_y + 0.57}] $pdb_y h   gate_pad 8.56 [expr {$p4b_y - 0.525}] 0.15 -1 \
-    stub $pair_x [expr {$pair_top - 0.5}] $track(upper,tail) v   gate_pad 10.68 [expr {$p3_y + 0.53}] 0.15 1 \
-    stub [expr {$mt_left + 0.5}] [expr {$mt_y + 2.0}] $vdd_y v   gate_pad 13.8 [expr {$p3_y - 0.525}] 0.15 -1 \
-    gate_pad 12.1 [expr {2 * $p3_y - $mh_pad}] 0.15 -1   gate_pad $mpd_x [expr {$mt_y - 0.57}] 0.15 -1 \
+    stub [expr {$mpd_x + 0.72}] [expr {$mt_y + 0.57}] $pdb_y h \
+    stub $pair_x [expr {$pair_top - 0.5}] $track(upper,tail) v \
+    stub [expr {$mt_left + 0.5}] [expr {$mt_y + 2.0}] $vdd_y v   gate_pad $mpd_x [expr {$mt_y - 0.57}] 0.15 -1 \
     stack 7.65 $vdd_tap 1 4   stack 7.65 $vdd_y 3 4   stack $PDB_X $track(lower,f1b) 3 4   stack $PDB_X $pdb_y 3 4 \
     stack $inp_x $track(upper,inp) 3 4   stack $inp_x $track(under,inp) 3 4   stack 3.6 $tail3_y 2 3 \
     stack [expr {$inm_x - 0.5}] $track(under,inm) 3 4   stack [expr {$ring_right - 3.0}] $track(upper,inp) 3 4] {
