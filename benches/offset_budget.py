@@ -26,6 +26,7 @@ RunError = RUNS.RunError
 
 CELL     = "weimod_comp"
 GLOBALS  = "libs.tech/combined/continuous/models_global.spice"
+FETS     = "libs.tech/combined/continuous/models_fet.spice"
 KIT      = "sky130_fd_pr__"
 REFERENCE = 0.5
 
@@ -38,27 +39,69 @@ FAILURES = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|"
 
 
 # ==============================================================================
-# Kit mismatch slopes
+# Kit mismatch
 # ==============================================================================
 
-def kit_slopes(path):
-    """The kit's mismatch slopes by parameter name: V um for a threshold,
-    a fraction um for a sheet resistance."""
-    found = {}
-    for match in re.finditer(r"^\+\s*(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)",
-                             Path(path).read_text(), re.MULTILINE):
-        found[match.group(1)] = float(match.group(2))
-    if not found:
-        raise RunError(f"no mismatch slopes in {path}")
-    return found
+class Kit:
+    """The kit's mismatch for one unit: a transistor's threshold sigma in V,
+    from the kit's own delvto expression, and a resistor body's relative
+    sigma, its matching constant over the root of its area."""
 
+    def __init__(self, globals_path, fets_path):
+        self.slopes = {}
+        for match in re.finditer(r"^\+\s*(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)",
+                                 Path(globals_path).read_text(), re.MULTILINE):
+            self.slopes[match.group(1)] = float(match.group(2))
+        if not self.slopes:
+            raise RunError(f"no mismatch slopes in {globals_path}")
+        self.fets = Path(fets_path).read_text()
+        self.shifts = {}
 
-def slope_of(device, slopes):
-    key = (f"sw_mm_vth0_{device.model}" if device.kind == "fet"
-           else "sw_mm_" + re.sub(r"_\d+p\d+$", "", device.model))
-    if key not in slopes:
-        raise RunError(f"the kit has no {key} for {device.name}")
-    return slopes[key]
+    def expressions(self, model):
+        """swx_vth and delvto of a transistor's subcircuit in the kit."""
+        block = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends", self.fets, re.MULTILINE | re.DOTALL)
+        if not block:
+            raise RunError(f"the kit has no subcircuit {model}")
+        found = {}
+        for name in ("swx_vth", "delvto"):
+            match = re.search(rf"^\+\s*{name}\s*=\s*\{{([^}}]*)\}}", block.group(0), re.MULTILINE)
+            if match:
+                found[name] = match.group(1)
+        if "delvto" not in found:
+            raise RunError(f"{model} has no delvto in the kit")
+        return found
+
+    def evaluate(self, text, names):
+        text = text.replace("AGAUSS(0,1.0,1)", "gauss")
+        if not re.fullmatch(r"[\w\s.+\-*/(),]*", text):
+            raise RunError(f"cannot evaluate the kit's expression {text}")
+        known = {"sqrt": math.sqrt, "max": max, "min": min, "abs": abs}
+        for name in set(re.findall(r"[A-Za-z_]\w*", text)) - set(known):
+            known[name] = names.get(name, self.slopes.get(name, 0.0))
+        return eval(text, {"__builtins__": {}}, known)
+
+    def sigma(self, device):
+        if device.kind == "res":
+            key = "sw_mm_" + re.sub(r"_\d+p\d+$", "", device.model)
+            if key not in self.slopes:
+                raise RunError(f"the kit has no {key} for {device.name}")
+            return self.slopes[key] / math.sqrt(device.area)
+        size = (device.model, device.size("w"), device.size("l"),
+                device.size("mult", 1) * device.size("m", 1))
+        if size not in self.shifts:
+            key = f"sw_mm_vth0_{device.model}"
+            if key not in self.slopes:
+                raise RunError(f"the kit has no {key} for {device.name}")
+            found = self.expressions(device.model)
+            shifts = []
+            for gauss in (0.0, 1.0):
+                names = {"l": size[2], "w": size[1], "mult": size[3], "gauss": gauss,
+                         "mismatch_factor": 1.0, "MC_MM_SWITCH": 1.0}
+                if "swx_vth" in found:
+                    names["swx_vth"] = self.evaluate(found["swx_vth"], names)
+                shifts.append(self.evaluate(found["delvto"], names))
+            self.shifts[size] = abs(shifts[1] - shifts[0])
+        return self.shifts[size]
 
 
 # ==============================================================================
@@ -280,14 +323,14 @@ def read_log(text, probes):
     return values
 
 
-def contributions(devices, probes, values, slopes):
+def contributions(devices, probes, values, kit):
     """Each device's trip shift for one sigma of its own mismatch, in V."""
     gain = values[("gain", "input")]
     rows = []
     for index, _, second in probes:
         device = devices[index]
         ratio = values[("gain", str(index))] / gain
-        sigma = slope_of(device, slopes) / math.sqrt(device.area)
+        sigma = kit.sigma(device)
         if device.kind == "fet":
             # a higher threshold acts as a lower nfet gate or a higher pfet gate
             sense = -ratio * (1 if device.model.startswith(KIT + "pfet") else -1)
@@ -384,7 +427,8 @@ def figures(groups):
 def main():
     try:
         found = RUNS.settings(os.environ)
-        slopes = kit_slopes(Path(found["PDK_ROOT"]) / found["PDK"] / GLOBALS)
+        root = Path(found["PDK_ROOT"]) / found["PDK"]
+        kit = Kit(root / GLOBALS, root / FETS)
         ports, body = read_cell(Path(found["SIGNOFF_NETLIST"]).read_text())
         unknown = [port for port in ports if port not in PORT_NETS]
         if unknown:
@@ -406,7 +450,7 @@ def main():
         if problems:
             raise RunError(f"{deck_path.name}: {'; '.join(problems)}")
         values = read_log(log_path.read_text(errors="replace"), probes)
-        groups = budget(devices, contributions(devices, probes, values, slopes))
+        groups = budget(devices, contributions(devices, probes, values, kit))
         write_table(folder / "offset_budget.txt", groups, values,
                     os.environ.get("SIGNOFF_CORNER", "?"))
         for name, value in figures(groups).items():

@@ -79,27 +79,47 @@ def test_device_sizes():
         BUDGET.parse_devices([["X1", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8", "W", "1"]])
 
 
-def test_kit_slopes(tmp_path):
-    slopes = BUDGET.kit_slopes(CASES / "slopes.spice")
-    assert slopes["sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(10.89e-3)
-    assert slopes["sw_mm_sky130_fd_pr__res_high_po"] == pytest.approx(2.06e-2)
+def kit():
+    return BUDGET.Kit(CASES / "slopes.spice", CASES / "fets.spice")
+
+
+def one(model, width, length):
+    return BUDGET.parse_devices([["X1", "d", "g", "s", "b", f"sky130_fd_pr__{model}",
+                                  f"W={width}", f"L={length}"]])[0]
+
+
+def test_kit_sigma(tmp_path):
+    found = kit()
+    assert found.slopes["sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(10.89e-3)
+    assert found.sigma(one("pfet_01v8_lvt", 4, 7.5)) == pytest.approx(10.89e-3 / math.sqrt(30.0))
+    assert found.sigma(one("pfet_01v8", 1, 2)) == pytest.approx(5.856e-3 / math.sqrt(2.0))
+
+    # nfet_01v8 scales its mismatch with the geometry terms of its delvto
+    factor = (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / 0.5 + 0.965) * (0.001 * 56 / 0.25 + 0.999)
+    assert found.sigma(one("nfet_01v8", 0.5, 0.5)) == pytest.approx(3.356e-3 / 0.5 * factor)
+    assert factor == pytest.approx(1.99, abs=0.01)
+
+    _, _, devices = small_cell()
+    unit = next(device for device in devices if device.name == "XRDA[0]")
+    assert found.sigma(unit) == pytest.approx(2.06e-2 / math.sqrt(14.0))
 
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     with pytest.raises(BUDGET.RunError, match="no mismatch slopes"):
-        BUDGET.kit_slopes(empty)
-
-    _, _, devices = small_cell()
-    unit = next(device for device in devices if device.name == "XRDA[0]")
-    assert BUDGET.slope_of(unit, slopes) == pytest.approx(2.06e-2)
+        BUDGET.Kit(empty, CASES / "fets.spice")
+    with pytest.raises(BUDGET.RunError, match="no sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"):
+        found.sigma(one("pfet_01v8_hvt", 1, 1))
     extra = BUDGET.parse_devices([["X1", "a", "b", "vss", "sky130_fd_pr__res_xhigh_po_0p35",
                                    "L=40"]])[0]
     with pytest.raises(BUDGET.RunError, match="no sw_mm_sky130_fd_pr__res_xhigh_po "):
-        BUDGET.slope_of(extra, slopes)
-    hvt = BUDGET.parse_devices([["X1", "d", "g", "s", "b", "sky130_fd_pr__pfet_01v8_hvt",
-                                 "L=1", "W=1"]])[0]
-    with pytest.raises(BUDGET.RunError, match="no sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"):
-        BUDGET.slope_of(hvt, slopes)
+        found.sigma(extra)
+
+    found.slopes["sw_mm_vth0_sky130_fd_pr__nfet_bad"] = 1e-3
+    with pytest.raises(BUDGET.RunError, match="cannot evaluate"):
+        found.sigma(one("nfet_bad", 1, 1))
+    found.slopes["sw_mm_vth0_sky130_fd_pr__nfet_none"] = 1e-3
+    with pytest.raises(BUDGET.RunError, match="no subcircuit sky130_fd_pr__nfet_none"):
+        found.sigma(one("nfet_none", 1, 1))
 
 
 # ------------------------------------------------------------------------------
@@ -144,8 +164,7 @@ def test_budget_figures():
     ports, body, devices = small_cell()
     _, probes = BUDGET.shifted_body(ports, body, devices)
     values = BUDGET.read_log(log_for(devices, probes), probes)
-    slopes = BUDGET.kit_slopes(CASES / "slopes.spice")
-    groups = BUDGET.budget(devices, BUDGET.contributions(devices, probes, values, slopes))
+    groups = BUDGET.budget(devices, BUDGET.contributions(devices, probes, values, kit()))
 
     labels = [entry["label"] for entry in groups]
     assert labels[:2] in (["MA", "MB"], ["MB", "MA"])
@@ -156,7 +175,8 @@ def test_budget_figures():
     unit_pair = 0.25 * 10.89e-3 / math.sqrt(30.0)
     unit_resistor = 0.05 * 0.1 * 2.06e-2 / math.sqrt(14.0)
     tail = 0.01 * 5.856e-3 / math.sqrt(2.0)
-    output = 0.005 * 3.356e-3 / math.sqrt(0.075)
+    geometry = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 0.5 + 0.965) * (0.001 * 56 / 0.075 + 0.999)
+    output = 0.005 * 3.356e-3 / math.sqrt(0.075) * geometry
     found = BUDGET.figures(groups)
     assert found["pair_mv"] == pytest.approx(2 * unit_pair * 1e3)
     assert found["rest_mv"] == pytest.approx(
@@ -168,8 +188,7 @@ def test_table(tmp_path):
     ports, body, devices = small_cell()
     _, probes = BUDGET.shifted_body(ports, body, devices)
     values = BUDGET.read_log(log_for(devices, probes), probes)
-    slopes = BUDGET.kit_slopes(CASES / "slopes.spice")
-    groups = BUDGET.budget(devices, BUDGET.contributions(devices, probes, values, slopes))
+    groups = BUDGET.budget(devices, BUDGET.contributions(devices, probes, values, kit()))
     BUDGET.write_table(tmp_path / "table.txt", groups, values, "tt")
     text = (tmp_path / "table.txt").read_text().splitlines()
     assert text[0] == "# corner tt, trip at 500.100 mV"
@@ -193,8 +212,7 @@ def test_no_pair():
     ports, body, devices = small_cell()
     _, probes = BUDGET.shifted_body(ports, body, devices)
     values = BUDGET.read_log(log_for(devices, probes), probes)
-    slopes = BUDGET.kit_slopes(CASES / "slopes.spice")
-    rows = [row for row in BUDGET.contributions(devices, probes, values, slopes)
+    rows = [row for row in BUDGET.contributions(devices, probes, values, kit())
             if row[0].nets[1] != "inm"]
     with pytest.raises(BUDGET.RunError, match="found 1 groups"):
         BUDGET.figures(BUDGET.budget(devices, rows))
