@@ -246,7 +246,8 @@ def shifted_body(ports, body, devices):
 
 
 def deck(lines, probes, found):
-    drops = "\n".join(f"let d_{index} = v({first}) - v({second})\n"
+    volt = lambda net: "0" if net == "0" else f"v({net})"
+    drops = "\n".join(f"let d_{index} = {volt(first)} - {volt(second)}\n"
                       f"echo \"drop {index} $&d_{index}\""
                       for index, first, second in probes if second)
     gains = "\n".join(f"alter @vs_{index}[acmag] = 1\nac lin 1 10 10\n"

@@ -23,17 +23,17 @@ xdut vdd 0 vctrl ibias vref pd rst trip weimod_core
 etopg topg 0 xdut.vbp 0 1
 etopd topd 0 xdut.x 0 1
 xtop topd topg vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-etailg tailg 0 xdut.xcomp.vbp 0 1
+etailg tailg 0 xdut.xcomp.vbt 0 1
 etaild taild 0 xdut.xcomp.tail 0 1
-xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail taild tailg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 epairg pairg 0 xdut.ramp 0 1
-epaird paird 0 xdut.xcomp.f1 0 1
+epaird paird 0 xdut.xcomp.o1 0 1
 epairs pairs 0 xdut.xcomp.tail 0 1
-xpair paird pairg pairs pairs sky130_fd_pr__pfet_01v8_lvt L=7.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair paird pairg pairs vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
-save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail) v(xdut.xcomp.f1)
+save v(rst) v(trip) v(vref) v(xdut.ramp) v(xdut.x) v(xdut.xcomp.tail) v(xdut.xcomp.o1)
 save @m.xtop.msky130_fd_pr__pfet_01v8[vdsat] @m.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xpair.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save v(ibias) v(nsinks) @m.xnsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xncas.msky130_fd_pr__nfet_01v8[vdsat]
@@ -60,7 +60,7 @@ meas tran slope_start_1 when v(xdut.ramp)=0.07 rise=1
 meas tran slope_end_0 when v(xdut.ramp)=0.47 rise=1
 meas tran slope_end_1 when v(xdut.ramp)=0.49 rise=1
 let slope_change_pct = ((slope_start_1 - slope_start_0) / (slope_end_1 - slope_end_0) - 1) * 100
-let pair_vsd = v(xdut.xcomp.tail) - v(xdut.xcomp.f1)
+let pair_vsd = v(xdut.xcomp.tail) - v(xdut.xcomp.o1)
 let pair_excess = (pair_vsd - abs(@m.xpair.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 meas tran pair_margin_mv min pair_excess from=$&slope_start_0 to=$&ramp_at
 print pair_margin_mv slope_change_pct

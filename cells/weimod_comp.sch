@@ -8,425 +8,485 @@ K {}
 V {}
 S {}
 E {}
-T {weimod_comp   ramp comparator} -200 -620 0 0 0.5 0.5 {}
-T {A folded first stage keeps the lvt pair's drains low, so the ramp side stays saturated from 0.05 V of ramp with the well on the common source.
-Resistor loads give it a gain near 6 without a matched active load. A resistor-loaded second stage and a push-pull third stage follow, so the
-devices behind the pair add little offset. The two MIM capacitors feed the ramp's slope into the far folding node and take back the charge
-that the pair's channels hand to their drains near the crossing. icmp (0.89 uA) sets every current, in units of its own device sizes.} -200 -560 0 0 0.25 0.25 {}
+T {weimod_comp   ramp comparator} -200 -560 0 0 0.5 0.5 {}
+T {icmp from the mirror sets the bias leg, and vbt biases both tails and the standing currents.
+The preamplifier drives resistor loads. Four copies of n3's current pull m down against a reference
+of twice the second-stage tail, so m falls when the ramp crosses vref.
+Matched devices are drawn unit by unit: the pair ABBA over BAAB, and the loads interleaved ABAB with a dummy at each end.} -200 -500 0 0 0.25 0.25 {}
 T {bias} 0 -360 0 0 0.3 0.3 {}
-T {first stage, folded} 700 -360 0 0 0.3 0.3 {}
-T {second stage} 2700 -360 0 0 0.3 0.3 {}
-T {third stage and output} 3400 -360 0 0 0.3 0.3 {}
+T {first stage and resistor loads} 560 -360 0 0 0.3 0.3 {}
+T {second stage} 2100 -360 0 0 0.3 0.3 {}
+T {output stage} 2780 -360 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -400 2 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 760 2 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -120 -300 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -120 -260 0 0 {name=p4 lab=inm}
-C {devices/iopin.sym} -200 -120 2 0 {name=p5 lab=ibias}
+C {devices/iopin.sym} -200 500 2 0 {name=p5 lab=ibias}
 C {devices/ipin.sym} -120 -200 0 0 {name=p6 lab=pd}
 C {devices/ipin.sym} -120 -160 0 0 {name=p7 lab=pdb}
-C {devices/opin.sym} 4420 200 0 0 {name=p8 lab=out}
-N -200 -400 4320 -400 {lab=vdd}
-N -200 760 4320 760 {lab=vss}
+C {devices/opin.sym} 4620 200 0 0 {name=p8 lab=out}
+N -200 -400 4440 -400 {lab=vdd}
+N -200 760 4440 760 {lab=vss}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -60 0 0 {name=RCB[3:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {4 x 40 um: lifts ibias to the
-cascode gates, 0.18 V above vq} 130 -90 0 0 0.2 0.2 {}
-N -200 -120 100 -120 {lab=ibias}
-C {devices/lab_pin.sym} 100 -30 0 0 {name=l1 lab=rcb[1:3],vq}
-C {devices/lab_pin.sym} 100 -90 0 0 {name=l2 lab=ibias,rcb[1:3]}
-C {devices/lab_pin.sym} 80 -60 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 100 -120 0 1 {name=l4 lab=ibias}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: bias off
+in power-down} 30 700 0 0 0.2 0.2 {}
+N -200 500 320 500 {lab=ibias}
+N 20 500 20 630 {lab=ibias}
+N 20 690 20 760 {lab=vss}
+N -20 660 -50 660 {lab=pd}
+C {devices/lab_pin.sym} -50 660 0 0 {name=l1 sig_type=std_logic lab=pd}
+N 20 660 70 660 {lab=vss}
+C {devices/lab_pin.sym} 70 660 0 1 {name=l2 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 120 0 0 {name=RQ[1:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {2 x 40 um: sets the sink
-cascode gate vq 0.07 V
-above vbn} 130 90 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 90 0 0 {name=l5 lab=vq,rq[1]}
-C {devices/lab_pin.sym} 100 150 0 0 {name=l6 lab=rq[1],vbn}
-C {devices/lab_pin.sym} 80 120 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 1 {name=MN1 L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1/2: takes icmp
+(0.89 uA) from
+the mirror} 250 700 0 0 0.2 0.2 {}
+N 240 500 240 630 {lab=ibias}
+N 240 690 240 760 {lab=vss}
+N 320 500 320 660 {lab=ibias}
+N 280 660 400 660 {lab=ibias}
+N 240 660 160 660 {lab=vss}
+C {devices/lab_pin.sym} 160 660 0 0 {name=l3 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 120 660 0 1 {name=MN1[1:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 units of 3/8: reference
-diode for every nfet copy,
-icmp over two units} 130 700 0 0 0.2 0.2 {}
-N 100 630 100 560 {lab=vbn}
-N 100 690 100 760 {lab=vss}
-N 140 660 180 660 {lab=vbn}
-N 180 660 180 560 {lab=vbn}
-N 100 560 180 560 {lab=vbn}
-C {devices/lab_pin.sym} 100 560 0 0 {name=l8 lab=vbn}
-N 100 660 60 660 {lab=vss}
-C {devices/lab_pin.sym} 60 660 0 0 {name=l9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MN2 L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1/2: bias leg,
+equal to icmp} 450 700 0 0 0.2 0.2 {}
+N 440 -170 440 630 {lab=vbt}
+N 440 690 440 760 {lab=vss}
+N 440 660 470 660 {lab=vss}
+C {devices/lab_pin.sym} 470 660 0 1 {name=l4 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MND L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.5/0.15: every nfet
-copy off in power-down} 30 440 0 0 0.2 0.2 {}
-N 20 470 20 440 {lab=vbn}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l10 lab=vbn}
-N 20 530 20 560 {lab=vss}
-C {devices/lab_pin.sym} 20 560 0 0 {name=l11 lab=vss}
-N -20 500 -50 500 {lab=pd}
-C {devices/lab_pin.sym} -50 500 0 0 {name=l12 lab=pd}
-N 20 500 50 500 {lab=vss}
-C {devices/lab_pin.sym} 50 500 0 1 {name=l13 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPD L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.5/0.15: tails off
+in power-down} 230 -330 0 0 0.2 0.2 {}
+N 220 -400 220 -230 {lab=vdd}
+N 220 -170 220 -120 {lab=vbt}
+N 220 -120 440 -120 {lab=vbt}
+N 180 -200 150 -200 {lab=pdb}
+C {devices/lab_pin.sym} 150 -200 0 0 {name=l5 sig_type=std_logic lab=pdb}
+N 220 -200 270 -200 {lab=vdd}
+C {devices/lab_pin.sym} 270 -200 0 1 {name=l6 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=MN2 L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {3/8 unit: pfet
-reference leg} 430 700 0 0 0.2 0.2 {}
-N 420 630 420 -120 {lab=vbp}
-N 420 690 420 760 {lab=vss}
-N 380 660 350 660 {lab=vbn}
-C {devices/lab_pin.sym} 350 660 0 0 {name=l14 lab=vbn}
-N 420 660 460 660 {lab=vss}
-C {devices/lab_pin.sym} 460 660 0 1 {name=l15 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -200 0 1 {name=MBT L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4/1: tail bias diode} 450 -300 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 440 -40 3 0 {name=l7 sig_type=std_logic lab=vbt}
+N 440 -400 440 -230 {lab=vdd}
+N 480 -200 480 -140 {lab=vbt}
+N 480 -140 440 -140 {lab=vbt}
+N 480 -200 730 -200 {lab=vbt}
+N 440 -200 360 -200 {lab=vdd}
+C {devices/lab_pin.sym} 360 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 1 {name=MBT L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1/2 unit: tail reference.
-Small gates, so vbp falls
-fast after power-down} 300 -330 0 0 0.2 0.2 {}
-N 420 -400 420 -230 {lab=vdd}
-N 420 -170 420 -120 {lab=vbp}
-N 460 -200 500 -200 {lab=vbp}
-N 500 -200 500 -120 {lab=vbp}
-N 420 -120 500 -120 {lab=vbp}
-C {devices/lab_pin.sym} 500 -120 0 1 {name=l16 lab=vbp}
-N 420 -200 380 -200 {lab=vdd}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MT L=1 W=18 nf=1 mult=1 ad=5.22 pd=36.58 as=5.22 ps=36.58 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {18/1: first-stage
+tail, 4.0 uA} 780 -300 0 0 0.2 0.2 {}
+N 770 -400 770 -230 {lab=vdd}
+N 770 -170 770 -80 {lab=tail}
+N 770 -200 820 -200 {lab=vdd}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=l9 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 -200 0 0 {name=MPD L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {0.5/0.15 hvt: tail off
-in power-down, leaks
-little into vbp} 230 -130 0 0 0.2 0.2 {}
-N 240 -400 240 -230 {lab=vdd}
-N 240 -170 240 -150 {lab=vbp}
-C {devices/lab_pin.sym} 240 -150 0 0 {name=l18 lab=vbp}
-N 200 -200 170 -200 {lab=pdb}
-C {devices/lab_pin.sym} 170 -200 0 0 {name=l19 lab=pdb}
-N 240 -200 280 -200 {lab=vdd}
-C {devices/lab_pin.sym} 280 -200 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=MP2A L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5/2 lvt: MP2, unit 1 of 4,
+40 um2 a side for offset.
+Well on vdd, so the body
+effect lifts tail and the
+loads fit under it at ff} 590 -60 0 0 0.2 0.2 {}
+N 580 -80 580 -30 {lab=tail}
+N 580 30 580 100 {lab=o1b}
+N 540 0 510 0 {lab=inm}
+C {devices/lab_pin.sym} 510 0 0 0 {name=l10 sig_type=std_logic lab=inm}
+N 580 0 610 0 {lab=vdd}
+C {devices/lab_pin.sym} 610 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 760 -260 0 0 {name=MT[3:0] L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {4 units of 1/2:
-tail, 1.78 uA} 790 -330 0 0 0.2 0.2 {}
-N 780 -400 780 -290 {lab=vdd}
-N 780 -230 780 -140 {lab=tail}
-N 740 -260 710 -260 {lab=vbp}
-C {devices/lab_pin.sym} 710 -260 0 0 {name=l21 lab=vbp}
-N 780 -260 820 -260 {lab=vdd}
-C {devices/lab_pin.sym} 820 -260 0 1 {name=l22 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 0 {name=MP2B L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP2,
+unit 2 of 4} 790 40 0 0 0.2 0.2 {}
+N 780 -80 780 -30 {lab=tail}
+N 780 30 780 100 {lab=o1b}
+N 740 0 710 0 {lab=inm}
+C {devices/lab_pin.sym} 710 0 0 0 {name=l12 sig_type=std_logic lab=inm}
+N 780 0 810 0 {lab=vdd}
+C {devices/lab_pin.sym} 810 0 0 1 {name=l13 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -80 0 1 {name=MA[3:0] L=7.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {4 units of 4/7.5 lvt a side:
-120 um2 for 1.4 mV of offset,
-L 7.5 for drain headroom at
-fast pfet, 85 C. Well on tail} 610 -150 0 0 0.2 0.2 {}
-N 780 -140 1060 -140 {lab=tail}
-N 860 -140 860 -110 {lab=tail}
-N 860 -50 860 40 {lab=f1}
-C {devices/lab_pin.sym} 860 40 0 0 {name=l85 lab=f1}
-N 900 -80 930 -80 {lab=inp}
-C {devices/lab_pin.sym} 930 -80 0 1 {name=l23 lab=inp}
-N 860 -80 820 -80 {lab=tail}
-C {devices/lab_pin.sym} 820 -80 0 0 {name=l24 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP2C L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP2,
+unit 3 of 4} 990 40 0 0 0.2 0.2 {}
+N 980 -80 980 -30 {lab=tail}
+N 980 30 980 100 {lab=o1b}
+N 940 0 910 0 {lab=inm}
+C {devices/lab_pin.sym} 910 0 0 0 {name=l14 sig_type=std_logic lab=inm}
+N 980 0 1010 0 {lab=vdd}
+C {devices/lab_pin.sym} 1010 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -80 0 0 {name=MB[3:0] L=7.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {MB: vref side,
-as MA} 1110 -60 0 0 0.2 0.2 {}
-N 1100 -140 1100 -110 {lab=tail}
-N 1060 -140 1100 -140 {lab=tail}
-N 1100 -50 1100 40 {lab=f1b}
-C {devices/lab_pin.sym} 1100 40 0 1 {name=l86 lab=f1b}
-N 1060 -80 1030 -80 {lab=inm}
-C {devices/lab_pin.sym} 1030 -80 0 0 {name=l25 lab=inm}
-N 1100 -80 1140 -80 {lab=tail}
-C {devices/lab_pin.sym} 1140 -80 0 1 {name=l26 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MP2D L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP2,
+unit 4 of 4} 1190 40 0 0 0.2 0.2 {}
+N 1180 -80 1180 -30 {lab=tail}
+N 1180 30 1180 100 {lab=o1b}
+N 1140 0 1110 0 {lab=inm}
+C {devices/lab_pin.sym} 1110 0 0 0 {name=l16 sig_type=std_logic lab=inm}
+N 1180 0 1210 0 {lab=vdd}
+C {devices/lab_pin.sym} 1210 0 0 1 {name=l17 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 160 0 0 {name=CNA W=10.5 L=10.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {10.5 x 10.5 MIM, 0.22 pF: the ramp's
-slope into f1b, which cancels the
-charge that MA hands to f1 as it turns
-off, and is counted in the ramp's
-timing capacitance} 620 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 960 130 0 0 {name=l27 lab=inp}
-C {devices/lab_pin.sym} 960 190 0 0 {name=l28 lab=f1b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 1 {name=MP1A L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5/2 lvt: MP1,
+unit 1 of 4} 1390 40 0 0 0.2 0.2 {}
+N 1380 -80 1380 -30 {lab=tail}
+N 1380 30 1380 100 {lab=o1}
+N 1420 0 1450 0 {lab=inp}
+C {devices/lab_pin.sym} 1450 0 0 1 {name=l18 sig_type=std_logic lab=inp}
+N 1380 0 1350 0 {lab=vdd}
+C {devices/lab_pin.sym} 1350 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 160 0 0 {name=CNB W=10.5 L=10.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {as CNA, vref side:
-f1 and f1b alike} 1200 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1180 130 0 0 {name=l29 lab=inm}
-C {devices/lab_pin.sym} 1180 190 0 0 {name=l30 lab=f1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 1 {name=MP1B L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1,
+unit 2 of 4} 1590 40 0 0 0.2 0.2 {}
+N 1580 -80 1580 -30 {lab=tail}
+N 1580 30 1580 100 {lab=o1}
+N 1620 0 1650 0 {lab=inp}
+C {devices/lab_pin.sym} 1650 0 0 1 {name=l20 sig_type=std_logic lab=inp}
+N 1580 0 1550 0 {lab=vdd}
+C {devices/lab_pin.sym} 1550 0 0 0 {name=l21 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -260 0 0 {name=RDA[11:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {12 x 40 um a side, 0.49 MOhm:
-first-stage gain near 5,
-interleaved ABBA with RDB} 1530 -330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 -290 0 0 {name=l31 lab=vdd,rda[1:11]}
-C {devices/lab_pin.sym} 1500 -230 0 0 {name=l32 lab=rda[1:11],o1}
-C {devices/lab_pin.sym} 1480 -260 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 1 {name=MP1C L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1,
+unit 3 of 4} 1790 40 0 0 0.2 0.2 {}
+N 1780 -80 1780 -30 {lab=tail}
+N 1780 30 1780 100 {lab=o1}
+N 1820 0 1850 0 {lab=inp}
+C {devices/lab_pin.sym} 1850 0 0 1 {name=l22 sig_type=std_logic lab=inp}
+N 1780 0 1750 0 {lab=vdd}
+C {devices/lab_pin.sym} 1750 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -260 0 0 {name=RDB[11:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {RDB: load of o1b} 1830 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -290 0 0 {name=l34 lab=vdd,rdb[1:11]}
-C {devices/lab_pin.sym} 1800 -230 0 0 {name=l35 lab=rdb[1:11],o1b}
-C {devices/lab_pin.sym} 1780 -260 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 1 {name=MP1D L=2 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1,
+unit 4 of 4} 1990 40 0 0 0.2 0.2 {}
+N 1980 -80 1980 -30 {lab=tail}
+N 1980 30 1980 100 {lab=o1}
+N 2020 0 2050 0 {lab=inp}
+C {devices/lab_pin.sym} 2050 0 0 1 {name=l24 sig_type=std_logic lab=inp}
+N 1980 0 1950 0 {lab=vdd}
+C {devices/lab_pin.sym} 1950 0 0 0 {name=l25 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=CA L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2/0.5: cascode, f1 at
-0.2 to 0.3 V} 1510 -50 0 0 0.2 0.2 {}
-N 1500 -30 1500 -60 {lab=o1}
-C {devices/lab_pin.sym} 1500 -60 0 0 {name=l87 lab=o1}
-N 1500 30 1500 100 {lab=f1}
-C {devices/lab_pin.sym} 1500 100 0 0 {name=l37 lab=f1}
-N 1460 0 1430 0 {lab=ibias}
-C {devices/lab_pin.sym} 1430 0 0 0 {name=l38 lab=ibias}
-N 1500 0 1540 0 {lab=vss}
-C {devices/lab_pin.sym} 1540 0 0 1 {name=l39 lab=vss}
+N 580 -80 1980 -80 {lab=tail}
+C {devices/lab_wire.sym} 1280 -80 0 0 {name=l26 sig_type=std_logic lab=tail}
+N 580 100 1180 100 {lab=o1b}
+C {devices/lab_wire.sym} 1060 100 0 0 {name=l27 sig_type=std_logic lab=o1b}
+N 1380 100 2150 100 {lab=o1}
+C {devices/lab_wire.sym} 2060 100 0 0 {name=l28 sig_type=std_logic lab=o1}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1780 0 0 0 {name=CB L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {CB: as CA} 1810 -50 0 0 0.2 0.2 {}
-N 1800 -30 1800 -60 {lab=o1b}
-C {devices/lab_pin.sym} 1800 -60 0 0 {name=l88 lab=o1b}
-N 1800 30 1800 100 {lab=f1b}
-C {devices/lab_pin.sym} 1800 100 0 0 {name=l40 lab=f1b}
-N 1760 0 1730 0 {lab=ibias}
-C {devices/lab_pin.sym} 1730 0 0 0 {name=l41 lab=ibias}
-N 1800 0 1840 0 {lab=vss}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l42 lab=vss}
+T {XR2A..H: load of o1b,
+eight 0.35 x 20 um units
+in series, 180 kOhm.
+The whole tail current
+drops less than the tail's
+headroom, so the pair stays
+saturated along the ramp,
+gain about 3} 900 140 0 0 0.2 0.2 {}
+N 880 100 880 130 {lab=o1b}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 160 0 0 {name=R2A L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 190 880 200 {lab=r21}
+C {devices/lab_wire.sym} 880 200 3 0 {name=l201 sig_type=std_logic lab=r21}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 230 0 0 {name=R2B L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 260 880 270 {lab=r22}
+C {devices/lab_wire.sym} 880 270 3 0 {name=l202 sig_type=std_logic lab=r22}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 300 0 0 {name=R2C L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 330 880 340 {lab=r23}
+C {devices/lab_wire.sym} 880 340 3 0 {name=l203 sig_type=std_logic lab=r23}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 370 0 0 {name=R2D L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 400 880 410 {lab=r24}
+C {devices/lab_wire.sym} 880 410 3 0 {name=l204 sig_type=std_logic lab=r24}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 440 0 0 {name=R2E L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 470 880 480 {lab=r25}
+C {devices/lab_wire.sym} 880 480 3 0 {name=l205 sig_type=std_logic lab=r25}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 510 0 0 {name=R2F L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 540 880 550 {lab=r26}
+C {devices/lab_wire.sym} 880 550 3 0 {name=l206 sig_type=std_logic lab=r26}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 580 0 0 {name=R2G L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 610 880 620 {lab=r27}
+C {devices/lab_wire.sym} 880 620 3 0 {name=l207 sig_type=std_logic lab=r27}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 650 0 0 {name=R2H L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 880 680 880 760 {lab=vss}
+N 840 160 840 760 {lab=vss}
+N 860 160 840 160 {lab=vss}
+N 860 230 840 230 {lab=vss}
+N 860 300 840 300 {lab=vss}
+N 860 370 840 370 {lab=vss}
+N 860 440 840 440 {lab=vss}
+N 860 510 840 510 {lab=vss}
+N 860 580 840 580 {lab=vss}
+N 860 650 840 650 {lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 340 0 0 {name=QA L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {8/0.5 lvt: sink cascode,
-keeps the sinks' gate
-capacitance off f1} 1510 280 0 0 0.2 0.2 {}
-N 1500 310 1500 280 {lab=f1}
-C {devices/lab_pin.sym} 1500 280 0 0 {name=l43 lab=f1}
-N 1500 370 1500 480 {lab=sa}
-N 1460 340 1430 340 {lab=vq}
-C {devices/lab_pin.sym} 1430 340 0 0 {name=l44 lab=vq}
-N 1500 340 1540 340 {lab=vss}
-C {devices/lab_pin.sym} 1540 340 0 1 {name=l45 lab=vss}
+T {XR1A..H: load of o1,
+as XR2} 1700 140 0 0 0.2 0.2 {}
+N 1680 100 1680 130 {lab=o1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 160 0 0 {name=R1A L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 190 1680 200 {lab=r11}
+C {devices/lab_wire.sym} 1680 200 3 0 {name=l208 sig_type=std_logic lab=r11}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 230 0 0 {name=R1B L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 260 1680 270 {lab=r12}
+C {devices/lab_wire.sym} 1680 270 3 0 {name=l209 sig_type=std_logic lab=r12}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 300 0 0 {name=R1C L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 330 1680 340 {lab=r13}
+C {devices/lab_wire.sym} 1680 340 3 0 {name=l210 sig_type=std_logic lab=r13}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 370 0 0 {name=R1D L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 400 1680 410 {lab=r14}
+C {devices/lab_wire.sym} 1680 410 3 0 {name=l211 sig_type=std_logic lab=r14}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 440 0 0 {name=R1E L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 470 1680 480 {lab=r15}
+C {devices/lab_wire.sym} 1680 480 3 0 {name=l212 sig_type=std_logic lab=r15}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 510 0 0 {name=R1F L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 540 1680 550 {lab=r16}
+C {devices/lab_wire.sym} 1680 550 3 0 {name=l213 sig_type=std_logic lab=r16}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 580 0 0 {name=R1G L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 610 1680 620 {lab=r17}
+C {devices/lab_wire.sym} 1680 620 3 0 {name=l214 sig_type=std_logic lab=r17}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 650 0 0 {name=R1H L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 680 1680 760 {lab=vss}
+N 1640 160 1640 760 {lab=vss}
+N 1660 160 1640 160 {lab=vss}
+N 1660 230 1640 230 {lab=vss}
+N 1660 300 1640 300 {lab=vss}
+N 1660 370 1640 370 {lab=vss}
+N 1660 440 1640 440 {lab=vss}
+N 1660 510 1640 510 {lab=vss}
+N 1660 580 1640 580 {lab=vss}
+N 1660 650 1640 650 {lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 340 0 0 {name=QB L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {QB: as QA} 1810 280 0 0 0.2 0.2 {}
-N 1800 310 1800 280 {lab=f1b}
-C {devices/lab_pin.sym} 1800 280 0 0 {name=l46 lab=f1b}
-N 1800 370 1800 480 {lab=sb}
-N 1760 340 1730 340 {lab=vq}
-C {devices/lab_pin.sym} 1730 340 0 0 {name=l47 lab=vq}
-N 1800 340 1840 340 {lab=vss}
-C {devices/lab_pin.sym} 1840 340 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=MT2A L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2320 -400 2320 -230 {lab=vdd}
+N 2320 -170 2320 -100 {lab=tail2}
+N 2280 -200 2250 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2250 -200 0 0 {name=l101 sig_type=std_logic lab=vbt}
+N 2320 -200 2350 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2350 -200 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {4/1: second-stage tail,
+1.8 uA, two units of
+the reference unit} 2330 -330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1480 540 0 0 {name=SA[4:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {5 units of 3/8: sink,
-2.22 uA, 1.25 x the tail} 1510 590 0 0 0.2 0.2 {}
-N 1500 510 1500 480 {lab=sa}
-N 1500 570 1500 760 {lab=vss}
-N 1460 540 1430 540 {lab=vbn}
-C {devices/lab_pin.sym} 1430 540 0 0 {name=l49 lab=vbn}
-N 1500 540 1540 540 {lab=vss}
-C {devices/lab_pin.sym} 1540 540 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -200 0 0 {name=MT2B L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2480 -400 2480 -230 {lab=vdd}
+N 2480 -170 2480 -100 {lab=tail2}
+N 2440 -200 2410 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2410 -200 0 0 {name=l103 sig_type=std_logic lab=vbt}
+N 2480 -200 2510 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2510 -200 0 1 {name=l104 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1780 540 0 0 {name=SB[4:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {SB: as SA} 1810 590 0 0 0.2 0.2 {}
-N 1800 510 1800 480 {lab=sb}
-N 1800 570 1800 760 {lab=vss}
-N 1760 540 1730 540 {lab=vbn}
-C {devices/lab_pin.sym} 1730 540 0 0 {name=l51 lab=vbn}
-N 1800 540 1840 540 {lab=vss}
-C {devices/lab_pin.sym} 1840 540 0 1 {name=l52 lab=vss}
+N 2220 -100 2520 -100 {lab=tail2}
+C {devices/lab_wire.sym} 2400 -100 0 0 {name=l31 sig_type=std_logic lab=tail2}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -260 0 0 {name=R2A[7:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {8 x 40 um a side, 0.33 MOhm:
-gain near 4 on three tail units,
-few units keep o2a fast} 2430 -330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400 -290 0 0 {name=l53 lab=vdd,r2a[1:7]}
-C {devices/lab_pin.sym} 2400 -230 0 0 {name=l54 lab=r2a[1:7],o2a}
-C {devices/lab_pin.sym} 2380 -260 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MP30 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2/1 lvt: second-stage
+pair on o1 and o1b
+(0 to 0.7 V), well on vdd
+to keep it out of triode} 2240 -60 0 0 0.2 0.2 {}
+N 2150 0 2150 100 {lab=o1}
+N 2150 0 2180 0 {lab=o1}
+N 2220 -100 2220 -30 {lab=tail2}
+N 2220 0 2250 0 {lab=vdd}
+C {devices/lab_pin.sym} 2250 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 2220 30 2220 630 {lab=n3}
+C {devices/lab_wire.sym} 2220 420 3 0 {name=l33 sig_type=std_logic lab=n3}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -260 0 0 {name=R2B[7:0] L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {R2B: load of o2b} 2730 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2700 -290 0 0 {name=l56 lab=vdd,r2b[1:7]}
-C {devices/lab_pin.sym} 2700 -230 0 0 {name=l57 lab=r2b[1:7],o2b}
-C {devices/lab_pin.sym} 2680 -260 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 0 0 1 {name=MP40 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2520 -100 2520 -30 {lab=tail2}
+N 2520 0 2490 0 {lab=vdd}
+C {devices/lab_pin.sym} 2490 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
+N 2560 0 2590 0 {lab=o1b}
+C {devices/lab_pin.sym} 2590 0 0 1 {name=l35 sig_type=std_logic lab=o1b}
+N 2520 30 2520 630 {lab=n4}
+C {devices/lab_wire.sym} 2520 420 3 0 {name=l36 sig_type=std_logic lab=n4}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=N2A L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.193333 nrs=0.193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1.5/1: second-stage pair,
-small on o1 for speed} 2410 240 0 0 0.2 0.2 {}
-N 2400 170 2400 140 {lab=o2a}
-C {devices/lab_pin.sym} 2400 140 0 0 {name=l89 lab=o2a}
-N 2400 230 2400 300 {lab=tail2}
-N 2400 300 2700 300 {lab=tail2}
-N 2360 200 2330 200 {lab=o1}
-C {devices/lab_pin.sym} 2330 200 0 0 {name=l59 lab=o1}
-N 2400 200 2440 200 {lab=vss}
-C {devices/lab_pin.sym} 2440 200 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 250 0 0 {name=MS3 L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.5/2: 0.1 uA standing,
+so the mirrors never
+start from off} 2030 300 0 0 0.2 0.2 {}
+N 2140 220 2140 190 {lab=vdd}
+C {devices/lab_pin.sym} 2140 190 3 0 {name=l37 sig_type=std_logic lab=vdd}
+N 2140 280 2220 280 {lab=n3}
+N 2100 250 2070 250 {lab=vbt}
+C {devices/lab_pin.sym} 2070 250 0 0 {name=l38 sig_type=std_logic lab=vbt}
+N 2140 250 2170 250 {lab=vdd}
+C {devices/lab_pin.sym} 2170 250 0 1 {name=l39 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2720 200 0 1 {name=N2B L=1 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.193333 nrs=0.193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {N2B} 2600 240 0 0 0.2 0.2 {}
-N 2700 170 2700 140 {lab=o2b}
-C {devices/lab_pin.sym} 2700 140 0 1 {name=l90 lab=o2b}
-N 2700 230 2700 300 {lab=tail2}
-N 2740 200 2770 200 {lab=o1b}
-C {devices/lab_pin.sym} 2770 200 0 1 {name=l61 lab=o1b}
-N 2700 200 2660 200 {lab=vss}
-C {devices/lab_pin.sym} 2660 200 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 1 {name=MS4 L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.5/2: as MS3} 2590 300 0 0 0.2 0.2 {}
+N 2580 220 2580 190 {lab=vdd}
+C {devices/lab_pin.sym} 2580 190 3 0 {name=l40 sig_type=std_logic lab=vdd}
+N 2580 280 2520 280 {lab=n4}
+N 2620 250 2650 250 {lab=vbt}
+C {devices/lab_pin.sym} 2650 250 0 1 {name=l41 sig_type=std_logic lab=vbt}
+N 2580 250 2550 250 {lab=vdd}
+C {devices/lab_pin.sym} 2550 250 0 0 {name=l42 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2530 540 0 0 {name=T2[2:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {3 units of 3/8:
-second-stage tail, 1.3 uA
-for a fast o2a and o2b} 2560 590 0 0 0.2 0.2 {}
-N 2550 510 2550 300 {lab=tail2}
-N 2550 570 2550 760 {lab=vss}
-N 2510 540 2480 540 {lab=vbn}
-C {devices/lab_pin.sym} 2480 540 0 0 {name=l63 lab=vbn}
-N 2550 540 2590 540 {lab=vss}
-C {devices/lab_pin.sym} 2590 540 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 660 0 1 {name=MN5 L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {0.5/0.75 lvt: diode
+load, small so n3
+moves fast} 2100 700 0 0 0.2 0.2 {}
+N 2220 690 2220 760 {lab=vss}
+N 2260 660 2260 600 {lab=n3}
+N 2260 600 2220 600 {lab=n3}
+N 2220 660 2190 660 {lab=vss}
+C {devices/lab_pin.sym} 2190 660 0 0 {name=l43 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3220 -320 0 0 {name=MH L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {1/0.15 hvt: cuts the lvt
-loads from vdd in power-
-down, where they leak} 3250 -390 0 0 0.2 0.2 {}
-N 3240 -400 3240 -350 {lab=vdd}
-N 3240 -290 3240 -260 {lab=vs3}
-N 3240 -260 3560 -260 {lab=vs3}
-N 3200 -320 3170 -320 {lab=pd}
-C {devices/lab_pin.sym} 3170 -320 0 0 {name=l65 lab=pd}
-N 3240 -320 3280 -320 {lab=vdd}
-C {devices/lab_pin.sym} 3280 -320 0 1 {name=l66 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 660 0 1 {name=MN6 L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {0.5/0.75 lvt: diode
+load, as MN5} 2400 700 0 0 0.2 0.2 {}
+N 2520 690 2520 760 {lab=vss}
+N 2560 660 2560 600 {lab=n4}
+N 2560 600 2520 600 {lab=n4}
+N 2520 660 2490 660 {lab=vss}
+C {devices/lab_pin.sym} 2490 660 0 0 {name=l46 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -160 0 1 {name=P3A L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {0.5/0.5 lvt unit:
-third-stage diode} 3040 -230 0 0 0.2 0.2 {}
-N 3180 -260 3180 -190 {lab=vs3}
-N 3180 -260 3240 -260 {lab=vs3}
-N 3180 -130 3180 -60 {lab=d3a}
-N 3220 -160 3260 -160 {lab=d3a}
-N 3260 -160 3260 -60 {lab=d3a}
-N 3180 -60 3260 -60 {lab=d3a}
-N 3180 -160 3140 -160 {lab=vs3}
-C {devices/lab_pin.sym} 3140 -160 0 0 {name=l67 lab=vs3}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=MT3A L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2820 -400 2820 -230 {lab=vdd}
+N 2820 -170 2820 -100 {lab=m}
+N 2780 -200 2750 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2750 -200 0 0 {name=l105 sig_type=std_logic lab=vbt}
+N 2820 -200 2850 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2850 -200 0 1 {name=l106 sig_type=std_logic lab=vdd}
+T {4/1, four units: reference of
+twice the second-stage tail,
+so m trips at balance} 2830 -330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -160 0 0 {name=P3B L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {P3B} 3490 -230 0 0 0.2 0.2 {}
-N 3480 -260 3480 -190 {lab=vs3}
-N 3480 -130 3480 -60 {lab=d3b}
-N 3440 -160 3400 -160 {lab=d3b}
-N 3400 -160 3400 -60 {lab=d3b}
-N 3400 -60 3480 -60 {lab=d3b}
-N 3480 -160 3520 -160 {lab=vs3}
-C {devices/lab_pin.sym} 3520 -160 0 1 {name=l68 lab=vs3}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -200 0 0 {name=MT3B L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2980 -400 2980 -230 {lab=vdd}
+N 2980 -170 2980 -100 {lab=m}
+N 2940 -200 2910 -200 {lab=vbt}
+C {devices/lab_pin.sym} 2910 -200 0 0 {name=l107 sig_type=std_logic lab=vbt}
+N 2980 -200 3010 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3010 -200 0 1 {name=l108 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3160 200 0 0 {name=N3A L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.5/0.5: third-stage pair,
-its offset divided by the
-gain of 30 in front} 2930 260 0 0 0.2 0.2 {}
-N 3180 170 3180 -60 {lab=d3a}
-N 3180 230 3180 300 {lab=tail3}
-N 3180 300 3480 300 {lab=tail3}
-N 3140 200 3110 200 {lab=o2b}
-C {devices/lab_pin.sym} 3110 200 0 0 {name=l69 lab=o2b}
-N 3180 200 3220 200 {lab=vss}
-C {devices/lab_pin.sym} 3220 200 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -200 0 0 {name=MT3C L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3140 -400 3140 -230 {lab=vdd}
+N 3140 -170 3140 -100 {lab=m}
+N 3100 -200 3070 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3070 -200 0 0 {name=l109 sig_type=std_logic lab=vbt}
+N 3140 -200 3170 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3170 -200 0 1 {name=l110 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 1 {name=N3B L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {N3B} 3380 240 0 0 0.2 0.2 {}
-N 3480 170 3480 -60 {lab=d3b}
-N 3480 230 3480 300 {lab=tail3}
-N 3520 200 3550 200 {lab=o2a}
-C {devices/lab_pin.sym} 3550 200 0 1 {name=l71 lab=o2a}
-N 3480 200 3440 200 {lab=vss}
-C {devices/lab_pin.sym} 3440 200 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3280 -200 0 0 {name=MT3D L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3300 -400 3300 -230 {lab=vdd}
+N 3300 -170 3300 -100 {lab=m}
+N 3260 -200 3230 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3230 -200 0 0 {name=l111 sig_type=std_logic lab=vbt}
+N 3300 -200 3330 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3330 -200 0 1 {name=l112 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3310 540 0 0 {name=T3[1:0] L=8 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 units of 3/8:
-third-stage tail} 3340 590 0 0 0.2 0.2 {}
-N 3330 510 3330 300 {lab=tail3}
-N 3330 570 3330 760 {lab=vss}
-N 3290 540 3260 540 {lab=vbn}
-C {devices/lab_pin.sym} 3260 540 0 0 {name=l73 lab=vbn}
-N 3330 540 3370 540 {lab=vss}
-C {devices/lab_pin.sym} 3370 540 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 -200 0 0 {name=MSRA L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3460 -400 3460 -230 {lab=vdd}
+N 3460 -170 3460 -100 {lab=m}
+N 3420 -200 3390 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3390 -200 0 0 {name=l113 sig_type=std_logic lab=vbt}
+N 3460 -200 3490 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3490 -200 0 1 {name=l114 sig_type=std_logic lab=vdd}
+T {0.5/2: five copies of the
+standing current of n3; the
+fifth cancels the copies'
+DIBL at mid-rail} 3470 -330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3720 -160 0 0 {name=P4B[1:0] L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {2 units: copy of P3B} 3750 -230 0 0 0.2 0.2 {}
-N 3740 -260 3740 -190 {lab=vs3}
-N 3560 -260 3740 -260 {lab=vs3}
-N 3740 -130 3740 360 {lab=n5}
-N 3700 -160 3670 -160 {lab=d3b}
-C {devices/lab_pin.sym} 3670 -160 0 0 {name=l75 lab=d3b}
-N 3740 -160 3780 -160 {lab=vs3}
-C {devices/lab_pin.sym} 3780 -160 0 1 {name=l76 lab=vs3}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MSRB L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3620 -400 3620 -230 {lab=vdd}
+N 3620 -170 3620 -100 {lab=m}
+N 3580 -200 3550 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3550 -200 0 0 {name=l115 sig_type=std_logic lab=vbt}
+N 3620 -200 3650 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3650 -200 0 1 {name=l116 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3760 420 0 1 {name=N5 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.5/0.5: diode of the
-pull-down mirror} 3590 460 0 0 0.2 0.2 {}
-N 3740 390 3740 360 {lab=n5}
-N 3740 450 3740 760 {lab=vss}
-N 3780 420 3820 420 {lab=n5}
-N 3820 420 3820 360 {lab=n5}
-N 3740 360 3820 360 {lab=n5}
-N 3740 420 3700 420 {lab=vss}
-C {devices/lab_pin.sym} 3700 420 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3760 -200 0 0 {name=MSRC L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3780 -400 3780 -230 {lab=vdd}
+N 3780 -170 3780 -100 {lab=m}
+N 3740 -200 3710 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3710 -200 0 0 {name=l117 sig_type=std_logic lab=vbt}
+N 3780 -200 3810 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3810 -200 0 1 {name=l118 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3980 420 0 0 {name=N6 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {N6: as N5,
-pulls m down} 4010 460 0 0 0.2 0.2 {}
-N 4000 390 4000 200 {lab=m}
-N 4000 450 4000 760 {lab=vss}
-N 3820 420 3960 420 {lab=n5}
-N 4000 420 4040 420 {lab=vss}
-C {devices/lab_pin.sym} 4040 420 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 -200 0 0 {name=MSRD L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3940 -400 3940 -230 {lab=vdd}
+N 3940 -170 3940 -100 {lab=m}
+N 3900 -200 3870 -200 {lab=vbt}
+C {devices/lab_pin.sym} 3870 -200 0 0 {name=l119 sig_type=std_logic lab=vbt}
+N 3940 -200 3970 -200 {lab=vdd}
+C {devices/lab_pin.sym} 3970 -200 0 1 {name=l120 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3980 -160 0 0 {name=P4A[1:0] L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {2 units: copy of P3A, pulls
-m up. Source on vdd, so m
-held high in power-down
-draws nothing} 4010 -250 0 0 0.2 0.2 {}
-N 4000 -400 4000 -190 {lab=vdd}
-N 4000 -130 4000 200 {lab=m}
-N 3960 -160 3930 -160 {lab=d3a}
-C {devices/lab_pin.sym} 3930 -160 0 0 {name=l79 lab=d3a}
-N 4000 -160 4040 -160 {lab=vdd}
-C {devices/lab_pin.sym} 4040 -160 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -200 0 0 {name=MSRE L=2 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4100 -400 4100 -230 {lab=vdd}
+N 4100 -170 4100 -100 {lab=m}
+N 4060 -200 4030 -200 {lab=vbt}
+C {devices/lab_pin.sym} 4030 -200 0 0 {name=l419 sig_type=std_logic lab=vbt}
+N 4100 -200 4130 -200 {lab=vdd}
+C {devices/lab_pin.sym} 4130 -200 0 1 {name=l420 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4100 -20 0 0 {name=MPM L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {0.42/0.15 hvt: m high,
-out low in power-down} 4130 -80 0 0 0.2 0.2 {}
-N 4120 -400 4120 -50 {lab=vdd}
-N 4120 10 4120 200 {lab=m}
-N 4080 -20 4050 -20 {lab=pdb}
-C {devices/lab_pin.sym} 4050 -20 0 0 {name=l81 lab=pdb}
-N 4120 -20 4160 -20 {lab=vdd}
-C {devices/lab_pin.sym} 4160 -20 0 1 {name=l82 lab=vdd}
-N 4000 200 4200 200 {lab=m}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -200 0 0 {name=MPM L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4260 -400 4260 -230 {lab=vdd}
+N 4260 -170 4260 -100 {lab=m}
+N 4220 -200 4190 -200 {lab=pdb}
+C {devices/lab_pin.sym} 4190 -200 0 0 {name=l121 sig_type=std_logic lab=pdb}
+N 4260 -200 4290 -200 {lab=vdd}
+C {devices/lab_pin.sym} 4290 -200 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {0.5/0.15: holds m
+at vdd in power-down} 4270 -330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4240 120 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {1/0.15 hvt: output
-pull-up, off and tight
-in power-down} 4270 40 0 0 0.2 0.2 {}
-N 4260 -400 4260 90 {lab=vdd}
-N 4260 150 4260 250 {lab=out}
-N 4220 120 4200 120 {lab=m}
-N 4200 120 4200 280 {lab=m}
-N 4260 120 4300 120 {lab=vdd}
-C {devices/lab_pin.sym} 4300 120 0 1 {name=l83 lab=vdd}
+N 2820 -100 4320 -100 {lab=m}
+C {devices/lab_wire.sym} 2900 -100 0 0 {name=l52 sig_type=std_logic lab=m}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4240 280 0 0 {name=MNO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.5/0.15: output
-pull-down} 4270 320 0 0 0.2 0.2 {}
-N 4260 250 4260 200 {lab=out}
-N 4260 200 4420 200 {lab=out}
-N 4260 310 4260 760 {lab=vss}
-N 4220 280 4200 280 {lab=m}
-N 4260 280 4300 280 {lab=vss}
-C {devices/lab_pin.sym} 4300 280 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 660 0 0 {name=MN7A L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2820 630 2820 560 {lab=m}
+N 2820 690 2820 760 {lab=vss}
+N 2780 660 2750 660 {lab=n3}
+C {devices/lab_pin.sym} 2750 660 0 0 {name=l123 sig_type=std_logic lab=n3}
+N 2820 660 2850 660 {lab=vss}
+C {devices/lab_pin.sym} 2850 660 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {0.5/0.75 lvt, four units:
+copies of MN5 pull m down} 2830 700 0 0 0.2 0.2 {}
 
-C {devices/lab_wire.sym} 920 -140 0 0 {name=l91 lab=tail}
-C {devices/lab_wire.sym} 1500 480 0 0 {name=l92 lab=sa}
-C {devices/lab_wire.sym} 1800 480 0 0 {name=l93 lab=sb}
-C {devices/lab_wire.sym} 2480 300 0 0 {name=l94 lab=tail2}
-C {devices/lab_wire.sym} 3260 300 0 0 {name=l95 lab=tail3}
-C {devices/lab_wire.sym} 3320 -260 0 0 {name=l96 lab=vs3}
-C {devices/lab_wire.sym} 3220 -60 0 0 {name=l97 lab=d3a}
-C {devices/lab_wire.sym} 3440 -60 0 0 {name=l98 lab=d3b}
-C {devices/lab_wire.sym} 3780 360 0 0 {name=l99 lab=n5}
-C {devices/lab_wire.sym} 4100 200 0 0 {name=l100 lab=m}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 660 0 0 {name=MN7B L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2980 630 2980 560 {lab=m}
+N 2980 690 2980 760 {lab=vss}
+N 2940 660 2910 660 {lab=n3}
+C {devices/lab_pin.sym} 2910 660 0 0 {name=l125 sig_type=std_logic lab=n3}
+N 2980 660 3010 660 {lab=vss}
+C {devices/lab_pin.sym} 3010 660 0 1 {name=l126 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 660 0 0 {name=MN7C L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 3140 630 3140 560 {lab=m}
+N 3140 690 3140 760 {lab=vss}
+N 3100 660 3070 660 {lab=n3}
+C {devices/lab_pin.sym} 3070 660 0 0 {name=l127 sig_type=std_logic lab=n3}
+N 3140 660 3170 660 {lab=vss}
+C {devices/lab_pin.sym} 3170 660 0 1 {name=l128 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3280 660 0 0 {name=MN7D L=0.75 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 3300 630 3300 560 {lab=m}
+N 3300 690 3300 760 {lab=vss}
+N 3260 660 3230 660 {lab=n3}
+C {devices/lab_pin.sym} 3230 660 0 0 {name=l129 sig_type=std_logic lab=n3}
+N 3300 660 3330 660 {lab=vss}
+C {devices/lab_pin.sym} 3330 660 0 1 {name=l130 sig_type=std_logic lab=vss}
+
+N 2820 560 4320 560 {lab=m}
+C {devices/lab_wire.sym} 2900 560 0 0 {name=l44 sig_type=std_logic lab=m}
+N 4320 -100 4320 200 {lab=m}
+N 4320 200 4320 560 {lab=m}
+
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4420 100 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {1/0.15 hvt: output pull-up,
+off in power-down,
+hvt for leakage} 4460 20 0 0 0.2 0.2 {}
+N 4440 -400 4440 70 {lab=vdd}
+N 4440 130 4440 270 {lab=out}
+N 4440 200 4620 200 {lab=out}
+N 4400 100 4400 300 {lab=m}
+N 4320 200 4400 200 {lab=m}
+N 4440 100 4470 100 {lab=vdd}
+C {devices/lab_pin.sym} 4470 100 0 1 {name=l56 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4420 300 0 0 {name=MNO L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: output pull-down,
+holds out low
+in power-down} 4460 340 0 0 0.2 0.2 {}
+N 4440 330 4440 760 {lab=vss}
+N 4440 300 4470 300 {lab=vss}
+C {devices/lab_pin.sym} 4470 300 0 1 {name=l57 sig_type=std_logic lab=vss}

@@ -9,9 +9,8 @@ V {}
 S {}
 E {}
 T {weimod_tcap   timing capacitor and reset} -100 -300 0 0 0.5 0.5 {}
-T {Each plate is (14.4 + 0.15)^2 um^2 at 2 fF/um^2, so 0.42 pF, 1.69 pF in all.
-The comparator's pair and its neutralizing plate add to the ramp,
-so the plates are trimmed to hold the off-times of the 0.15 V and 1.1 V rows.
+T {Each plate is (14.8 + 0.15)^2 um^2 at 2 fF/um^2, so 0.45 pF, 1.79 pF in all.
+The comparator's 20/2 input device adds about 0.2 pF, so the ramp holds 2 pF.
 The top plate (c0) is on ramp.} 280 -230 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -100 180 2 0 {name=p1 lab=vss}
 C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=rst}
@@ -28,25 +27,25 @@ N 120 70 120 180 {lab=vss}
 N 120 40 170 40 {lab=vss}
 C {devices/lab_pin.sym} 170 40 0 1 {name=l1 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 30 0 0 {name=C1 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 30 0 0 {name=C1 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 T {14.8 x 14.8:
 timing plate, one of four} 410 80 0 0 0.2 0.2 {}
 N 400 -120 400 0 {lab=ramp}
 N 400 60 400 180 {lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 30 0 0 {name=C2 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 30 0 0 {name=C2 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 T {14.8 x 14.8:
 timing plate, one of four} 610 80 0 0 0.2 0.2 {}
 N 600 -120 600 0 {lab=ramp}
 N 600 60 600 180 {lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 30 0 0 {name=C3 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 30 0 0 {name=C3 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 T {14.8 x 14.8:
 timing plate, one of four} 810 80 0 0 0.2 0.2 {}
 N 800 -120 800 0 {lab=ramp}
 N 800 60 800 180 {lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=C4 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 30 0 0 {name=C4 model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
 T {14.8 x 14.8:
 timing plate, one of four} 1010 80 0 0 0.2 0.2 {}
 N 1000 -120 1000 0 {lab=ramp}

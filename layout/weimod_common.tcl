@@ -15,10 +15,6 @@ set DIFF_REACH    0.29    ;# to the diffusion edge
 set NGATE_OFFSET  0.275   ;# to the poly contact centre, nfet_01v8
 set PGATE_OFFSET  0.32    ;# to the poly contact centre, pfet_01v8
 
-# Height that one row of poly contacts adds to such a device's box
-set NGATE_ROW     0.31    ;# nfet
-set PGATE_ROW     0.19    ;# pfet, whose well already covers part of the row
-
 set PAD_HALF      0.115   ;# half height of a poly contact's metal1 pad
 set PAD_TRIM      0.02    ;# pad end short of the gate end, for L >= 0.33
 set PAD_MIN_WIDTH 0.29    ;# pad on a shorter gate
@@ -27,8 +23,6 @@ set FINGER_MIN_L  0.185   ;# fingers of a shorter gate keep this pitch
 set SPLIT_PAD_L   0.26    ;# fingers of a shorter gate get one pad each
 set STUB          0.13    ;# half width of a via1 pad and its metal2 stub
 set TIE_OVERLAP   0.3     ;# a dummy's gate tie onto its strip and its pad
-
-set RES_SPACE     0.48    ;# between precision resistors (poly.9)
 
 set TAP_WIDTH     0.17    ;# tap contact strip of a guard ring
 set RING_M1_WIDTH 0.29    ;# metal1 over it, 0.06 past the mcon each side
@@ -140,31 +134,6 @@ proc stub {x y0 y1 {along v}} {
     via2 $x $y1
 }
 
-# Horizontal bar at height Y and vertical bar at X, HALF their width
-proc hbar {layer x0 x1 y {half 0.115}} {
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vbar {layer x y0 y1 {half 0.13}} {
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Metal2 from (X, Y0) to (X, Y1) with a via1 at each end whose kind, v or h,
-# is given; an empty kind leaves that end without one.
-proc lead {x y0 y1 {end0 v} {end1 v}} {
-    foreach y [list $y0 $y1] end [list $end0 $end1] {
-        if {$end ne ""} {via1 $x $y $end}
-    }
-    vbar metal2 $x $y0 $y1 [expr {"h" in [list $end0 $end1] ? 0.16 : 0.13}]
-}
-
-# Metal2 from a metal3 track at Y0 to one at Y1, with via2 at both ends
-proc riser {x y0 y1} {
-    via2 $x $y0
-    via2 $x $y1
-    vbar metal2 $x $y0 $y1
-}
-
 # Gives each of NETS a bus height in track(KEY,net), from the cursor down
 proc channel {nets key} {
     global cursor BUS_PITCH CHANNEL_MARGIN track
@@ -182,11 +151,9 @@ proc channel {nets key} {
 
 # Places a kit device with its bounding box centred on (x, y) and returns
 # the box's width and height.  With both poly contacts the generator draws
-# a transistor symmetric, so its gate centre is at (x, y) too.  With one row
-# left off (topc or botc 0) the box is a row shorter, and the device is
-# moved half a row to keep its gate centre there.
+# a transistor symmetric, so its gate centre is at (x, y) too.
 proc device {model name x y args} {
-    global generated NGATE_ROW PGATE_ROW
+    global generated
 
     # Magic names a generated cell by a hash of its parameter values, and
     # two devices can hash alike (pfet 4/1 and two fingers of 8/1 do), so the
@@ -201,12 +168,6 @@ proc device {model name x y args} {
         dict set parameters w "[dict get $parameters w]0"
     }
     set generated($cell) $full
-    set row [expr {[string match nfet* $model] ? $NGATE_ROW : $PGATE_ROW}]
-    foreach {key side} {botc 1 topc -1} {
-        if {[dict exists $parameters $key] && ![dict get $parameters $key]} {
-            set y [expr {$y + $side * $row / 2.0}]
-        }
-    }
 
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
@@ -224,15 +185,6 @@ proc device {model name x y args} {
 proc mirror_x {name} {
     select cell $name
     sideways
-    select clear
-}
-
-# Stands a placed device on end, turned a quarter clockwise about (X, Y)
-proc turn {name x y} {
-    select cell $name
-    clockwise 90
-    lassign [box values] x0 y0 x1 y1
-    move [on_grid [expr {$x - ($x0 + $x1) / 2.0}]] [on_grid [expr {$y - ($y0 + $y1) / 2.0}]]
     select clear
 }
 
@@ -262,18 +214,6 @@ proc guard_ring {kind x0 y0 x1 y1} {
             rect $layer [expr {$xs - $half}] [expr {$ys - $half}] \
                 [expr {$xe + $half}] [expr {$ye + $half}]
         }
-    }
-}
-
-# Tap strip of KIND n or p along one axis, drawn like one side of a guard ring
-proc tap_strip {kind x0 y0 x1 y1} {
-    global CORNER_INSET
-    set dx [expr {$x1 > $x0 ? $CORNER_INSET : 0}]
-    set dy [expr {$y1 > $y0 ? $CORNER_INSET : 0}]
-    foreach layer [list ${kind}subdiff locali metal1 ${kind}subdiffcont mcon] \
-        grow {0.085 0.085 0.145 0.085 0.085} inset {0 0 0 1 1} {
-        rect $layer [expr {$x0 + $inset * $dx - $grow}] [expr {$y0 + $inset * $dy - $grow}] \
-            [expr {$x1 - $inset * $dx + $grow}] [expr {$y1 - $inset * $dy + $grow}]
     }
 }
 
@@ -315,94 +255,4 @@ proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
-}
-
-# ============================================================================
-# Resistor rows
-# ============================================================================
-
-# Places kit resistor arrays side by side, centred on y = 0.  ARRAYS lists
-# for each its row of unit letters, model, unit width, unit length and gap
-# to the array before.  The row is then moved so that columns FIRST and
-# SECOND straddle X.  LIFTS gives each column a height above the row, and
-# each run of columns at one height is one kit device.  Each column's
-# letter, centre, half length and height go to res_letters, res_centres,
-# res_halves and res_lifts.
-proc res_row {arrays first second x {lifts {}}} {
-    global RES_SPACE res_letters res_centres res_halves res_lifts
-    lassign {{} {} {} {} 0.0} res_letters res_centres res_halves res_lifts edge
-    foreach {row model width length gap} $arrays {
-        set centre [expr {$edge + $gap + $width / 2.0}]
-        foreach letter [split $row ""] {
-            set column [llength $res_letters]
-            lappend res_letters $letter
-            lappend res_lifts [expr {$column < [llength $lifts] ? [lindex $lifts $column] : 0.0}]
-            lappend res_centres $centre
-            set centre [expr {$centre + $width + $RES_SPACE}]
-        }
-        set edge [expr {$centre - $RES_SPACE - $width / 2.0}]
-    }
-    set shift [expr {$x - ([lindex $res_centres $first] + [lindex $res_centres $second]) / 2.0}]
-    set res_centres [lmap centre $res_centres {expr {$centre + $shift}}]
-    foreach {row model width length gap} $arrays {
-        set column [llength $res_halves]
-        set end [expr {$column + [string length $row]}]
-        while {$column < $end} {
-            set lift [lindex $res_lifts $column]
-            for {set last $column} {$last + 1 < $end && [lindex $res_lifts $last+1] == $lift} {incr last} {}
-            set centre [expr {([lindex $res_centres $column] + [lindex $res_centres $last]) / 2.0}]
-            set size [device $model XR$column $centre $lift w $width l $length nx [expr {$last - $column + 1}] guard 0]
-            lappend res_halves {*}[lrepeat [expr {$last - $column + 1}] [expr {[lindex $size 1] / 2.0}]]
-            set column [expr {$last + 1}]
-        }
-    }
-}
-
-proc res_x {column} {
-    return [lindex $::res_centres $column]
-}
-
-# Height on the contact of COLUMN's top end (SIDE 1) or bottom end (-1)
-proc res_end {column side {inset 0.33}} {
-    return [expr {[lindex $::res_lifts $column] + $side * ([lindex $::res_halves $column] - $inset)}]
-}
-
-# Joins the ends of columns FIRST and NEXT on SIDE for each triple in LINKS.
-# Neighbours are joined on metal1, across at the inner of their two ends
-# and then along the other column.  Other pairs are joined on metal2, which
-# runs across at the outer end, beyond the heads of the columns between.
-proc res_links {links} {
-    foreach {first next side} $links {
-        lassign [list [res_x $first] [res_x $next]] x0 x1
-        set ends [list [res_end $first $side 1.5] [res_end $next $side 1.5]]
-        if {abs($next - $first) == 1} {
-            lassign $ends y0 y1
-            set inner [expr {($side > 0) == ($y0 > $y1) ? $next : $first}]
-            set y [res_end $inner $side]
-            hbar metal1 [expr {min($x0, $x1) - 0.125}] [expr {max($x0, $x1) + 0.125}] $y 0.13
-            if {$y0 != $y1} {
-                set outer [expr {$first + $next - $inner}]
-                vbar metal1 [res_x $outer] $y [res_end $outer $side 1.5] 0.13
-            }
-            continue
-        }
-        set y [expr {$side > 0 ? [tcl::mathfunc::max {*}$ends] : [tcl::mathfunc::min {*}$ends]}]
-        foreach x [list $x0 $x1] end $ends {lead $x $end $y v {}}
-        hbar metal2 $x0 $x1 $y 0.13
-    }
-}
-
-# Links COLUMNS in series in the order given, at the top and the bottom
-# ends in turn
-proc res_chain {columns} {
-    set side 1
-    foreach first [lrange $columns 0 end-1] next [lrange $columns 1 end] {
-        res_links [list $first $next $side]
-        set side [expr {-$side}]
-    }
-}
-
-# Links the units of each of LETTERS in series, left to right
-proc res_series {letters} {
-    foreach letter $letters {res_chain [lsearch -all $::res_letters $letter]}
 }

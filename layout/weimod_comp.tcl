@@ -1,299 +1,575 @@
 # ----------------------------------------------------------------------------
-# weimod_comp.tcl   Ramp comparator with folded pair and resistor loads
+# weimod_comp.tcl   Ramp comparator, common-centroid pair and resistor loads
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] weimod_common.tcl]
 
 # ============================================================================
-# Unit rows and resistor arrays
+# Sizes
 # ============================================================================
 
-# Resistor columns: C for RCB, Q for RQ, A and B for RDA and RDB, E and F for
-# R2A and R2B, D for a dummy.  Columns marked 1 in RES_RISE stand LIFT higher,
-# so that no head of one load faces one of the other (0.3 fF apiece, counted
-# twice across the pair).  The o1b and o1 units stay level to keep o1 and o1b
-# alike.  R2B starts on its second unit, so that o2a and o2b end level on
-# either side of a lifted column.
-set RES_ROW  "DCCCCQQD[string repeat ABBA 6]D[string repeat EFFE 4]D"
-set RES_RISE "00000000[string repeat 1001 5]100000101[string repeat 1001 3]0"
-# columns with a named bottom end, bottom ends joined in pairs
-array set END {ibias 1 vq 4 vbn 6 vdd1 8 o1b 30 o1 31 o2a 33 o2b 35 vdd2 47}
-set JOINS {4 5 -1 8 9 -1 47 48 -1}
-set MIRROR_ROWS {DATBBMAATBD DNUBADUBAUND}
-array set MIRROR_NETS {A sa B sb T tail3 U tail2 N vbn M vbp}
+set PAIR_W        5.0     ;# one of four units of MP1 and of MP2
+set PAIR_L        2.0
+set TAIL_W        9.0     ;# a finger of MT
+set UNIT_W        4.0     ;# MT2A and MT2B, MT3A to MT3D
+set TAIL_L        1.0
+set TAIL_FINGERS  2
+set DIODE_W       4.0     ;# MBT
+set DIODE_L       1.0
+set LEG_L         2.0     ;# MN1 and MN2
+set STANDING_W    0.5     ;# MS3 and MS4
+set STANDING_L    2.0
+set STAGE_W       2.0     ;# MP30 and MP40
+set STAGE_L       1.0
+set MIRROR_W      0.5     ;# MN5, MN6, MN7A to MN7D
+set MIRROR_L      0.75
+set COPIES        4       ;# MN7 and MT3 units, one finger each
+set SWITCH_W      0.5
+set SWITCH_L      0.15
+set RES_W         0.35    ;# a load unit
+set RES_L         20.0
+set RES_UNITS     8       ;# a side, in series
 
-set UNIT_PITCH 4.5     ;# vbn mirror units, on end
-set N2_X       0.415   ;# o1b and o1 units straddle N2, over its gate leads
-set LIFT       2.4     ;# a head and a gap
-set PDB_X      16.0    ;# pdb riser, a micron inside the right edge
+# Unit rows, one letter a unit: A for MP1 (inp, o1) and B for MP2 (inm, o1b).
+# Every row has a dummy at each end on its own diffusion with all its
+# terminals on the source net, so that it loads neither drain.
+set PAIR_ROWS {ABBA BAAB}
+array set PAIR_NETS {A {inp o1} B {inm o1b}}
+
+# ============================================================================
+# Spacing
+# ============================================================================
+
+set RING_CLEARANCE 1.0   ;# device box to its ring centreline
+set WELL_MARGIN    0.5   ;# n-well past the n-tap ring centreline
+set DEVICE_GAP     0.7   ;# between the boxes of neighbouring devices
+set DUMMY_GAP      0.3   ;# diffusion of a unit row to its dummies'
+set GROUP_GAP      2.5   ;# between two rings side by side
+set OUTPUT_GAP     1.4   ;# pull-down ring to output well, the m crossing
+set SPINE_OFFSET   1.5   ;# ring or device to the nearest spine
+set SPINE_PITCH    0.8
+set NEAR_PITCH     1.2   ;# spines beside the pair, o1 and o1b apart
+set BUS_WIDTH      0.3   ;# the minimum, to keep o1 and o1b light
+set BUS_PITCH      1.3   ;# wider than the shared pitch, against coupling
+set BUS_MIN_LENGTH 1.0   ;# a track alone, over the metal3 minimum area
+set STRIP_END      0.16  ;# via1 centre inside the end of a source or drain strip
+set HEAD_NEAR      0.5   ;# resistor head end to its outer via1
+set HEAD_FAR       1.6   ;# resistor head end to its inner via1
+set HEAD_HALF      0.125 ;# half width of a resistor head's metal1
+set PIN_SIZE       0.5
+set LOCAL_WIDTH    0.38  ;# covers a via2 pad, so no notch at a corner
+
+# Wide devices on o1, o1b, n3, n4, tail2 and m are contacted on the middle
+# quarter of each source and drain only, and their stubs land there.  Full
+# straps would add their sidewall to the neighbouring strips and gates.
+foreach part {XPAIRU XPAIRL XMP30 XMP40 XMT2 XMT3} {
+    set SHORT_STRAPS($part) {diffcov 25 viasrc 25 viadrn 25}
+}
+
+# m slews on about 1 uA, so it stays off the channels and takes a short
+# metal3 path over the second-stage row.
+set LOCAL_NETS {m}
 
 start_cell weimod_comp
 
-# row with the o1b and o1 units over N2, series links, joins
-res_row [list $RES_ROW res_high_po_0p35 0.35 40 0] $END(o1b) $END(o1) $N2_X \
-    [lmap rise [split $RES_RISE ""] {expr {$rise * $LIFT}}]
-res_series {C Q A B E}
-res_chain [lreplace [lsearch -all $res_letters F] 0 1 $END(o2b) [expr {$END(o2b) - 1}]]
-res_links $JOINS
-set head [tcl::mathfunc::max {*}$res_halves]
-set crown [expr {$head + [tcl::mathfunc::max {*}$res_lifts]}]
-lassign [list [expr {$crown + 0.7}] [expr {$crown + 2.0}]] pdb_y vdd_y
-
-# dummies shorted to vdd, the loads' vdd ends taken up on metal4
-foreach column [lsearch -all $res_letters D] {
-    vbar metal1 [res_x $column] [res_end $column -1 0] [res_end $column 1 0] 0.125
-    stub [res_x $column] [res_end $column 1] $vdd_y
-}
-foreach column [list $END(vdd1) $END(vdd2)] {
-    stack [res_x $column] [res_end $column -1 1.5] 1 4
-    vbar metal4 [res_x $column] [res_end $column -1 1.5] $vdd_y 0.2
-    stack [res_x $column] $vdd_y 3 4
-}
-
 # ============================================================================
-# Second and third stages
+# Placement and wiring procedures
 # ============================================================================
 
-# N2 under the o1b and o1 ends with CB and CA below it, N3 under R2A and R2B
-# with P3 and P4B below it; heights from N2's and N3's top pads
-set top [expr {-$head - 1.0}]
-lassign [list [expr {$N2_X - 0.645}] [expr {$N2_X + 0.645}] [res_x $END(o2a)] [res_x $END(o2b)]] o1b_x o1_x o2a_x o2b_x
-foreach {name dy} {n2_y -1.025 n3_y -0.525 cb_y -4.425 p3_y -2.2 p4b_y -3.9 o2b_y 0.45 o2a_y 0.85 \
-    tail3_y -1.345 cb_pad -3.15 p3_pad -1.63 p4b_pad -3.33 n56_pad -3.375 mpm_pad -2.73 mh_pad -1.38 \
-    m_y -3.02 vs3_y -2.65 n5_y -4.8 vdd_tap -0.5 out_y -0.1 vs3_top 0.7 pd_y 1.5 vq_y -0.4 \
-    ibias_y -1.2 ptap_y -6.475} {
-    set $name [expr {$top + $dy}]
+# Stub from (X, Y) to the track of NET in channel KEY, which then reaches it.
+# A net of LOCAL_NETS takes a via stack there instead, for its own path.
+proc join {x y key net {along v}} {
+    global track reach LOCAL_NETS stops
+    if {$net in $LOCAL_NETS} {
+        via1 $x $y $along
+        via2 $x $y
+        lappend stops($net) [list $x $y]
+        return
+    }
+    stub $x $y $track($key,$net) $along
+    lappend reach($key,$net) $x
 }
 
-# devices whose unused gate contacts are left off, saving pads on fast nets
-set TOP_ONLY    {XN2 XN3 XP4A XP4B XN56 XMNO XMH XMND}
-set BOTTOM_ONLY {XMPO XMPM}
-foreach {name model w l fingers x y} [list \
-    XN2  nfet_01v8     1.5  1    2 $N2_X  $n2_y        XN3  nfet_01v8     0.5  0.5  2 3.6    $n3_y \
-    XCB  nfet_01v8     2    0.5  1 -0.625 $cb_y        XCA  nfet_01v8     2    0.5  1 1.455  $cb_y \
-    XQA  nfet_01v8_lvt 2    0.5  4 -3.6   $cb_y        XQB  nfet_01v8_lvt 2    0.5  4 -7.325 $cb_y \
-    XP3  pfet_01v8_lvt 0.5  0.5  2 3.6    $p3_y        XP4B pfet_01v8_lvt 0.5  0.5  2 3.6    $p4b_y \
-    XP4A pfet_01v8_lvt 0.5  0.5  2 7.65   $p3_y        XMPO pfet_01v8_hvt 1    0.15 1 9.55   $p3_y \
-    XMPM pfet_01v8_hvt 0.42 0.15 1 10.68  $p3_y        XMH  pfet_01v8_hvt 1    0.15 1 12.1   $p3_y \
-    XN56 nfet_01v8     0.5  0.5  2 6.86   $p4b_y       XMNO nfet_01v8     0.5  0.15 1 8.56   $p4b_y \
-    XMND nfet_01v8     0.5  0.15 1 13.8   $p3_y] {
-    set contacts [expr {$name in $TOP_ONLY ? {botc 0} : $name in $BOTTOM_ONLY ? {topc 0} : {}}]
-    device $model $name $x $y w $w l $l nf $fingers guard 0 {*}$contacts
-}
-
-# vss shields between f1 and f1b and between sa and sb, since coupling across
-# a pair reads as offset; out and pdb share f1's and f1b's tracks on the right
-set cursor [expr {$ptap_y - 0.25}]
-channel {f1 shield1 f1b shield2 sa vbn sb shield3 tail2 tail3} lower
-
-# ============================================================================
-# Input pair, tail row and vbn mirror
-# ============================================================================
-
-# caps beside the array, the pair left of them, tail row above, mirror below
-set cap_right [expr {[res_x 0] - 1.675}]
-foreach {name base dx} {cell_bottom cursor -1.5  vss_y cell_bottom 0.7  cap_x cap_right -6.18 \
-    cap_left cap_right -12.36  ring_right cap_left -3.4  ring_left ring_right -53.84  pair_x ring_right -26.92 \
-    f1_x cap_left -1.5  inm_x cap_left -2.2  inp_x ring_left -1.2  vbp_x ring_left -2.0  cell_left ring_left -2.8 \
-    f1_down cap_x 2.0  f1b_down cap_right 0.75  mpd_x pair_x 12.0  mt_left pair_x -11.47 \
-    shield_x pair_x 25.75  mt_y pdb_y -2.6  gate_y pdb_y -1.78  cell_right PDB_X 1.0} {
-    set $name [expr {[set $base] + $dx}]
-}
-set cursor [expr {$mt_y - 2.5}]
-channel {vbp tail inm inp} upper
-set pair_top [expr {$cursor - 0.5}]
-set cursor [expr {$pair_top - 5.935}]
-channel {tailu f1 tailm f1b taill} pair
-set pair_bottom [expr {$cursor - 5.935}]
-set cursor [expr {$pair_bottom - 0.5}]
-channel {inp inm} under
-
-# Pair rows (A for MA, B for MB) have their drains on the left in the upper
-# row and on the right in the lower, so that their stubs pass each other.
-# The tail row's gates (T for MT, B for MBT) share one line.
-foreach {row model w l pitch y side key drains source gates} [list \
-    DABBAD  pfet_01v8_lvt 4 7.5 8.68 [expr {$pair_top - 3.5}]    1  pair  {A f1 B f1b D tailu} tailu {A inp B inm} \
-    DBAABD  pfet_01v8_lvt 4 7.5 8.68 [expr {$pair_bottom + 3.5}] -1 pair  {A f1 B f1b D taill} taill {A inp B inm} \
-    DTTBTTD pfet_01v8     1 2   3.0  $mt_y                       1  upper {T tail B vbp D vdd}  vdd   {}] {
-    set strip [expr {$l / 2.0 + $SD_OFFSET}]
-    set pad [expr {$y + $side * ($w / 2.0 + $PGATE_OFFSET)}]
-    set count [string length $row]
-    for {set slot 0} {$slot < $count} {incr slot} {
-        set letter [string index $row $slot]
-        set x [expr {$pair_x + ($slot - ($count - 1) / 2.0) * $pitch}]
-        device $model X$key$source$slot $x $y w $w l $l nf 1 guard 0
-        foreach net [list $source [dict get $drains $letter]] dx [list $strip -$strip] {
-            stub [expr {$x + $side * $dx}] $y [expr {$net eq "vdd" ? $vdd_y : $track($key,$net)}]
-        }
-        if {$letter eq "D"} {
-            rect metal1 [expr {$x - $strip - $PAD_HALF}] $y [expr {$x - $l / 2.0 + $TIE_OVERLAP}] \
-                [expr {$pad + $side * $PAD_HALF}]
-        } elseif {[dict exists $gates $letter]} {
-            stub $x $pad $track([expr {$side > 0 ? "upper" : "under"}],[dict get $gates $letter]) h
-        }
+# Metal3 path through the stops of a local net, left to right, over the row
+proc local_path {net} {
+    global stops LOCAL_WIDTH
+    set half [expr {$LOCAL_WIDTH / 2.0}]
+    set points [lsort -real -index 0 $stops($net)]
+    lassign [lindex $points 0] xa ya
+    foreach point [lrange $points 1 end] {
+        lassign $point xb yb
+        rect metal3 [expr {$xa - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$ya + $half}]
+        rect metal3 [expr {$xb - $half}] [expr {$ya - $half}] [expr {$xb + $half}] [expr {$yb + $half}]
+        set xa $xb
+        set ya $yb
     }
 }
-set cna_y $track(pair,f1b)
-set cnb_y [expr {$cna_y - 13.0}]
-device pfet_01v8_hvt XMPD $mpd_x $mt_y w 0.5 l 0.15 nf 1 guard 0
-device cap_mim_m3_1 XCNA $cap_x $cna_y w 10.5 l 10.5
-device cap_mim_m3_1 XCNB $cap_x $cnb_y w 10.5 l 10.5
 
-# Mirror units stand on end.  The rows are half a pitch apart, so vbn leaves
-# from the end of a pad, clear of the other row's drains.
-lassign {4.145 1.775} strip pad_x
+proc gate_offset {model} {
+    global NGATE_OFFSET PGATE_OFFSET
+    return [expr {[string match nfet* $model] ? $NGATE_OFFSET : $PGATE_OFFSET}]
+}
 
-# guard ring round the longer lower row, risers outside it
-set v_half [expr {([string length [lindex $MIRROR_ROWS 1]] - 1) / 2.0 * $UNIT_PITCH + 2.75}]
-set rise_x [expr {$pair_x + $v_half + 1.0}]
-set v1_y [expr {$cursor - 5.89}]
-set cursor [expr {$v1_y - $strip - 0.2}]
-channel {sa vbn sb vbp tail2 tail3} mirror
-set v2_y [expr {$cursor - 0.2 - $strip}]
-foreach row $MIRROR_ROWS y [list $v1_y $v2_y] side {1 -1} {
-    set count [string length $row]
-    for {set slot 0} {$slot < $count} {incr slot} {
-        set letter [string index $row $slot]
-        set x [expr {$pair_x + ($slot - ($count - 1) / 2.0) * $UNIT_PITCH}]
-        device nfet_01v8 XM$side$slot $x $y w 3 l 8 nf 1 guard 0
-        turn XM$side$slot $x $y
-        rect metal1 [expr {$x - 1.0}] [expr {$y + $side * $strip}] [expr {$x + 1.0}] [expr {$y + $side * 5.29}]
-        if {$letter eq "D"} {
-            foreach end {1 -1} {
-                rect metal1 [expr {$x + 1.2}] [expr {$y + $end * 3.7}] [expr {$x + 1.89}] [expr {$y + $end * 4.26}]
-            }
+# Nets of the sources and drains of a unit row, left to right: every even
+# one is the drain of the units on both sides, every odd one the source
+proc region_nets {letters units source} {
+    upvar #0 $units unit
+    set nets {}
+    for {set region 0} {$region <= [string length $letters]} {incr region} {
+        if {$region % 2} {
+            lappend nets $source
             continue
         }
-        stub $x [expr {$y - $side * $strip}] $track(mirror,$MIRROR_NETS($letter))
-        lappend reach($MIRROR_NETS($letter)) $x
-
-        # gates joined along each run of units, vbn from the first of a run
-        if {[string index $row [expr {$slot + 1}]] ne "D"} {
-            hbar metal1 [expr {$x + $pad_x - $PAD_HALF}] [expr {$x + $UNIT_PITCH - $pad_x + $PAD_HALF}] $y
+        set left  [string index $letters [expr {$region - 1}]]
+        set right [string index $letters $region]
+        if {$left ne "" && $right ne "" && $left ne $right} {
+            error "$letters: units $left and $right would share a drain"
         }
-        if {[string index $row [expr {$slot - 1}]] eq "D"} {
-            stub [expr {$x + $pad_x}] [expr {$y - $side * 3.5}] $track(mirror,vbn)
-            lappend reach(vbn) [expr {$x + $pad_x}]
+        lappend nets [lindex $unit([expr {$left ne "" ? $left : $right}]) 1]
+    }
+    return $nets
+}
+
+proc move_to {name x y} {
+    global centre placed
+    select cell $name
+    move [on_grid [expr {$x - $centre($name)}]] [on_grid [expr {$y - $placed($name)}]]
+    select clear
+    set centre($name) $x
+    set placed($name) $y
+}
+
+# Places DEVICES (name model w l fingers nets ...) left to right from the
+# ring at X0 on height Y, and returns the ring's right end and the tallest
+# box.  Fingers is a count, or the letters of a unit row, which gets a
+# dummy named with L or R added at each end.
+proc place {devices x0 {y 0.0}} {
+    global RING_CLEARANCE DEVICE_GAP DUMMY_GAP DIFF_REACH SD_OFFSET centre placed width SHORT_STRAPS
+    set x [expr {$x0 + $RING_CLEARANCE}]
+    set tallest 0.0
+    foreach {name model w l fingers nets} $devices {
+        if {[string is integer $fingers]} {
+            set parts [list $name $fingers]
+        } else {
+            set parts [list ${name}L 1 $name [string length $fingers] ${name}R 1]
+        }
+        set previous ""
+        foreach {part nf} $parts {
+            set options [expr {[info exists SHORT_STRAPS($part)] ? $SHORT_STRAPS($part) : {}}]
+            set size [device $model $part $x $y w $w l $l nf $nf guard 0 {*}$options]
+            set placed($part) $y
+            set centre($part) $x
+            set width($part) [lindex $size 0]
+            set half [expr {[lindex $size 0] / 2.0}]
+            if {$previous eq ""} {
+                set target [expr {$x + $half}]
+            } else {
+                # diffusion edges DUMMY_GAP apart
+                set target [expr {$centre($previous) + $previous_reach + $DUMMY_GAP + \
+                    ($nf / 2.0) * [finger_pitch $l $nf] - $SD_OFFSET + $DIFF_REACH}]
+            }
+            move_to $part $target $y
+            set previous $part
+            set previous_reach [expr {($nf / 2.0) * [finger_pitch $l $nf] - $SD_OFFSET + $DIFF_REACH}]
+            set tallest [expr {max($tallest, [lindex $size 1])}]
+            set right [expr {$target + $half}]
+        }
+        set x [expr {$right + $DEVICE_GAP}]
+    }
+    return [list [expr {$x - $DEVICE_GAP + $RING_CLEARANCE}] $tallest]
+}
+
+# Moves DEVICES to height Y and wires them: sources and drains down to the
+# channel BELOW, gates up to the channel ABOVE.  A plain device has its
+# drains on the outer regions if it has an odd number of fingers, else on
+# the inner ones, and its gates joined over the upper pads.  A diode ties
+# its gate to its drain on metal1, and a device of LOCAL_GATES is left for
+# a bar drawn by the caller.  A unit row takes its nets from the array
+# UNITS, and leaves its drains to a strap if STRAPPED.
+proc wire {devices y below above {units ""} {strapped 0}} {
+    global centre PAD_HALF SD_OFFSET STRIP_END SHORT_STRAPS DIODES LOCAL_GATES
+    foreach {name model w l fingers nets} $devices {
+        set gate_y [expr {$y + $w / 2.0 + [gate_offset $model]}]
+        set via_y [expr {$y - $w / 2.0 + $STRIP_END}]
+        if {[info exists SHORT_STRAPS($name)]} {
+            set via_y $y
+        }
+
+        if {[string is integer $fingers]} {
+            move_to $name $centre($name) $y
+            set x0 $centre($name)
+            lassign $nets drain gate source
+            set pitch [finger_pitch $l $fingers]
+            set drains [expr {$fingers % 2 ? 0 : 1}]
+            for {set region 0} {$region <= $fingers} {incr region} {
+                set x [expr {$x0 + ($region - $fingers / 2.0) * $pitch}]
+                join $x $via_y $below [expr {$region % 2 == $drains ? $drain : $source}]
+            }
+            if {$fingers > 1} {
+                set span [expr {($fingers - 1) / 2.0 * $pitch + [pad_width $l] / 2.0}]
+                rect metal1 [expr {$x0 - $span}] [expr {$gate_y - $PAD_HALF}] \
+                    [expr {$x0 + $span}] [expr {$gate_y + $PAD_HALF}]
+            }
+            if {$name in $DIODES} {
+                # drain strip up to a bar over the upper pad
+                set strip_x [expr {$x0 - $pitch / 2.0}]
+                rect metal1 [expr {$strip_x - $PAD_HALF}] $y [expr {$strip_x + $PAD_HALF}] \
+                    [expr {$gate_y + $PAD_HALF}]
+                rect metal1 [expr {$strip_x - $PAD_HALF}] [expr {$gate_y - $PAD_HALF}] \
+                    $x0 [expr {$gate_y + $PAD_HALF}]
+            } elseif {$name ni $LOCAL_GATES} {
+                join $x0 $gate_y $above $gate h
+            }
+            gate_pad $x0 [expr {2 * $y - $gate_y}] $l -1
+            continue
+        }
+
+        upvar #0 $units unit
+        set source $nets
+        set count [string length $fingers]
+        set pitch [finger_pitch $l $count]
+        foreach part [list ${name}L $name ${name}R] {
+            move_to $part $centre($part) $y
+        }
+        set x0 $centre($name)
+        set region 0
+        foreach net [region_nets $fingers $units $source] {
+            if {!$strapped || $net eq $source} {
+                join [expr {$x0 + ($region - $count / 2.0) * $pitch}] $via_y $below $net
+            }
+            incr region
+        }
+        for {set finger 0} {$finger < $count} {incr finger} {
+            set letter [string index $fingers $finger]
+            join [expr {$x0 + ($finger + 0.5 - $count / 2.0) * $pitch}] $gate_y $above \
+                [lindex $unit($letter) 0] h
+        }
+
+        # dummies: both strips up to a bar over the upper pad, one down
+        foreach part [list ${name}L ${name}R] side {-1 1} {
+            set x $centre($part)
+            set strip [expr {$l / 2.0 + $SD_OFFSET}]
+            foreach strip_x [list [expr {$x - $strip}] [expr {$x + $strip}]] {
+                rect metal1 [expr {$strip_x - $PAD_HALF}] $y [expr {$strip_x + $PAD_HALF}] \
+                    [expr {$gate_y + $PAD_HALF}]
+            }
+            rect metal1 [expr {$x - $strip}] [expr {$gate_y - $PAD_HALF}] \
+                [expr {$x + $strip}] [expr {$gate_y + $PAD_HALF}]
+            join [expr {$x + $side * $strip}] $via_y $below $source
         }
     }
 }
 
+# Ring round a group, tied to NET on channel KEY from its EDGE (top or
+# bottom)
+proc ring {kind net x0 x1 top bottom key edge} {
+    global RING_CLEARANCE WELL_MARGIN
+    guard_ring $kind $x0 $bottom $x1 $top
+    join [expr {$x0 + $RING_CLEARANCE / 2.0}] [expr {$edge eq "top" ? $top : $bottom}] $key $net
+    if {$kind eq "n"} {
+        rect nwell [expr {$x0 - $WELL_MARGIN}] [expr {$bottom - $WELL_MARGIN}] \
+            [expr {$x1 + $WELL_MARGIN}] [expr {$top + $WELL_MARGIN}]
+    }
+}
+
 # ============================================================================
-# Wiring, power and pins
+# Devices
 # ============================================================================
 
-# o1b and o1 straight down over N2's gates to CB and CA, o2b on metal1 and
-# o2a on metal2 to N2 and N3, m on one short line
-foreach {x y0 y1 end0 end1} [list \
-    $o1b_x [res_end $END(o1b) -1] $top v {}    $o1b_x $top $cb_y h v    -0.875 $o2b_y $n2_y v v \
-    $o1_x [res_end $END(o1) -1] $top v {}      $o1_x $top $cb_y h v     $o2a_x [res_end $END(o2a) -1] $o2a_y v {} \
-    1.705 $n2_y $o2a_y v {}         3.205 $top $o2a_y h {}          2.81 $n3_y $p3_y v v \
-    4.39 $n3_y $p3_y v v            3.6 $n3_y $tail3_y v {}         2.81 $p3_pad $p3_pad v v \
-    4.39 $p3_pad $p3_pad v v        3.6 $p3_y $vs3_y v {}           3.6 $p4b_y $vs3_y v {} \
-    2.81 $p4b_y $n5_y v {}          4.39 $p4b_y $n5_y v {}          6.07 $p4b_y $n5_y v {} \
-    7.65 $p3_y $m_y v {}            10.46 $p3_y $m_y v {}           7.65 $p4b_y $m_y v {} \
-    8.56 $n56_pad $m_y h {}         5.57 $n56_pad $n56_pad h h      6.86 $p4b_y $ptap_y v v \
-    8.78 $p4b_y $ptap_y v v         14.02 $p3_y $ptap_y v v         5.0 $vs3_y $vs3_y v v \
-    9.55 $m_y $m_y h h              [expr {$pair_x - 0.6}] $gate_y $gate_y h h] {
-    lead $x $y0 $y1 $end0 $end1
-}
-foreach x {6.86 8.44 9.33 10.90 11.88} {lead $x $p3_y $vdd_tap}
-foreach {command a b c d e} [list \
-    hbar metal1 [res_x $END(o1b)] $o1b_x [res_end $END(o1b) -1] 0.13 \
-    hbar metal1 [res_x $END(o1)] $o1_x [res_end $END(o1) -1] 0.13 \
-    hbar metal1 -1.005 [expr {$o2b_x + 0.125}] $o2b_y 0.115   hbar metal2 1.575 3.335 $o2a_y 0.13 \
-    hbar metal1 2.68 3.435 $p3_pad 0.115   hbar metal1 3.765 8.275 $p3_pad 0.115 \
-    hbar metal1 2.975 4.225 $p4b_pad 0.115   hbar metal2 3.6 5.0 $vs3_y 0.13   hbar metal2 2.81 6.07 $n5_y 0.13 \
-    hbar metal2 7.65 10.46 $m_y 0.13   hbar metal1 5.41 7.485 $n56_pad 0.115   hbar metal1 10.68 11.46 $mpm_pad 0.115 \
-    hbar metal1 12.1 12.98 $mh_pad 0.115   hbar metal1 -8.74 -2.185 $cb_pad 0.115 \
-    hbar metal1 -1.68 1.685 $cb_pad 0.115 \
-    hbar metal1 [expr {$pair_x - 6.98}] [expr {$pair_x + 6.98}] $gate_y 0.115 \
-    hbar metal1 $mpd_x [expr {$mpd_x + 0.88}] [expr {$mt_y + 0.57}] 0.115 \
-    hbar metal3 $f1_x [expr {$cap_left + 0.5}] [expr {$cnb_y + 4.0}] 0.2 \
-    hbar metal4 [expr {$inm_x - 0.5}] $cap_x $track(under,inm) 0.2 \
-    hbar metal4 [expr {$ring_right - 3.0}] $cap_x $track(upper,inp) 0.2 \
-    hbar metal4 $cell_left $inp_x $track(under,inp) 0.2 \
-    vbar metal1 $o2b_x $o2b_y [res_end $END(o2b) -1 0.1] 0.125   vbar metal1 3.995 $top $o2b_y 0.115 \
-    vbar metal1 3.205 [expr {$p4b_pad - $PAD_HALF}] [expr {2 * $p3_y - $p3_pad}] 0.115 \
-    vbar metal4 $inp_x $track(under,inp) $track(upper,inp) 0.2 \
-    vbar metal4 $cap_x [expr {$cna_y + 4.0}] [expr {$track(upper,inp) + 0.2}] 0.2 \
-    vbar metal4 7.65 $vdd_tap $vdd_y 0.2   vbar metal4 $PDB_X $track(lower,f1b) $pdb_y 0.2 \
-    rect metal2 5.41 [expr {$p4b_y - 0.16}] 6.2 [expr {$n56_pad + 0.13}] \
-    rect metal2 [expr {$pair_x - 1.275}] [expr {$mt_y - 0.16}] [expr {$pair_x - 0.44}] [expr {$gate_y + 0.13}] \
-    rect metal3 [expr {$f1_down - 0.3}] [expr {$cnb_y - 6.1}] [expr {$f1_down + 0.3}] [expr {$cnb_y - 5.35}] \
-    rect metal3 [expr {$cap_right - 0.5}] [expr {$cna_y - 5.85}] [expr {$f1b_down + 0.3}] [expr {$cna_y - 5.1}] \
-    rect nwell 2.485 [expr {$p4b_y - 0.75}] 5.265 [expr {$p3_y + 0.75}] \
-    rect nwell 6.535 [expr {$p3_y - 1.0}] 12.9 [expr {$vdd_tap + 0.265}] \
-    rect nwell [expr {$mt_left - 0.5}] [expr {$mt_y - 2.5}] [expr {$mpd_x + 2.1}] [expr {$mt_y + 2.5}] \
-    rect nwell [expr {$ring_left - 0.5}] $pair_bottom [expr {$ring_right + 0.5}] $pair_top \
-    tap_strip n 5.0 [expr {$p4b_y - 0.4}] 5.0 [expr {$p3_y + 0.1}]   tap_strip n 6.8 $vdd_tap 12.5 $vdd_tap \
-    tap_strip p -9.8 $ptap_y 14.5 $ptap_y \
-    guard_ring n $mt_left [expr {$mt_y - 2.0}] [expr {$mpd_x + 1.6}] [expr {$mt_y + 2.0}] \
-    guard_ring n $ring_left [expr {$pair_bottom + 0.5}] $ring_right [expr {$pair_top - 0.5}] \
-    guard_ring p [expr {$pair_x - $v_half}] [expr {$v2_y - 5.29}] [expr {$pair_x + $v_half}] [expr {$v1_y + 5.29}]] {
-    $command $a $b $c $d $e
+# name model w l fingers {drain gate source}, left to right
+set BIAS_PFETS [list \
+    XMPD pfet_01v8 $SWITCH_W $SWITCH_L 1             {vbt pdb vdd} \
+    XMBT pfet_01v8 $DIODE_W  $DIODE_L  1             {vbt vbt vdd} \
+    XMT  pfet_01v8 $TAIL_W   $TAIL_L   $TAIL_FINGERS {tail vbt vdd} \
+]
+set BIAS_NFETS [list \
+    XMND nfet_01v8 $SWITCH_W $SWITCH_L 1 {ibias pd vss} \
+    XMN1 nfet_01v8 1.0       $LEG_L    1 {ibias ibias vss} \
+    XMN2 nfet_01v8 1.0       $LEG_L    1 {vbt ibias vss} \
+]
+set STAGE_PAIR [list \
+    XMP30 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n3 o1 tail2} \
+    XMP40 pfet_01v8_lvt $STAGE_W $STAGE_L 1 {n4 o1b tail2} \
+]
+set TAIL2_PFETS [list \
+    XMS4 pfet_01v8 $STANDING_W $STANDING_L 1 {n4 vbt vdd} \
+    XMT2 pfet_01v8 $UNIT_W     $TAIL_L     2 {tail2 vbt vdd} \
+    XMS3 pfet_01v8 $STANDING_W $STANDING_L 1 {n3 vbt vdd} \
+]
+set STAGE_NFETS [list \
+    XMN6 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n4 n4 vss} \
+    XMN5 nfet_01v8_lvt $MIRROR_W $MIRROR_L 1       {n3 n3 vss} \
+    XMN7 nfet_01v8_lvt $MIRROR_W $MIRROR_L $COPIES {m n3 vss} \
+    XMNO nfet_01v8     $SWITCH_W $SWITCH_L 1       {out m vss} \
+]
+set STAGE_PFETS [list \
+    XMPO pfet_01v8_hvt 1.0         $SWITCH_L   1       {out m vdd} \
+    XMPM pfet_01v8     $SWITCH_W   $SWITCH_L   1       {m pdb vdd} \
+    XMT3 pfet_01v8     $UNIT_W     $TAIL_L     $COPIES {m vbt vdd} \
+    XMSR pfet_01v8     $STANDING_W $STANDING_L [expr {$COPIES + 1}] {m vbt vdd} \
+]
+
+# The diode loads tie their gates to their drains on metal1, and MN7 takes
+# its gate from MN5 on a metal1 bar, so n3 and n4 stay in one channel.
+set DIODES      {XMN5 XMN6}
+set LOCAL_GATES {XMN7}
+set UPPER_PAIR [list XPAIRU pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 0] tail]
+set LOWER_PAIR [list XPAIRL pfet_01v8_lvt $PAIR_W $PAIR_L [lindex $PAIR_ROWS 1] tail]
+
+# ============================================================================
+# Placement
+# ============================================================================
+
+# Rows top down: bias and tails, the two pair rows with the loads beside
+# them, and the second stage with the output stage.  o1, o1b, tail, inp and
+# inm have their spines between the pair and the loads, and MP30 and MP40
+# sit under them, so that o1 and o1b stay short.  Every device on m is in
+# the pull-down ring and the output well on either side of one gap.
+lassign [place $BIAS_PFETS 0.0] bias_right bias_tallest
+set bias_nfet_left [expr {$bias_right + $GROUP_GAP}]
+lassign [place $BIAS_NFETS $bias_nfet_left] bias_nfet_right tallest
+set bias_tallest [expr {max($bias_tallest, $tallest)}]
+
+set pair_tallest 0.0
+foreach device [list $UPPER_PAIR $LOWER_PAIR] height {-100.0 -200.0} {
+    lassign [place $device 0.0 $height] pair_right tallest
+    set pair_tallest [expr {max($pair_tallest, $tallest)}]
 }
 
-foreach {command a b c d} [list \
-    stub 5.0 [expr {$p3_y + 0.1}] $vs3_top v   stub 12.32 $p3_y $vs3_top v   stub 9.77 $p3_y $out_y v \
-    stub 12.82 $mh_pad $pd_y h   stub 13.8 [expr {$p3_y + 0.525}] $pd_y h   stub -5.46 $cb_pad $vq_y h \
-    stub -1.52 $cb_pad $ibias_y h   stub [res_x $END(vq)] [res_end $END(vq) -1] $vq_y v \
-    stub [res_x $END(ibias)] [res_end $END(ibias) -1] $ibias_y v   stub -9.6 $ptap_y $vss_y v \
-    stub [res_x $END(vbn)] [res_end $END(vbn) -1] $track(lower,vbn) v   stub 5.5 $ptap_y $vss_y v \
-    stub 11.3 $mpm_pad $track(lower,f1b) h   stub $N2_X $n2_y $track(lower,tail2) v \
-    stub 8.34 $p4b_y $track(lower,f1) v   stub 13.58 $p3_y $track(lower,vbn) v \
-    stub [expr {$mpd_x - 0.22}] $mt_y $track(upper,vbp) v   stub [expr {$mpd_x + 0.22}] $mt_y $vdd_y v \
-    stub [expr {$mpd_x + 0.72}] [expr {$mt_y + 0.57}] $pdb_y h \
-    stub $pair_x [expr {$pair_top - 0.5}] $track(upper,tail) v \
-    stub [expr {$mt_left + 0.5}] [expr {$mt_y + 2.0}] $vdd_y v   gate_pad $mpd_x [expr {$mt_y - 0.57}] 0.15 -1 \
-    stack 7.65 $vdd_tap 1 4   stack 7.65 $vdd_y 3 4   stack $PDB_X $track(lower,f1b) 3 4   stack $PDB_X $pdb_y 3 4 \
-    stack $inp_x $track(upper,inp) 3 4   stack $inp_x $track(under,inp) 3 4   stack 3.6 $tail3_y 2 3 \
-    stack [expr {$inm_x - 0.5}] $track(under,inm) 3 4   stack [expr {$ring_right - 3.0}] $track(upper,inp) 3 4] {
-    $command $a $b $c $d
+# Both loads share one kit array of unit resistors, R1 on the odd columns
+# and R2 on the even ones from a dummy at each end.
+set columns [expr {2 * $RES_UNITS + 2}]
+lassign [device res_high_po_0p35 XRLOAD 0.0 -300.0 w $RES_W l $RES_L nx $columns guard 0] \
+    res_width res_height
+set res_pitch [expr {($res_width - $RES_W) / ($columns - 1)}]
+
+set near_spines {o1 tail inm o1b inp}
+set spine_x [expr {$pair_right + $SPINE_OFFSET}]
+foreach net $near_spines {
+    set spine($net) $spine_x
+    set spine_x [expr {$spine_x + $NEAR_PITCH}]
 }
-foreach {x net} {-8.905 f1b -8.115 sb -7.325 f1b -6.535 sb -5.745 f1b -5.18 f1 -4.39 sa -3.6 f1 -2.81 sa -2.02 f1 \
-    -1.02 f1b 1.85 f1} {
-    stub $x $cb_y $track(lower,$net)
+set res_left [expr {max($spine_x - $NEAR_PITCH + $SPINE_OFFSET, $bias_nfet_right + $GROUP_GAP)}]
+set res_right [expr {$res_left + $res_width + 2 * $RING_CLEARANCE}]
+
+set stage_tallest 0.0
+lassign [place $STAGE_PAIR 0.0 -400.0] stage_pair_right stage_pair_tallest
+set tallest $stage_pair_tallest
+set stage_left [expr {$spine(o1) - $centre(XMP30)}]
+foreach {name model w l fingers nets} $STAGE_PAIR {
+    move_to $name [expr {$centre($name) + $stage_left}] -400.0
 }
-foreach x [list [expr {$pair_x - 20.0}] [expr {$pair_x + 20.0}]] {stub $x [expr {$v2_y - 5.29}] $vss_y}
-foreach net {tailu tailm taill} {
-    bus $track(pair,$net) $ring_left $ring_right
-    foreach x [list $ring_left $ring_right] {stack $x $track(pair,$net) 1 3}
+set stage_pair_right [expr {$stage_pair_right + $stage_left}]
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set stage_nfet_left [expr {$stage_pair_right + $GROUP_GAP}]
+lassign [place $STAGE_NFETS $stage_nfet_left -400.0] stage_nfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set stage_pfet_left [expr {$stage_nfet_right + $OUTPUT_GAP}]
+lassign [place $STAGE_PFETS $stage_pfet_left -400.0] stage_pfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+
+# MT2 and the standing-current devices go left of MP30, under the pair,
+# with MS3 next to it.
+lassign [place $TAIL2_PFETS 0.0 -400.0] tail2_pfet_right tallest
+set stage_tallest [expr {max($stage_tallest, $tallest)}]
+set shift [expr {$stage_left - $GROUP_GAP - $tail2_pfet_right}]
+if {$shift < 0} {error "no room for MT2, MS3 and MS4 left of MP30"}
+foreach {name model w l fingers nets} $TAIL2_PFETS {
+    move_to $name [expr {$centre($name) + $shift}] -400.0
 }
-foreach {command a b c} [list \
-    riser 15.4 $tail3_y $track(lower,tail3)   riser 14.8 $out_y $track(lower,f1) \
-    riser $vbp_x $track(mirror,vbp) $track(upper,vbp)   riser $f1_x $track(pair,f1) [expr {$cnb_y + 4.0}] \
-    riser $inm_x $track(under,inm) $track(upper,inm)   riser $f1_down $track(lower,f1) [expr {$cnb_y - 5.85}] \
-    riser $f1b_down $track(lower,f1b) [expr {$cna_y - 5.6}]   riser $shield_x $track(lower,shield1) $vss_y \
-    riser $shield_x $track(lower,shield2) $vss_y   riser $shield_x $track(lower,shield3) $vss_y \
-    bus $track(lower,f1) $f1_down 1.85   bus $track(lower,f1b) $f1b_down -1.02 \
-    bus $track(lower,shield1) $shield_x 2.0   bus $track(lower,shield2) $shield_x 2.0 \
-    bus $track(lower,shield3) $shield_x 2.0   bus $track(lower,f1) 8.34 14.8 \
-    bus $track(lower,f1b) 11.3 $cell_right   bus $tail3_y 3.6 15.4   bus $vs3_top 5.0 12.32 \
-    bus $vq_y [res_x $END(vq)] -5.46   bus $ibias_y $cell_left -1.52   bus $out_y 9.77 $cell_right \
-    bus $pd_y 12.82 $cell_right   bus $pdb_y [expr {$mpd_x + 0.72}] $PDB_X \
-    bus $track(upper,vbp) $vbp_x [expr {$mpd_x - 0.22}] \
-    bus $track(upper,tail) [expr {$pair_x - 7.145}] [expr {$pair_x + 4.855}] \
-    bus $track(pair,f1b) [expr {$ring_left + 3.0}] $cap_x \
-    bus $track(pair,f1) [expr {$ring_left + 3.0}] $f1_x   bus $track(upper,inm) [expr {$ring_left + 3.0}] $inm_x \
-    bus $track(under,inm) $cell_left $inm_x   bus $track(upper,inp) $inp_x [expr {$ring_right - 3.0}] \
-    bus $track(under,inp) $inp_x [expr {$ring_right - 3.0}]   bus $track(mirror,vbp) $vbp_x $pair_x] {
-    $command $a $b $c
+set tail2_pfet_left $shift
+set tail2_pfet_right [expr {$tail2_pfet_right + $shift}]
+
+
+# ============================================================================
+# Bias leg and tails
+# ============================================================================
+
+set cursor 0.0
+channel {pdb vbt ibias pd} bias_gates
+set top $cursor
+set y [expr {$top - $RING_CLEARANCE - $bias_tallest / 2.0}]
+set bottom [expr {$y - $bias_tallest / 2.0 - $RING_CLEARANCE}]
+set cursor $bottom
+
+# tail comes last, so that its spine clears every stub from above
+channel {vdd vbt ibias vss tail} bias
+wire $BIAS_PFETS $y bias bias_gates
+wire $BIAS_NFETS $y bias bias_gates
+ring n vdd 0.0 $bias_right $top $bottom bias bottom
+ring p vss $bias_nfet_left $bias_nfet_right $top $bottom bias bottom
+
+# ============================================================================
+# Input pair
+# ============================================================================
+
+# Each row has a well of its own, so that o1 and o1b pass between them over
+# the substrate.  Tracks that follow the input are kept apart from o1.
+set pair_top $cursor
+channel {inp inm} pair_gates
+set top $cursor
+set upper_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
+set bottom [expr {$upper_y - $pair_tallest / 2.0 - $RING_CLEARANCE}]
+set cursor [expr {$bottom - $WELL_MARGIN}]
+channel {o1 vdd o1b tail inm inp} pair_middle
+wire $UPPER_PAIR $upper_y pair_middle pair_gates PAIR_NETS
+ring n vdd 0.0 $pair_right $top $bottom pair_middle bottom
+
+set top [expr {$cursor - $WELL_MARGIN}]
+set lower_y [expr {$top - $RING_CLEARANCE - $pair_tallest / 2.0}]
+set bottom [expr {$lower_y - $pair_tallest / 2.0 - $RING_CLEARANCE}]
+set cursor [expr {$bottom - $WELL_MARGIN}]
+channel {o1 vdd o1b tail} lower
+wire $LOWER_PAIR $lower_y lower pair_middle PAIR_NETS
+ring n vdd 0.0 $pair_right $top $bottom lower bottom
+
+# ============================================================================
+# Resistor loads
+# ============================================================================
+
+# Each load runs from its bottom end on column 1 or 2 up and down the array
+# in series to vss at the bottom of column 15 or 16, so that o1 and o1b meet
+# the second stage straight below.  Links of R1 and of R2 cross, so they
+# take metal2 at two heights in the heads: R1 nearer the end.
+set res_bottom $cursor
+set res_y [expr {$res_bottom + $RING_CLEARANCE + $res_height / 2.0}]
+set res_top [expr {$res_y + $res_height / 2.0 + $RING_CLEARANCE}]
+if {$res_top > $pair_top && $res_left < $bias_nfet_right + $GROUP_GAP} {
+    error "loads reach the bias row"
 }
-foreach net {sa vbn sb tail2 tail3} dx {0 1.0 2.0 4.0 5.0} end [list -2.81 13.58 -6.535 $N2_X 15.4] {
-    set x [expr {$rise_x + $dx}]
-    riser $x $track(lower,$net) $track(mirror,$net)
-    bus $track(mirror,$net) [tcl::mathfunc::min {*}$reach($net)] $x
-    bus $track(lower,$net) $x $end
+select cell XRLOAD
+move [on_grid [expr {$res_left + $RING_CLEARANCE + $res_width / 2.0}]] [on_grid [expr {$res_y + 300.0}]]
+select clear
+set head_top [expr {$res_y + $res_height / 2.0}]
+set head_bottom [expr {$res_y - $res_height / 2.0}]
+
+proc column_x {column} {
+    global RING_CLEARANCE RES_W res_pitch res_left
+    return [expr {$res_left + $RING_CLEARANCE + $RES_W / 2.0 + $column * $res_pitch}]
 }
 
-# straps along the top and the bottom, ports on the side edges
-pin vdd metal3 $cell_left [expr {$vdd_y - 0.7}] $cell_right [expr {$vdd_y + 0.7}]
-pin vss metal3 $cell_left $cell_bottom $cell_right [expr {$vss_y + 0.7}]
-foreach {net layer y edge side} [list inp metal4 $track(under,inp) $cell_left 1 \
-    inm metal3 $track(under,inm) $cell_left 1  ibias metal3 $ibias_y $cell_left 1  out metal3 $out_y $cell_right -1 \
-    pd metal3 $pd_y $cell_right -1  pdb metal3 $track(lower,f1b) $cell_right -1] {
-    pin $net $layer $edge [expr {$y - 0.2}] [expr {$edge + $side * 0.5}] [expr {$y + 0.2}]
+# link between units UNIT and UNIT + 1 of a load, at the END (top or bottom)
+proc link {first unit} {
+    global head_top head_bottom HEAD_NEAR HEAD_FAR STUB
+    set x0 [column_x [expr {$first + 2 * $unit}]]
+    set x1 [column_x [expr {$first + 2 * $unit + 2}]]
+    set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
+    set y [expr {$unit % 2 ? $head_bottom + $depth : $head_top - $depth}]
+    via1 $x0 $y
+    via1 $x1 $y
+    rect metal2 $x0 [expr {$y - $STUB}] $x1 [expr {$y + $STUB}]
+}
+
+foreach first {1 2} {
+    for {set unit 0} {$unit < $RES_UNITS - 1} {incr unit} {
+        link $first $unit
+    }
+}
+
+# vss ends and both dummies to the ring
+set vss_heads [list 0 top 0 bottom [expr {$columns - 1}] top [expr {$columns - 1}] bottom \
+    [expr {2 * $RES_UNITS - 1}] bottom [expr {2 * $RES_UNITS}] bottom]
+foreach {column side} $vss_heads {
+    set x [column_x $column]
+    set edge [expr {$side eq "top" ? $res_top : $res_bottom}]
+    set head [expr {$side eq "top" ? $head_top - $HEAD_NEAR : $head_bottom + $HEAD_NEAR}]
+    rect metal1 [expr {$x - $HEAD_HALF}] $head [expr {$x + $HEAD_HALF}] $edge
+}
+
+# ============================================================================
+# Second stage and output
+# ============================================================================
+
+# o1 and o1b come first, a vss track apart, so that their spines clear every
+# stub from below.
+channel {o1 vss o1b vbt pdb} stage_gates
+set top $cursor
+set y [expr {$top - $RING_CLEARANCE - $stage_tallest / 2.0}]
+set bottom [expr {$y - $stage_tallest / 2.0 - $RING_CLEARANCE}]
+set cursor $bottom
+channel {n3 vdd n4 tail2 out vss} stage
+ring p vss $res_left $res_right $res_top $res_bottom stage_gates bottom
+foreach first {1 2} net {o1 o1b} {
+    set depth [expr {$first == 1 ? $HEAD_NEAR : $HEAD_FAR}]
+    join [column_x $first] [expr {$head_bottom + $depth}] stage_gates $net
+}
+wire $STAGE_PAIR $y stage stage_gates
+wire $STAGE_NFETS $y stage stage_gates
+# MN7 gates from MN5
+set gate_y [expr {$y + $MIRROR_W / 2.0 + $NGATE_OFFSET}]
+rect metal1 $centre(XMN5) [expr {$gate_y - $PAD_HALF}] $centre(XMN7) [expr {$gate_y + $PAD_HALF}]
+wire $STAGE_PFETS $y stage stage_gates
+wire $TAIL2_PFETS $y stage stage_gates
+# the stage pair's well is on vdd, its own ring
+set half [expr {$stage_pair_tallest / 2.0 + $RING_CLEARANCE}]
+ring n vdd $stage_left $stage_pair_right [expr {$y + $half}] [expr {$y - $half}] stage bottom
+ring p vss $stage_nfet_left $stage_nfet_right $top $bottom stage bottom
+ring n vdd $stage_pfet_left $stage_pfet_right $top $bottom stage bottom
+ring n vdd $tail2_pfet_left $tail2_pfet_right $top $bottom stage bottom
+foreach net $LOCAL_NETS {
+    local_path $net
+}
+
+# ============================================================================
+# Spines, buses and pins
+# ============================================================================
+
+# every other net on more than one channel gets a spine past the right edge
+foreach key [array names track] {
+    lassign [split $key ,] channel net
+    lappend channels($net) $track($key)
+}
+set spine_x [expr {max($bias_nfet_right, $stage_pfet_right, $spine_x) + $SPINE_OFFSET}]
+foreach net [lsort [array names channels]] {
+    if {[llength $channels($net)] > 1 && ![info exists spine($net)]} {
+        set spine($net) $spine_x
+        set spine_x [expr {$spine_x + $SPINE_PITCH}]
+    }
+}
+
+foreach key [array names track] {
+    lassign [split $key ,] channel net
+    set y $track($key)
+    set xs [lsort -real $reach($key)]
+    set start [expr {[lindex $xs 0] - $BUS_WIDTH / 2.0}]
+    if {[info exists spine($net)]} {
+        set start [expr {min($start, $spine($net))}]
+        bus $y $start [expr {max([lindex $xs end] + $BUS_WIDTH / 2.0, $spine($net))}]
+        via2 $spine($net) $y
+    } else {
+        set end($net) [expr {max([lindex $xs end] + $BUS_WIDTH / 2.0, $start + $BUS_MIN_LENGTH)}]
+        bus $y $start $end($net)
+    }
+}
+foreach net [array names spine] {
+    set ys [lsort -real $channels($net)]
+    rect metal2 [expr {$spine($net) - $STUB}] [lindex $ys 0] \
+        [expr {$spine($net) + $STUB}] [lindex $ys end]
+}
+
+foreach net {vdd vss inp inm ibias pd pdb out} {
+    if {[info exists spine($net)]} {
+        set bottom [lindex [lsort -real $channels($net)] 0]
+        pin $net metal2 [expr {$spine($net) - $STUB}] $bottom [expr {$spine($net) + $STUB}] \
+            [expr {$bottom + $PIN_SIZE}]
+    } else {
+        set y [lindex $channels($net) 0]
+        pin $net metal3 [expr {$end($net) - $PIN_SIZE}] [expr {$y - $BUS_WIDTH / 2.0}] \
+            $end($net) [expr {$y + $BUS_WIDTH / 2.0}]
+    }
+}
+
+# inner nets that the benches probe
+foreach net {tail o1 o1b vbt} {
+    set top [lindex [lsort -real $channels($net)] end]
+    rect metal2 [expr {$spine($net) - $STUB}] [expr {$top - $PIN_SIZE}] \
+        [expr {$spine($net) + $STUB}] $top
+    label $net c metal2
+}
+foreach net $LOCAL_NETS {
+    lassign [lindex $stops($net) 0] x y
+    centred metal3 $x $y $LOCAL_WIDTH $LOCAL_WIDTH
+    label $net c metal3
 }
 
 finish_cell weimod_comp

@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] weimod_common.tc
 # Sizes
 # ============================================================================
 
-set PLATE_SIDE  14.4    ;# cap_mim_m3_1 W = L
+set PLATE_SIDE  14.8    ;# cap_mim_m3_1 W = L
 set PLATE_ROWS  2       ;# plates per column, two columns
 set RESET_W     2.0
 set RESET_L     0.15

@@ -154,6 +154,7 @@ def test_deck_probes():
     assert text.count("ac lin 1 10 10") == len(probes) + 1
     assert text.count("echo \"drop ") == 4
     assert ".include /run/cells.spice" in text
+    assert "v(0)" not in text and "v(c_rda_1_) - 0" in text
 
 
 # ------------------------------------------------------------------------------

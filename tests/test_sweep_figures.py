@@ -22,11 +22,11 @@ def figure_lines():
 
 
 # The bench reads the pair's Vdsat from its replica; here a source stands in.
-def run(tmp_path, ramp, f1, tail="1.0", dsat="0.05"):
+def run(tmp_path, ramp, o1, tail="1.0", dsat="0.05"):
     deck = f"""* sweep figure lines on known signals
 .subckt comp
 vtail tail 0 {tail}
-vf1 f1 0 {f1}
+vo1 o1 0 {o1}
 .ends
 .subckt core
 vramp ramp 0 {ramp}
@@ -72,22 +72,22 @@ def test_ramp_short_of_the_window_prints_no_slope(tmp_path):
 # Pair margin
 # ------------------------------------------------------------------------------
 
-# The ramp reaches 0.05 V at 50 ns and vref at 500 ns. f1 comes within 100 mV
+# The ramp reaches 0.05 V at 50 ns and vref at 500 ns. o1 comes within 100 mV
 # of the tail once inside that window and within 10 mV of it before and after.
 RAMP = "pwl(0 0 800n 0.8)"
 
 
 def test_margin_takes_the_lowest_point_in_the_window(tmp_path):
-    f1 = "pwl(0 0.5 20n 0.99 40n 0.5 200n 0.5 210n 0.9 220n 0.5 520n 0.5 540n 0.99 560n 0.5)"
-    assert run(tmp_path, RAMP, f1)["pair_margin_mv"] == pytest.approx(50.0, abs=1.0)
+    o1 = "pwl(0 0.5 20n 0.99 40n 0.5 200n 0.5 210n 0.9 220n 0.5 520n 0.5 540n 0.99 560n 0.5)"
+    assert run(tmp_path, RAMP, o1)["pair_margin_mv"] == pytest.approx(50.0, abs=1.0)
 
 
 def test_margin_subtracts_vdsat(tmp_path):
-    f1 = "pwl(0 0.5 200n 0.5 210n 0.8 220n 0.5)"
-    figures = run(tmp_path, RAMP, f1, dsat="0.1")
+    o1 = "pwl(0 0.5 200n 0.5 210n 0.8 220n 0.5)"
+    figures = run(tmp_path, RAMP, o1, dsat="0.1")
     assert figures["pair_margin_mv"] == pytest.approx(100.0, abs=1.0)
 
 
 def test_margin_below_vdsat_is_negative(tmp_path):
-    f1 = "pwl(0 0.5 200n 0.5 210n 0.98 220n 0.5)"
-    assert run(tmp_path, RAMP, f1)["pair_margin_mv"] == pytest.approx(-30.0, abs=1.0)
+    o1 = "pwl(0 0.5 200n 0.5 210n 0.98 220n 0.5)"
+    assert run(tmp_path, RAMP, o1)["pair_margin_mv"] == pytest.approx(-30.0, abs=1.0)
