@@ -786,9 +786,9 @@ unit came from 40 instances and is low, because the kit's own parameter
 (sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt) is 10.89 mV·µm over √(W·L), and
 the budget of note 35 uses the kit's parameters throughout. The conclusion
 that no load holds the pair in saturation with its well on the common
-source holds for diode loads only. The folded first stage of note 35 keeps
-the pair's drains near 0.2 V and holds it in saturation with the well on
-the tail at every point of the range.
+source holds for diode loads only. The folded first stage of note 36 kept
+the pair's drains near 0.2 V and held it in saturation with the well on
+the tail at every point of the range, on its schematic.
 
 30. A ton_end registered while gate was 0 cut an on-time short
 ==============================================================
@@ -989,7 +989,9 @@ The tail MT (18/1) also sat in another model bin than its reference MBT
 (4/1), and at a lower Vsd (design review, R27), so it carried 3.0 µA at tt
 rather than the 4.0 µA stated above, and the standing currents were
 0.17 µA rather than 0.1 µA. The headroom figures of this note and of note
-34 are therefore about 25 % off. Note 35 replaces this comparator.
+34 are therefore about 25 % off. Note 35 budgets this comparator with the
+kit's full mismatch terms, and note 36 records a redesign that was not
+adopted.
 
 34. The whole specified range with the new comparator
 =====================================================
@@ -1164,3 +1166,175 @@ whole tail current across one load exceeds the headroom under the tail at a
 ramp of 0.05 V, and the slope changes by up to 2.2 %. A smaller load would
 cost gain, and so delay at the first two points. Both stand in
 ``signoff/pending``.
+
+35. The comparator's offset, budgeted device by device
+======================================================
+
+The bench ``offset_budget`` of ``signoff/weimod_comp.toml`` (``make
+budgets``) budgets the comparator's untrimmed offset device by device. It
+places a 0 V source in the gate of every transistor and in series with every
+resistor unit, finds the trip point by a DC sweep, and takes each source's
+small-signal gain to the output there over the input's. That ratio is the
+trip shift for a threshold change of the device, and times a resistor
+unit's drop it is the shift for a relative change of its resistance. Each
+shift is multiplied by the kit's sigma for the unit and the products are
+summed as rss. A transistor's sigma is the change of the kit's own delvto
+expression for one sigma of its mismatch term, which holds the matching
+constant ``sw_mm_vth0_<model>`` over √(W·L·mult) and, for nfet_01v8 alone,
+the geometry terms that multiply it (1.05 at 3/8, 1.23 at 1.5/1, 1.99 at
+0.5/0.5 and 3.6 at 0.5/0.15). A resistor's is ``sw_mm_<model>`` over
+√(W·L·mult). The heads' own mismatch is left out, as the heads carry about
+2 % of a unit's resistance.
+
+The table below gives the groups of the drawn comparator (note 33) on its
+schematic (``signoff sim signoff/weimod_comp.toml offset_budget
+--schematic`` at commit 069ca39), as the offset that each adds at the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - MN5, the single 0.5/0.75 lvt diode of the reference
+     - 6.03
+     - 5.46
+     - 7.10
+   * - MN7A to MN7D, its four copies
+     - 3.08
+     - 2.79
+     - 3.65
+   * - MP30 and MP40, the second-stage pair, lvt 2/1
+     - 2.82
+     - 2.51
+     - 3.22
+   * - MP1A to MP2D, the input pair, four lvt 5/2 units a side
+     - 2.44
+     - 2.44
+     - 2.44
+   * - MT2A, MT2B and MT3A to MT3D, the second-stage tail and copies
+     - 1.62
+     - 1.55
+     - 1.81
+   * - MS3, MS4 and MSRA to MSRE, the standing currents
+     - 0.61
+     - 0.62
+     - 0.68
+   * - R1A to R1H and R2A to R2H, the first-stage loads
+     - 0.24
+     - 0.20
+     - 0.27
+   * - every other device
+     - 0.26
+     - 0.25
+     - 0.37
+   * - all, rss
+     - 7.93
+     - 7.26
+     - 9.16
+
+The budget agrees with the 7.96 mV of 30 mismatch samples of the extracted
+comparator at tt (row ``comparator_offset``). The offset sits in the back
+end, behind a first-stage gain of about 4, and MN5 alone holds more than
+half of its variance. The input pair's share, 2.44 mV from 40 µm² a side,
+is already close to the plan's 2.0 mV for the whole pair.
+
+A first cut of the bench took the matching constant alone, without
+nfet_01v8's geometry terms, and for the folded comparator of note 36 it
+came 10 to 20 % under mismatch runs of that comparator's schematic
+(2.58 mV against 3.10 mV from 100 seeds at tt).
+
+36. A folded comparator that met the offset and was not adopted
+===============================================================
+
+A redesign kept the lvt pair but gave it four 4/7.5 units a side
+(120 µm²) in common centroid, on a well tied to its tail. Its drains fold
+at about 0.2 V into sinks of five 3/8 nfet_01v8 units a side, through
+nfet_01v8_lvt cascodes and nfet fold devices, into loads of twelve 40 µm
+res_high_po_0p35 units a side. A resistor-loaded second stage and a
+push-pull third stage follow, every tail and sink is a unit of its
+reference's size (nfet 3/8 on vbn, pfet 1/2 on vbp), and two 10.5 µm MIM
+plates couple each input to the opposite fold node. With its 0.89 µA bias
+it drew 7.87 µA at tt. On its schematic, in the whole-range run of the
+core (the other cells extracted), it met every row, its ramp-side device
+kept at least 23.5 mV of saturation margin from 0.05 V of ramp, and the
+ramp's slope changed by at most 1.18 %. Its drawing was a 299-line script
+of 7757 µm² with every port at the edge. It is kept in the history from
+commit 2b18ae2 to 4452634.
+
+Its offset budget on the schematic (the bench of note 35) was 2.93, 2.48
+and 3.64 mV at tt, ss_cold and ff_hot: the sinks 1.54 mV, the pair 1.41 mV,
+the third stage's 0.5/0.5 nfets 1.33 mV and its lvt pfets 1.13 mV at tt.
+The pair met the plan's 2.0 mV, but the first stage's gain was 4.8 at tt
+against the plan's 8, and everything behind the pair summed to 2.57 mV
+against the plan's 1 mV. Trials toward that 1 mV showed the cost of each
+step. Sinks in strong inversion (every vbn unit 1/16) left the ramp-side
+device 47 to 131 mV short of saturation at the five points of the ff and
+fs corners at 85 °C, third-stage devices of 1/1, second-stage pairs of 2/2 or 4/1 and
+first-stage loads of 16 units each took the delay over 20 ns at ff_hot on
+the schematic, and loads of 20 units pulled the sinks into triode at
+ss_cold. Loads of res_xhigh_po, which met the delay once drawn, were given
+up because the kit's model scales their body by
+1 − bp2 + bp2·√(1 + (bq2·|V|·Efac)²) with bp2 = −0.1228. That factor turns
+negative above about 270 V across a 39 µm, 0.69 µm unit, and ngspice's
+operating point overflowed that expression in 11 of 19 sweep runs of a
+whole-range run and settled once on a false solution with 410 V on a unit
+and 42 mA from vdd.
+
+The whole run of ``signoff run signoff/weimod.toml`` with it drawn
+(commit 4452634, SIGNOFF FAIL) met the offset stretch row at 2.67 mV at tt
+(2.32 and 3.21 mV at ss_cold and ff_hot), the supply step at 0.21 % and
+the comparator's own row at 13.3, 4.4 and 19.1 ns. It failed the off-time
+spread: sigma over mean at 0.15 V was 6.2 % at tt and 11.2 % at ss_cold
+against 4 %, with single samples at 103 and 123 ns. The model bench found a
+trip about 30 ns into each driven ramp, before the ramp reached vref, and
+the whole-circuit sweep fell at one step. The drawn comparator tripped the
+core at a ramp of 0.460 V at ss_cold, 40 mV early. The MIM plates inject
+C·dV/dt, 0.66 µA at 3 V/µs, into the reference side's fold node during the
+whole ramp, and the drawn tail carries 178 fF (104 fF of it the pair's well
+to substrate) beside the pair's own gate-to-well capacitance. While the
+tail follows the ramp, that capacitance takes about half the tail current
+(o1 reached its balance level with the ramp still 0.2 V below vref).
+Both push o1 and o1b together long before the crossing, so the first stage has little gain left there and a sample's mismatch moves
+the trip by tens of mV. Without the plates the extracted core tripped at
+0.605 V (35 ns late) and the comparator's bench gave 25.6, 20.7 and 29.3 ns
+with 7.5 µm plates, so the plates had hidden a delay that comes from the
+0.49 MΩ loads and from the pair's gate and well capacitance on 1.8 µA of
+tail. More tail current would be needed, which the comparator's 8 µA does
+not leave, so the resistor-loaded comparator of note 33 stays in the core.
+
+37. The first off-time after a step into full diversion came out long
+=====================================================================
+
+With the mirror's buses reordered for the supply step (xr kept clear of nb
+and icmp), the whole-circuit sweep at tt (``signoff sim signoff/weimod.toml
+topsweep --corner tt`` at commit 069ca39) fell at one step: 4762.4 ns at
+0.89 V, then 4749.1 ns at 1.0 V, a fall of 0.28 % against the 0.1 % that
+counts as a drop. With VCTRL held at 0.89 V from the start, every off-time
+was 4749.1 ns, so the steady curve was flat and the long off-time was the
+first one after the step from 0.875 V.
+
+Cause: once the long-channel device takes all of I1, x falls from about
+1.32 V, where MS still conducts, to 0.31 V, where the device sits in triode.
+Near full diversion only a small excess of its current over I1 discharges
+x, so the fall took about 1.2 µs and most of it fell inside the off-time
+that started 0.2 µs after the step. The reordered channel below the second
+row of the array had put the x bus beside y, the source of I2's cascode,
+and the extracted coupling between them had risen from 0.16 fF to 5.1 fF.
+A fall of x pulls y down, the cascode passes less current until y recovers,
+and the ramp loses about C·ΔV of charge. Taking that capacitor out of the
+extracted netlist turned the ramp's deficit against the steady run from
+−1.40 mV to +0.47 mV just before the trip; taking out the 6.9 fF between x
+and icmp changed it by 0.02 mV.
+
+Fix: each channel of the array now names its bus order, and the second
+row's reads x, xr, y, so xr, which follows vdd as y does, lies between x and
+y. The extracted coupling between x and y is below 0.1 fF. The sweep at tt
+gives 4744.4 ns at 0.89 V against 4748.3 ns at 1.0 V, no falling step and a
+span of 72.2 mV, and the supply step stays at 0.80 % (``signoff sim
+signoff/weimod.toml psrr --corner tt``). The ramp's own coupling is
+unchanged (``ramp_coupling``: 1.27 fF to the nets that follow vdd, 12.27 fF
+to vss). The first off-time after a step into full diversion still differs
+from the steady one by the direct coupling of x to the ramp inside the
+steering cell (3.75 fF, mostly between MS's fingers), now −0.08 % at 0.89 V.

@@ -25,6 +25,10 @@ WAKE_SETTLE   = 2.0e-6
 # Short gaps between a trip and the next request are safe. Cutting the gap
 # from 1 us to 0.1 us lengthens the next off-time by 0.014 % at 0.15 V and by
 # 0.03 % at 0.9 V, against the 0.1 % fall that counts as a drop.
+# A step into full diversion is the exception: x then falls by about 1 V
+# over about 1 us, and the first off-time after the step differs from the
+# steady one by that fall's coupling to the ramp, -0.08 % at 0.89 V at tt
+# (design notes, 37).
 LEVEL_SETTLE  = 0.2e-6
 WINDOW_MARGIN = 1.1
 WINDOW_TAIL   = 0.15e-6
