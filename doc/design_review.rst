@@ -494,3 +494,81 @@ the four drawn cells extracted.
      - ``.ci/run`` fails on any skipped or erroring test, and the README
        lists every tool.
      - ``.ci/run``.
+
+6. Review of the comparator and the supply path
+===============================================
+
+The second review traced the comparator's missed stretch rows and range
+budgets to five causes (R25 to R29). The rows below give what was built for
+each and the run that shows it. Unless another run is named, the figures come
+from ``signoff run signoff/weimod.toml`` at commit 3b609d5, with the four
+drawn cells extracted. R20 to R24 concern the controller and the model and
+are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The comparator's offset sits in its back end, not its loads.
+     - offset sigma 7.96 mV at tt against the 3 mV stretch row; first-stage
+       gain about 4.
+     - medium
+     - An offset budget by device from each device's trip-point
+       sensitivity and the kit's own mismatch expressions (design notes,
+       35): MN5 6.03, MN7A to MN7D 3.08, MP30 and MP40 2.82, the pair 2.44
+       mV at tt, 7.93 mV in all. Design notes 29 and 33 corrected. A folded
+       comparator that met 2.67 mV was not adopted, as its neutralizing
+       plates tripped it early on the ramp and spread the off-time at
+       0.15 V to 6.2 % (design notes, 36). Open.
+     - bench ``offset_budget`` (``make budgets``); rows ``comparator_offset``
+       and ``comparator_offset_corners`` (stretch, missed); ``signoff/pending``
+       (comparator_offset_stretch, comparator_redesign).
+   * - R26
+     - The supply step reached the ramp through the pair's well and the
+       mirror's ramp wiring.
+     - 2.19 % at tt, extracted; the ramp 9.8 and 10.0 fF from the vbc and
+       y buses.
+     - medium
+     - Every bus of the mirror cut back to its stubs, the ramp on its own
+       track between two vss tracks, xr kept clear of nb and icmp. The
+       pair's well stays on vdd with the comparator of design notes 33.
+     - row ``supply_step`` 0.80 % at tt (stretch, met); bench
+       ``ramp_coupling`` of ``signoff/weimod_mirror.toml``: 1.27 fF from the
+       ramp to the nets that follow vdd, 12.27 fF to vss.
+   * - R27
+     - The comparator's tail is not the current its label says.
+     - MT (18/1) in another model bin than MBT (4/1): 3.0 µA, not 4.0 µA.
+     - low
+     - Open: the tail of units of its reference's size belongs to the
+       redesign. The notes state the 25 % error (design notes, 33).
+     - ``signoff/pending`` (comparator_redesign).
+   * - R28
+     - The comparator's layout is matched only at its pair, and no cell is
+       ready to abut.
+     - loads ABAB, MN5 beside MN7 on one diffusion, ports inside the cell.
+     - medium
+     - Open, with the redesign.
+     - ``signoff/pending`` (comparator_redesign).
+   * - R29
+     - The comparator's layout script carries its own placer and router.
+     - 575 lines with ``place``, ``wire``, ``region_nets`` and
+       ``local_path``, and a ``proc join``.
+     - low
+     - Open, with the redesign. The folded comparator's drawing was a
+       299-line script of placed devices and explicit wires (design notes,
+       36).
+     - ``signoff/pending`` (comparator_redesign).
+   * - 37
+     - The first off-time after a step into full diversion came out long.
+     - whole-circuit sweep at tt: 4762.4 ns at 0.89 V, 4749.1 ns at 1.0 V,
+       a falling step of 0.28 %, with the x bus beside y.
+     - medium
+     - x kept clear of y in the mirror's channels (design notes, 37).
+     - rows ``function_sweep_monotonic`` 0 and ``function_sweep_span`` 72.2 mV at tt.

@@ -88,10 +88,11 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 
 ## 3. Results
 
-`signoff run signoff/weimod.toml` at commit 13fe42a ended SIGNOFF PASS in
-1100 s on 8 cores, with every row of the specification and of the project met
-at tt, ss_cold and ff_hot, and its four planted faults caught. The four drawn
-cells' own configurations each ended SIGNOFF PASS at the same commit. The
+`signoff run signoff/weimod.toml` at commit 3b609d5 ended SIGNOFF PASS in
+1291 s on 8 cores, with every binding row of the specification and of the
+project met at tt, ss_cold and ff_hot, the supply-step stretch row met and
+the offset stretch rows missed, and its four planted faults caught. The four
+drawn cells' own configurations each ended SIGNOFF PASS at the same commit. The
 table below gives the worst value of each row of the specification in that
 run. In every bench the four drawn cells are simulated from their extracted
 netlists, while weimod_drv and the kit cells stay SPICE, so signoff labels
@@ -100,28 +101,28 @@ each corner, over mismatch and over the whole specified range.
 
 | row (bench) | limit | worst | where | datasheet |
 |-------------|-------|-------|-------|-----------|
-| off-time at VCTRL 0.15 V (offtime.t015_ns) | ≤ 220 ns | 188.6 ns | ss_cold | 4 |
+| off-time at VCTRL 0.15 V (offtime.t015_ns) | ≤ 220 ns | 188.3 ns | ss_cold | 4 |
 | off-time at VCTRL 1.1 V (offtime.t110_us) | ≥ 3.5 µs | 4.26 µs | ff_hot | 4 |
 | falling sweep steps (sweep.drops) | 0 | 0 | every corner | 4 |
 | span from 400 ns to 2.5 µs (sweep.span_mv) | 35 to 130 mV | 67.9 mV | ss_cold | 4, 5 |
 | 30 samples at ss_cold: trips missed, falling steps, span | 0, 0, 35 to 130 mV | 0, 0, 66.0 mV | ss_cold | 4 |
-| off-time sigma/mean at 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0206 | tt | 4, 5 |
+| off-time sigma/mean at 0.15 V, 30 samples (offtime.t015_ns) | ≤ 0.04 | 0.0206 at tt, 0.0237 at ss_cold | tt, ss_cold | 4, 5 |
 | wake-up, pd release to the first settled off-time (wake.t_us) | ≤ 2 µs | 1.462 µs | ff_hot | 4, 5 |
 | active supply current (supply.iactive_ua) | ≤ 50 µA | 19.0 µA | tt | 4 |
-| power-down current (supply.ipd_na) | ≤ 200 nA | 2.04 nA | ff_hot | 4 |
-| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.054 mV | ss_cold | 7 |
-| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.116 % | ss_cold | 7 |
-| whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 191.0 ns, 4.26 µs | ss_cold, ff_hot | 4 |
-| whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 72.3 mV | tt | 4 |
+| power-down current (supply.ipd_na) | ≤ 200 nA | 2.03 nA | ff_hot | 4 |
+| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.035 mV | ss_cold | 7 |
+| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.048 % | ff_hot | 7 |
+| whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 190.7 ns, 4.26 µs | ss_cold, ff_hot | 4 |
+| whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 72.2 mV | tt | 4 |
 | controller bench: failed checks, unknown outputs after reset (ctrl) | 0, 0 | 0, 0 | logic | 6 |
 | controller flow: setup slack, hold slack, violations (flow) | ≥ 0, ≥ 0, 0 | 1.348 ns, 0.194 ns, 0 | slow, fast | 6 |
-| supply step of 100 mV (psrr.shift_pct), stretch | ≤ 2 % | 2.19 % (missed) | tt | 4 |
-| comparator offset sigma (offset.vos_mv), stretch | ≤ 3 mV | 7.96 mV (missed) | tt | 4 |
+| supply step of 100 mV (psrr.shift_pct), stretch | ≤ 2 % | 0.80 % (met) | tt | 4 |
+| comparator offset sigma (offset.vos_mv), stretch | ≤ 3 mV | 7.96 mV (missed); 7.47 and 9.13 mV at ss_cold and ff_hot | tt | 4 |
 
 The project's own rows hold the off-time at 0.15 V under 220 ns in each of
-30 samples at ss_cold (at most 197.3 ns) and at 1.1 V over 3.5 µs in each of
+30 samples at ss_cold (at most 197.0 ns) and at 1.1 V over 3.5 µs in each of
 30 samples at ff_hot (at least 4.05 µs), the power-down current under 200 nA
-in each of 30 samples at ff_hot (at most 2.50 nA), the active current at tt
+in each of 30 samples at ff_hot (at most 2.49 nA), the active current at tt
 under the plan's 20 µA budget (19.0 µA), and missed sweep trips at 0 at every
 corner. They count rises of gate that no trip explains in the wake and loop
 benches (none), run the pd-pulse case on the logic at 80 pulse positions and
@@ -130,39 +131,47 @@ VCTRL 1.1 V and 0.15 V at every corner (pdpulse, pdpulse_low, none), hold
 the flow's asynchronous delays from trip and pd to gate and rst under 5 ns
 (4.44 ns from trip to gate at the slow corner), run the controller bench on
 the routed netlist as well as the RTL, and hold the model's off-time within
-5 % of the transistors' at each of 96 sweep levels (at most 0.22 %). The four
+5 % of the transistors' at each of 96 sweep levels (at most 0.13 %), and the
+off-time's sigma over mean at 0.15 V under 4 % at ss_cold and ff_hot too
+(2.37 and 2.02 %). The four
 planted faults, each a patch in `tests/faults/` that `signoff run` applies
 to a copy, were caught in the run above: a steering device at minimum length
-moves the span to 25.2 mV at ss_cold, a ramp wire load typed as 1000 fF in
-place of 100 fF takes the model's own off-time at 0.15 V to 255.2 ns at
+moves the span to 25.1 mV at ss_cold, a ramp wire load typed as 1000 fF in
+place of 100 fF takes the model's own off-time at 0.15 V to 254.9 ns at
 ss_cold, a controller that drops the check of gate at the edge that
 registered ton_end cuts 6 on-times short, and a minimum off-time of one clock
 fails 5 checks of the controller bench. The comparator's configuration holds
 the layout fault (a resistor link left out), which LVS caught.
 
-The two stretch rows are missed. The supply step moves the off-time by
-2.19 % against 2 %; with the mirror simulated from its schematic instead of
-its extraction the figure is 0.57 %, so the sensitivity sits in the mirror's
-drawn wiring, which is redrawn with the assembled core. The comparator's
-offset sigma is 7.96 mV against 3 mV, the price of a first stage that stays
-in saturation within the delay and supply budgets (design notes, 29 and 33).
-Both stand in `signoff/pending`.
+The supply-step stretch row is met: 0.80 % at tt against 2 %, after the
+mirror's buses were cut back to their stubs and the ramp laid between two
+vss tracks (design review, R26); the ramp's extracted coupling to the nets
+that follow vdd is 1.27 fF (`make budgets`). The comparator's offset stretch
+row is missed: 7.96 mV at tt against 3 mV. `make budgets` also budgets that
+offset device by device from the kit's own mismatch expressions (7.93 mV at
+tt on the schematic): it sits behind a first-stage gain of about 4, in the
+reference diode MN5 (6.03 mV), its copies MN7 (3.08 mV) and the second-stage
+pair (2.82 mV), more than in the input pair (2.44 mV). A folded comparator
+that met 2.67 mV tripped early on the ramp and spread the off-time, and was
+not adopted (design notes, 35 and 36). The row stands in `signoff/pending`.
 
 `.ci/run` on a clean clone of commit 044e081 with an empty HOME took 1147 s
 (19.1 minutes) on 8 cores: `make test` (211 passed), `make sim`, and
 SIGNOFF PASS on `signoff/weimod.toml` and on the four cells' configurations,
 with every figure of `signoff/weimod.toml` equal to the run above.
 
-`signoff/pending` lists the two missed stretch rows, the comparator's delay
-budget and first-stage saturation at a few points of the whole range, and
-the mirror array still to be redrawn.
+`signoff/pending` lists the missed offset stretch rows, the comparator's
+delay budget and first-stage saturation at a few points of the whole range,
+the comparator's redesign and redrawing, and the mirror array still to be
+redrawn.
 
 Over the whole range that the specification allows, outside CI, `make range`
 runs the sweep, offtime and wake benches at every combination of ss, ff, sf
 and fs with 1.62 and 1.98 V and −40 and 85 °C, and at the two crossings of
 passives against transistors, then 30 mismatch samples of the sweep at the
 points nearest each end of the span band. The design notes (18 and 34) and
-the datasheet hold its figures.
+the datasheet hold its figures, from a run at commit 13fe42a; the mirror's
+buses have changed since, and the whole range has not been run again.
 
 ## 4. Use
 
@@ -191,6 +200,7 @@ More targets are listed below.
 | `make flow`, `make flow-cdl` | runs the controller through the OpenROAD flow under `build/flow`, the second also writing a CDL netlist |
 | `make plots` | copies the plot of `make sim` to `doc/offtime_tt.png` |
 | `make range` | runs the whole specified range outside CI (`RANGE_JOBS` runs at once) |
+| `make budgets` | budgets the comparator's offset device by device (`BUDGET_VIEW=--schematic` for its schematic) and prints the ramp's extracted coupling in the mirror, outside CI |
 | `make model-sweep` | runs the model bench at each CI corner, then the model from 0 V to vdd in 1 mV steps, and prints a summary |
 | `make datasheet-runs`, `make datasheet-plots` | makes the datasheet's runs under `build/datasheet` and draws its curves into `doc/` |
 | `make signoff` | runs `signoff run signoff/weimod.toml`, the project's sign-off |

@@ -98,35 +98,35 @@ The runs are named by letter:
 
 | run | command | commit |
 |-----|---------|--------|
-| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 1100 s) | 13fe42a |
+| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 1291 s) | 3b609d5 |
 | B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 13fe42a |
 | C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 13fe42a |
 | D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | bd2da5d (cells and benches as at 13fe42a) |
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
-| off-time at VCTRL 0.15 V | reset release to trip | 153.6 ns | 169.7 ns | 188.6 ns | 150.8 to 189.6 ns | ≤ 220 ns | extracted | A, B |
-| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 181.7 ns | | 197.3 ns | | ≤ 220 ns | extracted | A |
-| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.30 µs | 4.23 to 5.32 µs | ≥ 3.5 µs | extracted | A, B |
+| off-time at VCTRL 0.15 V | reset release to trip | 153.4 ns | 169.5 ns | 188.3 ns | 150.8 to 189.6 ns | ≤ 220 ns | extracted | A, B |
+| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 181.4 ns | | 197.0 ns | | ≤ 220 ns | extracted | A |
+| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.31 µs | 4.23 to 5.32 µs | ≥ 3.5 µs | extracted | A, B |
 | off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.05 µs | | 4.51 µs | | ≥ 3.5 µs | extracted | A |
-| off-time sigma/mean at VCTRL 0.15 V | tt, 30 samples | | 2.06 % | | | ≤ 4 % | extracted | A |
+| off-time sigma/mean at VCTRL 0.15 V | 30 samples at tt, ss_cold and ff_hot | 2.02 % | 2.06 % | 2.37 % | | ≤ 4 % | extracted | A |
 | VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.1 to 94.1 mV | 35 to 130 mV | extracted | A, B |
-| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.5 mV | 49.0 to 97.1 mV at four points | 35 to 130 mV | extracted | A, C |
+| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.4 mV | 49.0 to 97.1 mV at four points | 35 to 130 mV | extracted | A, C |
 | falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | extracted | A, B |
 | full-diversion VCTRL, V_full | | 0.860 V | 0.887 V | 0.905 V | 0.849 to 0.918 V | | extracted | A, B |
 | wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | extracted, logic | A, B |
 | active supply current | off-time cycles | | 19.0 µA | 20.0 µA | | ≤ 50 µA at tt, ≤ 20 µA at tt (plan) | extracted | A |
-| power-down current, ibias sink on | | | 1.67 nA | 2.04 nA | | ≤ 200 nA at ff_hot | extracted | A |
-| power-down current, 30 samples | ff_hot | 1.63 nA | | 2.50 nA | | ≤ 200 nA | extracted | A |
-| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 2.19 % | | | ≤ 2 % (stretch, missed) | extracted | A |
-| comparator offset sigma | tt, 30 samples | | 7.96 mV | | | ≤ 3 mV (stretch, missed) | extracted | A |
+| power-down current, ibias sink on | | | 1.60 nA | 2.03 nA | | ≤ 200 nA at ff_hot | extracted | A |
+| power-down current, 30 samples | ff_hot | 1.62 nA | | 2.49 nA | | ≤ 200 nA | extracted | A |
+| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 0.80 % | | | ≤ 2 % (stretch, met) | extracted | A |
+| comparator offset sigma | 30 samples at tt, ss_cold and ff_hot | 7.47 mV | 7.96 mV | 9.13 mV | | ≤ 3 mV at tt (stretch, missed) | extracted | A |
 | ramp crossing to trip delay | 3 V/µs ramp | 17.2 ns | 18.0 ns | 19.8 ns | 14.6 to 21.3 ns | budget 20 ns | extracted | A, B |
-| smallest saturation margin of the ramp-side pair, 0.05 V to the crossing | VCTRL 0.15 V | 68 mV | 203 mV | 394 mV | −145 to 515 mV | plan: ≥ 0 | extracted | A, B |
-| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.76 % | −0.76 % | −0.43 % | −0.95 to 2.22 % | plan: within 2 % | extracted | A, B |
+| smallest saturation margin of the ramp-side pair, 0.05 V to the crossing | VCTRL 0.15 V | 58 mV | 203 mV | 395 mV | −145 to 515 mV | plan: ≥ 0 | extracted | A, B |
+| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.95 % | −0.95 % | −0.66 % | −0.95 to 2.22 % | plan: within 2 % | extracted | A, B |
 | ibias pin voltage, active | | 0.414 V | 0.704 V | 0.983 V | 0.386 to 0.998 V | | extracted | A, B |
-| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.9 ns | 172.0 ns | 191.0 ns | | ≤ 220 ns | extracted, logic | A |
-| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.73 µs | 5.31 µs | | ≥ 3.5 µs | extracted, logic | A |
-| whole circuit, VCTRL span | tt, 47 levels | | 72.3 mV | | | 35 to 130 mV | extracted, logic | A |
+| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.7 ns | 171.8 ns | 190.7 ns | | ≤ 220 ns | extracted, logic | A |
+| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.74 µs | 5.31 µs | | ≥ 3.5 µs | extracted, logic | A |
+| whole circuit, VCTRL span | tt, 47 levels | | 72.2 mV | | | 35 to 130 mV | extracted, logic | A |
 | off-time jitter at VCTRL 0.15 V, estimate | | 143.6 ps | 150.3 ps | 156.2 ps | | | extracted, .noise | D |
 | off-time jitter at VCTRL 1.1 V, estimate | | 2.04 ns | 2.09 ns | 2.18 ns | | | extracted, .noise | D |
 
@@ -329,18 +329,18 @@ common centroid (design review, R13). M1 is split into two units in a row
 between dummies. The comparator's lvt pair sits in two rows in common
 centroid on a vdd well, and its two resistor loads are interleaved between
 dummies. Each drawn cell has its own configuration of kind analog, and each
-ended SIGNOFF PASS at commit 13fe42a with the results below.
+ended SIGNOFF PASS at commit 3b609d5 with the results below.
 
 | cell | area | DRC | LVS | wiring capacitance | row | tt | ss_cold | ff_hot |
 |------|------|-----|-----|--------------------|-----|----|---------|--------|
-| weimod_mirror | 4228 µm² | 0 | 56 devices, 10 ports | 749.8 fF | I1/I2, 29.1 to 30.9 | 29.964 | 29.940 | 29.967 |
+| weimod_mirror | 4313 µm² | 0 | 56 devices, 10 ports | 690.9 fF | I1/I2, 29.1 to 30.9 | 29.964 | 29.940 | 29.967 |
 | weimod_steer | 707 µm² | 0 | 3 devices, 6 ports | 59.0 fF | V_full, ≤ 1.0 V | 0.882 V | 0.901 V | 0.862 V |
 | weimod_tcap | 1348 µm² | 0 | 5 devices, 3 ports | 90.3 fF | reset clear, ≤ 20 ns | 8.06 ns | 9.41 ns | 6.75 ns |
 | weimod_comp | 5289 µm² | 0 | 54 devices, 8 ports | 315.4 fF | ramp crossing to trip, ≤ 20 ns | 17.61 ns | 18.76 ns | 17.39 ns |
 
-The mirror, steering and capacitor figures are those of their unchanged
-rows; the comparator's come from `signoff sim signoff/weimod_comp.toml comp`
-at the same commit.
+Every figure of the table comes from that cell's own `signoff run` at
+commit 3b609d5; the wiring capacitance is the sum of the extracted
+capacitors.
 
 ![The four drawn cells](layout.png)
 
@@ -366,6 +366,8 @@ should be read with them.
 - The power-up with pd held low is not simulated; pd must be 1 while vdd
   rises.
 - The jitter is an estimate from `.noise`, not a transient noise run.
-- The two stretch rows are missed: the supply step moves the off-time by
-  2.19 %, a sensitivity traced to the mirror's drawn wiring, and the
-  comparator's offset sigma is 7.96 mV (section 4).
+- The offset stretch row is missed: the comparator's offset sigma is
+  7.96 mV at tt (section 4).
+- Runs B, C and D were made before the mirror's buses changed (commits
+  2bc613c and 3b609d5); they were not run again, so their figures are
+  those of the earlier mirror wiring.
