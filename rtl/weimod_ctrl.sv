@@ -33,7 +33,7 @@ module weimod_ctrl #(
     logic hold_first, hold_done;
     logic off, off_clear, off_next;
     logic pending, start, idle;
-    logic gate_seen, ton_taken;
+    logic gate_seen, gate_before, first_ontime, ton_taken;
     logic [WAKE_BITS-1:0] wake_left;
     logic wake_end, armed;
     logic min_first, min_done;
@@ -151,10 +151,25 @@ module weimod_ctrl #(
     // before the user's logic could see that on-time. pd clears gate_seen,
     // and gate stays 0 until armed rises, so pd's release is clean.
     always_ff @(posedge clk or posedge pd)
-        if (pd) gate_seen <= 1'b0;
-        else    gate_seen <= gate;
+        if (pd) {gate_seen, gate_before} <= 2'b00;
+        else    {gate_seen, gate_before} <= {gate, gate_seen};
 
-    assign ton_taken = ton_end & gate & gate_seen;
+    // First on-time after a wake-up
+    // A timer that samples gate on clk reloads at the first edge that sees
+    // gate at 1, and can register there the ton_end of the on-time that a pd
+    // pulse cut, which gate_seen lets through. Only the first on-time after a
+    // wake-up can follow a cut one, so in it ton_end also needs gate at the
+    // edge before, held by gate_before (design notes, 38). gate_before takes
+    // gate_seen a period after it may have gone metastable, as a second
+    // synchroniser stage. In every other on-time a ton_end registered at its
+    // first edge is kept through the rst hold and must not be dropped.
+    // first_ontime clears at the start that ends that on-time, the first one
+    // with ready already 1, and only at an edge, so pd's release is clean.
+    always_ff @(posedge clk or posedge pd)
+        if (pd)                 first_ontime <= 1'b1;
+        else if (start & ready) first_ontime <= 1'b0;
+
+    assign ton_taken = ton_end & gate & gate_seen & (gate_before | !first_ontime);
 
     // Kept ton_end and wake-up request
     // pd sets pending, which replaces any kept ton_end by the request for the
