@@ -5,16 +5,20 @@
 `timescale 1ns / 1ps
 
 // The user's on-time timer sends a one-cycle ton_end 40 clocks (2 us) after
-// every rise of gate, and keeps counting when gate falls early. pd is
-// released at 0.2 us, and a 30 ns pd pulse inside the first on-time starts
-// 10 ns after a clock edge, so no edge falls inside it: the first edge at
-// least 0.3 us into that on-time, or, with PD_EDGE defined, edge PD_EDGE
-// after the one that starts the first off-time (rst falls). The latter
-// places the pulse by the clock whatever the off-time: with PD_EDGE at 10
-// the next wake-up ends 40 clocks after that first off-time started, so
-// gate rises again just after the edge where the timer registers its
-// ton_end, the worst position of the logic bench ctrlcase at off-times of
-// 180 and 199 ns (design review, R16).
+// every rise of gate, and keeps counting when gate falls early. With
+// SYNC_TIMER it samples gate on clk instead, reloads at the first edge that
+// sees it at 1, and still registers at that edge the ton_end of a count that
+// runs out there. pd is released at 0.2 us, and a 30 ns pd pulse inside the
+// first on-time starts 10 ns after a clock edge, so no edge falls inside it:
+// the first edge at least 0.3 us into that on-time, or, with PD_EDGE
+// defined, edge PD_EDGE after the one that starts the first off-time (rst
+// falls). The latter places the pulse by the clock whatever the off-time,
+// because the next wake-up then ends PD_EDGE + 30 clocks after that first
+// off-time started. With PD_EDGE at 10 gate rises again just after the edge
+// where the first timer registers the ton_end of the cut on-time (design
+// review, R16), and with PD_EDGE at 9 just before the edge where the
+// synchronous timer does (design review, R21). These are the worst
+// positions of the logic bench ctrlcase at off-times of 180 and 199 ns.
 // One ngspice run holds one Icarus simulation, so the routed controller runs
 // in the same one and the timer and the pulse reach it directly. The kit's
 // cell models give only flops a delay, and pd forces gate low through logic
@@ -42,12 +46,23 @@ module pdpulse_driver (
     weimod_ctrl routed (.clk, .ton_end, .trip, .pd(pd_in), .gate, .rst, .ready, .tmax);
 
     // Timer
+`ifdef SYNC_TIMER
+    logic gate_sampled = 1'b0;
+
+    always @(posedge clk) begin
+        ton_end <= #1 (left == 1);
+        if (gate && !gate_sampled) left = TIMER - 1;
+        else if (left != 0)        left = left - 1;
+        gate_sampled = gate;
+    end
+`else
     always @(posedge gate) left = TIMER;
 
     always @(posedge clk) begin
         ton_end <= #1 (left == 1);
         if (left != 0) left = left - 1;
     end
+`endif
 
     // Power-down release and pulse
     initial begin

@@ -326,7 +326,7 @@ def wake_figures(time, gate, pd, trip, ready, level, tolerance, window):
 
 
 def pdpulse_figures(time, gate, pd, ton_end, level, ontime):
-    """On-times after a pd pulse inside an on-time, and ton_end pulses while gate is 0."""
+    """On-times after a pd pulse inside an on-time, and ton_end pulses that belong to none."""
     edges = crossings(time, pd, level)
     falls = [edge[0] for edge in edges if not edge[1]]
     if not falls:
@@ -354,12 +354,22 @@ def pdpulse_figures(time, gate, pd, ton_end, level, ontime):
     if len(ontimes) < 2:
         raise MeasureError(f"only {len(ontimes)} on-times follow the pd pulse, at least 2 are needed")
 
-    stale = sum(1 for at, rising, index, fraction in crossings(time, ton_end, level)
-                if rising and at > pulse and value_at(gate, index, fraction) < level)
+    # A ton_end that rises with gate at 1 sooner than the on-time after
+    # gate's rise cannot be that on-time's own.
+    gate_rises = [at for at, rising, _, _ in crossings(time, gate, level) if rising]
+    stale = after_rise = 0
+    for at, rising, index, fraction in crossings(time, ton_end, level):
+        if not rising or at <= pulse:
+            continue
+        if value_at(gate, index, fraction) < level:
+            stale += 1
+        elif at - max(rise for rise in gate_rises if rise <= at) < ontime:
+            after_rise += 1
     return {
-        "short_ontimes": sum(1 for length in ontimes if length < ontime),
-        "ontimes":       len(ontimes),
-        "stale_seen":    stale,
+        "short_ontimes":    sum(1 for length in ontimes if length < ontime),
+        "ontimes":          len(ontimes),
+        "stale_seen":       stale,
+        "stale_after_rise": after_rise,
     }
 
 

@@ -26,9 +26,10 @@ $(CTRL_BUILD)/weimod_ctrl.vvp: rtl/weimod_ctrl_cosim.sv $(CTRL_BUILD)/weimod_ctr
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s weimod_ctrl_cosim -o $@ $^ $(CTRL_CELL_MODEL)
 
 # Controller with the pdpulse bench's timer and pulse, and with the
-# pdpulse_low bench's, whose pulse is placed by the clock (PD_EDGE)
+# pdpulse_low bench's, whose timer samples gate on clk (SYNC_TIMER) and whose
+# pulse is placed by the clock (PD_EDGE)
 $(CTRL_BUILD)/pdpulse_driver.vvp: benches/pdpulse_driver.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pdpulse_driver -o $@ $^ $(CTRL_CELL_MODEL)
 
 $(CTRL_BUILD)/pdpulse_low_driver.vvp: benches/pdpulse_driver.sv $(CTRL_BUILD)/weimod_ctrl_routed.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DPD_EDGE=10 -s pdpulse_driver -o $@ $^ $(CTRL_CELL_MODEL)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DSYNC_TIMER -DPD_EDGE=9 -s pdpulse_driver -o $@ $^ $(CTRL_CELL_MODEL)

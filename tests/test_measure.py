@@ -778,20 +778,29 @@ def test_pdpulse_counts(tmp_path):
     # with gate low at 3 us; the next on-times last 2 us and 1.5 us
     gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
     figures = measure(*pdpulse_bench(tmp_path, gate, PD_PD, [3e-6, 5.95e-6]))
-    assert figures == {"short_ontimes": 1, "ontimes": 2, "stale_seen": 1}
+    assert figures == {"short_ontimes": 1, "ontimes": 2, "stale_seen": 1, "stale_after_rise": 0}
 
 
 def test_pdpulse_rise_at_start_is_not_the_pulse(tmp_path):
     # pd rising from mid-supply at power-up counts as neither pulse nor release
     gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
     args = list(pdpulse_bench(tmp_path, gate, [(0.01e-6, 0.2e-6), (1.3e-6, 1.33e-6)], [3e-6]))
-    assert measure(*args) == {"short_ontimes": 1, "ontimes": 2, "stale_seen": 1}
+    assert measure(*args) == {"short_ontimes": 1, "ontimes": 2, "stale_seen": 1,
+                              "stale_after_rise": 0}
 
 
 def test_pdpulse_threshold_and_ton_end_with_gate_high(tmp_path):
     gate = [(1e-6, 1.305e-6), (4e-6, 6e-6), (7e-6, 8.5e-6)]
     figures = measure(*pdpulse_bench(tmp_path, gate, PD_PD, [5.95e-6], ontime="1.4e-6"))
-    assert figures == {"short_ontimes": 0, "ontimes": 2, "stale_seen": 0}
+    assert figures == {"short_ontimes": 0, "ontimes": 2, "stale_seen": 0, "stale_after_rise": 0}
+
+
+def test_pdpulse_ton_end_just_after_gate_rises(tmp_path):
+    # a timer that samples gate on clk registers the cut on-time's ton_end
+    # 20 ns after gate rises again; the on-time's own comes 2 us later
+    gate = [(1e-6, 1.305e-6), (4e-6, 6.05e-6), (7e-6, 9.05e-6)]
+    figures = measure(*pdpulse_bench(tmp_path, gate, PD_PD, [4.02e-6, 6e-6]))
+    assert figures == {"short_ontimes": 0, "ontimes": 2, "stale_seen": 0, "stale_after_rise": 1}
 
 
 def test_pdpulse_errors(tmp_path):
