@@ -1338,3 +1338,67 @@ unchanged (``ramp_coupling``: 1.27 fF to the nets that follow vdd, 12.27 fF
 to vss). The first off-time after a step into full diversion still differs
 from the steady one by the direct coupling of x to the ramp inside the
 steering cell (3.75 fF, mostly between MS's fingers), now −0.08 % at 0.89 V.
+
+38. A timer that samples gate on clk cut the first on-time short
+================================================================
+
+The rule of note 30 was checked with a user's timer that restarts on the
+rise of gate. A timer that samples gate on clk restarts at the first edge
+that sees gate at 1 and keeps counting when gate falls early, so after a pd
+pulse it can register the ton_end of the cut on-time at that same edge. gate
+was 1 there, gate_seen let the ton_end through, and the first on-time after
+the wake-up ended after the rst hold. ctrlcase now runs every pulse position
+with both timers. With the controller of note 30 the synchronous timer cut 5
+of its 960 on-times short, listed below, and the other timer none
+(``signoff sim signoff/weimod.toml ctrlcase --corner tt`` at commit
+114dd02).
+
+.. list-table::
+   :header-rows: 1
+
+   * - off-time
+     - pulse into the on-time
+     - short on-time
+   * - 180 ns
+     - 255 and 280 ns
+     - 120 ns
+   * - 199 ns
+     - 236 and 261 ns
+     - 151 ns
+   * - 400 ns
+     - 60 ns
+     - 150 ns
+   * - 4.7 µs
+     - none
+     - none
+
+Cause: gate_seen shows only that gate was 1 at the edge that registered
+ton_end, and the synchronous timer's restart edge is such an edge. Checking
+gate one edge further back in every on-time would also drop a ton_end
+registered at the first edge of an on-time, which the rst hold must keep,
+and the controller bench then failed 12 checks. A stale ton_end can meet
+gate at 1 only in the first on-time after a wake-up, because the timer's
+restart at the start of that on-time ends the cut count.
+
+Fix: gate_before holds gate_seen one edge later, and first_ontime, set by pd
+and cleared by the first start with ready at 1, marks the first on-time
+after a wake-up. In that on-time ton_end is taken only with gate_before at 1
+as well. ctrlcase then counts no short on-time with either timer in 1920
+on-times, with 7 ton_end pulses of the synchronous timer registered with
+gate already at 1 again (ctrl_sync_stale_gate_high), and the controller
+bench passes its 627 checks on the RTL and on the routed netlist. The flow
+gives a setup slack of 2.014 ns at the slow corner and a hold slack of
+0.196 ns at the fast corner, and 3.78, 3.57 and 2.60 ns from trip to gate,
+trip to rst and pd to gate at the slow corner (benches ctrlcase, ctrl and
+flow, ``signoff sim signoff/weimod.toml NAME --corner tt`` at commit
+411e09e). The whole-circuit bench pdpulse_low now runs the synchronous
+timer with its pulse at edge 9 of the first off-time. At tt its stale
+ton_end rose 27.9 ns after gate rose again, and the three on-times after
+the pulse lasted 2027.9, 2028.3 and 2028.3 ns (``signoff sim
+signoff/weimod.toml pdpulse_low --corner tt`` at commit 411e09e).
+
+The rule still assumes that the timer sees each rise of gate at the same
+edge as the controller. A rise within the flops' setup and hold window can
+reach gate_seen and miss the timer, which then restarts one edge late. A cut
+count that runs out at that edge is taken. The datasheet states this in
+section 10, Not verified.

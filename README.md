@@ -81,7 +81,7 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 | vref    | input     | 0.5 V from the chip's reference, 1 kΩ source |
 | pd      | input     | 1 powers the macro down and resets the controller. It must be 1 while vdd rises and until vdd is in range, because the controller has no other reset. |
 | clk     | input     | 20 MHz |
-| ton_end | input     | one-cycle pulse, registered on clk, that ends the on-time. It is ignored unless gate is 1 at the edge that samples it and was 1 at the edge before, where it was registered. |
+| ton_end | input     | one-cycle pulse, registered on clk, that ends the on-time. It is taken only if gate is 1 at the edge that samples it and was 1 at the edge before, where it was registered, and in the first on-time after a wake-up also at the edge before that. The user's timer must restart its count on the rise of gate or at the first edge that sees gate at 1. A timer that restarts later, for example behind a synchroniser of its own, can end the first on-time after a pd pulse with the cut on-time's ton_end, after the rst hold. A ton_end registered at an edge where gate is 0, or at the first edge of the first on-time after a wake-up, is ignored, and that on-time lasts until the next ton_end. |
 | gate    | output    | 1 turns the buck switch on, 0 during the off-time |
 | ready   | output    | 1 once the 28-clock wake-up count after power-down has ended |
 | tmax    | output    | 1 when the last off-time was ended by the 8 µs maximum guard, until the next off-time starts or pd |

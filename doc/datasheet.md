@@ -57,7 +57,7 @@ input and trip as an output.
 | vref    | input     | 0.5 V from the chip's reference, 1 kΩ source |
 | pd      | input     | 1 powers the macro down and resets the controller |
 | clk     | input     | 20 MHz |
-| ton_end | input     | one-cycle pulse, synchronous to clk, that ends the on-time |
+| ton_end | input     | one-cycle pulse from the user's on-time timer, registered on clk, that ends the on-time (section 6) |
 | gate    | output    | 1 turns the buck switch on, 0 during the off-time |
 | ready   | output    | 1 once the wake-up count after power-down has ended |
 | tmax    | output    | 1 when the last off-time was ended by the maximum guard |
@@ -178,11 +178,25 @@ lasts until the next ton_end. Its functions are listed below.
 | function | value | behaviour |
 |----------|-------|-----------|
 | rst hold | 2 clock edges and the synchronised trip at 0 | a new off-time waits for both; a ton_end that arrives during an off-time or the hold is kept |
-| stale ton_end | ton_end sampled while gate is 0, or registered at an edge where gate was still 0 | discarded; the user's timer must register ton_end from gate as sampled at the same clock edges, so a timer that synchronises gate through more flops must itself drop the ton_end of an on-time that pd cut short |
+| stale ton_end | ton_end sampled while gate is 0, registered at an edge where gate was still 0, or, in the first on-time after a wake-up, registered at the first edge that sees gate at 1 | discarded |
 | minimum off-time | 2 clocks (100 ns) | a trip that rises before it is held, and acts at the second edge |
 | maximum off-time | 160 clocks (8.0 µs) | gate and rst rise, tmax is set; tmax clears at the edge that starts the next off-time, or on pd |
 | wake-up | 28 clocks after the two-flop pd synchroniser, 1.46 µs after pd falls | gate 0, rst 1, ton_end ignored, ready 0; the count's last step waits for the synchronised trip at 0; ready rises and the first off-time starts at the same edge |
 | power-down | pd = 1 | gate 0, rst 1, ready 0, tmax 0, forced asynchronously, so a pulse shorter than a clock or a stopped clock still acts, and any pulse restarts the count |
+
+ton_end must come from an on-time timer that registers it on clk and
+restarts its count on the rise of gate or at the first clock edge that sees
+gate at 1. A count left running by an on-time that pd cut short then sends
+its ton_end no later than that edge, where the controller discards it, and
+the new on-time's own ton_end follows at a later edge. Such a stale ton_end
+can meet gate at 1 only in the first on-time after a wake-up, because the
+restart at the start of that on-time ends every earlier count. The table
+below gives what a timer that breaks this gets.
+
+| timer | result |
+|-------|--------|
+| restarts later than the first edge that sees gate at 1, for example behind a synchroniser of its own | the ton_end of an on-time that pd cut can be taken, and the first on-time after the wake-up ends after the rst hold |
+| registers ton_end at the first edge of the first on-time after a wake-up, or at an edge where gate is 0 | the ton_end is ignored, and the on-time lasts until the next one |
 
 gate is enabled by a flop that follows ready one edge late, so gate and the
 off flop never switch at the same edge. The maximum is 32 % above the
@@ -227,8 +241,12 @@ and checks that a ton_end registered before a trip starts no off-time. In
 run A it made 627 checks on each view with no failure and no unknown output
 after reset from pd asserted. The logic bench ctrlcase places a 30 ns pd
 pulse at 80 positions 25 ns apart across the on-time, at modelled off-times
-of 180 ns, 199 ns, 400 ns and 4.7 µs, and counted no on-time cut short in
-run A (960 on-times, 6 stale ton_end pulses sampled after gate rose again).
+of 180 ns, 199 ns, 400 ns and 4.7 µs, once with a timer that restarts on the
+rise of gate and once with one that samples gate on clk. It counted no
+on-time cut short with either timer (1920 on-times) in `signoff sim
+signoff/weimod.toml ctrlcase --corner tt` at commit 411e09e. There 6 stale
+ton_end pulses of the first timer were sampled after gate rose again, and 7
+of the second were registered with gate already at 1.
 
 ## 7. Model
 
@@ -359,8 +377,12 @@ should be read with them.
   The flow times the asynchronous paths statically (section 6).
 - The controller bench does not see a hazard in which gate would be taken
   straight from ready (design review, 18).
-- The stale ton_end rule assumes that the user's timer registers ton_end
-  from gate as sampled at the same clock edges (section 6).
+- The stale ton_end rule assumes that the user's timer sees each rise of
+  gate at the same clock edge as the controller. When gate rises within the
+  flops' setup and hold window, the controller can take the rise at an edge
+  where a timer that samples gate misses it. If the count of an on-time
+  that pd cut runs out at the timer's late restart, that ton_end ends the
+  first on-time after the wake-up (section 6).
 - Mismatch is not simulated in the drawn cells' own configurations, and
   the whole-range run ran mismatch for the span only, at four points.
 - The power-up with pd held low is not simulated; pd must be 1 while vdd
