@@ -8,7 +8,7 @@ LAYOUT_DIR   := build/layout
 LAYOUTS      := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 LAYOUT_PY    ?= $(PYTHON_EXE)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png antenna
 all: layout
 layout: $(LAYOUTS)
 
@@ -29,3 +29,10 @@ layout-png: layout
 	@test -n "$(LAYOUT_PY)" || { echo "layout-png: set LAYOUT_PY to a Python with klayout" >&2; exit 1; }
 	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_PY) scripts/layout_png.py doc/layout.png \
 	    --run "make layout at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout || echo ', layout scripts changed since')"
+
+# The kit's antenna rules through Magic's antennacheck, which signoff does not
+# run on these cells.  A violation is printed and kept in signoff/pending, and
+# only a cell that cannot be checked fails the target.
+antenna: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/antenna_check.py --gds-dir $(LAYOUT_DIR) \
+	    --out build/antenna $(LAYOUT_CELLS)
