@@ -1338,3 +1338,131 @@ unchanged (``ramp_coupling``: 1.27 fF to the nets that follow vdd, 12.27 fF
 to vss). The first off-time after a step into full diversion still differs
 from the steady one by the direct coupling of x to the ramp inside the
 steering cell (3.75 fF, mostly between MS's fingers), now −0.08 % at 0.89 V.
+
+38. Ports that reach only gates had no antenna check
+====================================================
+
+Signoff's analog kind checks DRC and LVS but no antenna rules, and several
+leaf-cell ports reach only transistor gates, with no diffusion to drain the
+charge that the etch puts on their wiring (design review, R30). ``make
+antenna`` now runs the kit's antenna rules, as written in its Magic tech
+file, on each drawn cell. The cell is read from its GDS, flattened and
+extracted, and Magic's ``antennacheck`` reports each gate net that breaks
+its limit on a wiring plane or on the cuts above it (Magic's planes
+``locali contact``, ``metal1 contact`` and so on). The limit is 400 for a
+net with no diffusion, and Magic scales the ratios of li and the cuts to
+that limit. Magic prints a ratio only for a violation, so a second run
+divides every rule by 10⁶. The effective ratio is unchanged by a common
+factor, so that run reports every gate net on every plane it reaches, and
+it must find exactly the first run's violations or the check fails.
+
+The cells were checked by ``make antenna`` at commit c5fd5cd, with the
+results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - violations
+     - worst ratio
+     - plane
+     - net
+   * - weimod_tcap
+     - 0
+     - 40.0
+     - metal1 contact
+     - rst
+   * - weimod_steer
+     - 0
+     - 9.6
+     - locali contact
+     - vctrl
+   * - weimod_mirror
+     - 1
+     - 586.9
+     - metal3
+     - pd
+   * - weimod_comp
+     - 1
+     - 1005.6
+     - metal3
+     - pdb
+
+The ports that reach only gates in the same run are listed below. Areas
+are drawn, and metal is metal1 to metal5 without li.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - gate (µm²)
+     - metal (µm²)
+     - worst ratio
+     - plane
+   * - weimod_tcap
+     - rst
+     - 0.300
+     - 0.68
+     - 40.0
+     - metal1 contact
+   * - weimod_steer
+     - vbc
+     - 60.0
+     - 6.20
+     - 2.6
+     - locali contact
+   * - weimod_steer
+     - vctrl
+     - 32.0
+     - 17.66
+     - 9.6
+     - locali contact
+   * - weimod_mirror
+     - pd
+     - 0.300
+     - 46.50
+     - 586.9
+     - metal3
+   * - weimod_comp
+     - inm
+     - 40.0
+     - 20.16
+     - 3.1
+     - locali contact
+   * - weimod_comp
+     - inp
+     - 40.0
+     - 22.27
+     - 3.1
+     - locali contact
+   * - weimod_comp
+     - pd
+     - 0.075
+     - 2.18
+     - 160.0
+     - metal1 contact
+   * - weimod_comp
+     - pdb
+     - 0.150
+     - 46.72
+     - 1005.6
+     - metal3
+
+Both violations are small gates on long metal3 buses. In the mirror, pd
+reaches three minimum-length devices, the power-down inverter among them
+(0.3 µm² of gate), and runs across the array on metal3. In the comparator,
+pdb reaches two minimum pfets (0.15 µm²) over 46.7 µm² of metal. Every other
+port of the mirror, pdb included, reaches diffusion.
+
+No diode is drawn inside the cells. The assembled core places a kit
+antenna diode (sky130_fd_pr__diode_pw2nd_05v5) on each macro pin that
+reaches only gates: vctrl, vref (the comparator's inm) and pd. The other
+gate-only ports are driven from diffusion once the core is assembled: rst
+by the controller's output buffer, pdb by the mirror's inverter, vbc by the
+mirror's diode MB4 and inp by the ramp, which reaches the reset switch's
+drain. A diode or a driver protects a gate during the etch of a layer only
+through wiring on that layer or below, so pd and pdb must reach their
+diode and their driver on metal3 or lower, or the mirror's pd bus and the
+comparator's pdb bus stay in violation. ``make antenna`` checks the leaf
+cells alone and is to be run on the assembled core as well.

@@ -196,6 +196,7 @@ More targets are listed below.
 | target | what it does |
 |--------|--------------|
 | `make layout` | builds the four drawn cells to GDS |
+| `make antenna` | runs the kit's antenna rules on the four drawn cells through Magic and prints each cell's violations, its worst ratio and the ports that reach only gates (design notes, 38) |
 | `make layout-png` | renders them to `doc/layout.png` (it needs a Python with KLayout's module, `LAYOUT_PY`, default `$PYTHON_EXE`) |
 | `make flow`, `make flow-cdl` | runs the controller through the OpenROAD flow under `build/flow`, the second also writing a CDL netlist |
 | `make plots` | copies the plot of `make sim` to `doc/offtime_tt.png` |
@@ -207,8 +208,8 @@ More targets are listed below.
 
 The sign-off's last line is its verdict, and only SIGNOFF PASS is signed
 off. CI (`.ci/run`) builds everything from source, runs `make test` and
-`make sim`, runs `signoff run` on each configuration in `signoff/` and
-prints the pending list.
+`make sim`, runs `signoff run` on each configuration in `signoff/`, runs
+`make antenna` and prints the pending list.
 
 The benches run with Gear integration and trtol 3, and the whole-circuit
 benches cap the time step at 1 ns: with ngspice's defaults a flip-flop of the

@@ -352,7 +352,12 @@ should be read with them.
 - weimod_drv and the level above the cells are not drawn, so the wire loads
   between blocks are worst-case estimates (ramp 100 fF, cmpout 20 fF, vref
   50 fF). The extraction is capacitance only, with no wire resistance, and
-  no antenna or density check was run beyond signoff's DRC of each cell.
+  no density check was run beyond signoff's DRC of each cell.
+- The kit's antenna rules are checked on each drawn cell alone (`make
+  antenna` at commit c5fd5cd), not on the assembled core. Two nets break
+  the metal3 rule there, pd in weimod_mirror (ratio 586.9 against 400) and
+  pdb in weimod_comp (1005.6), and are left to the assembled core's pin
+  diode and to the mirror's inverter (design notes, 38).
 - In the whole-circuit benches the controller is its routed netlist in
   Icarus with 1 ns per flip-flop and no gate delay, so the flip-flops'
   analog behaviour and the real trip-to-gate delay are not simulated there.
