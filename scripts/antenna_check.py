@@ -182,7 +182,10 @@ def parse_ext(text, classes):
             fields = match.group(2).split() if match else []
             if len(fields) != 5 + 2 * len(classes):
                 raise CheckError(f"unparsed line: {line}")
-            numbers = [int(value) for value in fields[5:]]
+            try:
+                numbers = [int(value) for value in fields[5:]]
+            except ValueError:
+                raise CheckError(f"unparsed line: {line}")
             nodes[match.group(1)] = {"area": numbers[0::2], "gate": 0, "diffusion": False}
 
         elif kind == "equiv":
@@ -197,8 +200,11 @@ def parse_ext(text, classes):
             if len(head) < 7 or len(names) < 2:
                 raise CheckError(f"unparsed line: {line}")
             parameters = dict(word.split("=", 1) for word in head[7:] if "=" in word)
-            devices.append({"class": head[1], "model": head[2],
-                            "corner": (int(head[3]), int(head[4])),
+            try:
+                corner = (int(head[3]), int(head[4]))
+            except ValueError:
+                raise CheckError(f"unparsed line: {line}")
+            devices.append({"class": head[1], "model": head[2], "corner": corner,
                             "parameters": parameters, "terminals": names[1:]})
 
     def canonical(name):
@@ -220,7 +226,7 @@ def parse_ext(text, classes):
     return ports, nodes, devices
 
 
-def gate_nets(ports, nodes, devices, classes, unit):
+def gate_nets(nodes, devices, classes, unit):
     diffusion = [index for index, resist_class in enumerate(classes)
                  if is_diffusion(resist_class)]
     for node in nodes.values():
@@ -295,7 +301,7 @@ def check_cell(cell, gds, folder, kit, classes, survey_tech):
 
     unit, kit_reports, ext_text = run_magic(cell, gds, folder / "kit", kit)
     ports, nodes, devices = parse_ext(ext_text, classes)
-    gate_nets(ports, nodes, devices, classes, unit)
+    gate_nets(nodes, devices, classes, unit)
     violations = [dict(report, net=net_of_gate(report["gate"], devices))
                   for report in kit_reports]
 

@@ -105,7 +105,7 @@ def test_no_rules():
 
 def test_gate_only_net():
     ports, nodes, devices = CHECK.parse_ext(case("small_flat.ext"), classes())
-    CHECK.gate_nets(ports, nodes, devices, classes(), UNIT)
+    CHECK.gate_nets(nodes, devices, classes(), UNIT)
     assert ("gate", "in") in ports
     assert nodes["in"]["gate"] == pytest.approx(0.45)
     assert not nodes["in"]["diffusion"]
@@ -133,8 +133,8 @@ def test_bad_ext(name, message):
 def test_reset_switch_gate():
     kit = CHECK.resist_classes((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
                                 / CHECK.TECH).read_text())
-    ports, nodes, devices = CHECK.parse_ext(case("tcap_flat.ext"), kit)
-    CHECK.gate_nets(ports, nodes, devices, kit, UNIT)
+    _, nodes, devices = CHECK.parse_ext(case("tcap_flat.ext"), kit)
+    CHECK.gate_nets(nodes, devices, kit, UNIT)
     assert nodes["rst"]["gate"] == pytest.approx(0.3)
     assert not nodes["rst"]["diffusion"]
     assert nodes["ramp"]["diffusion"]
