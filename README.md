@@ -91,7 +91,11 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 `signoff run signoff/weimod.toml` at commit 3b609d5 ended SIGNOFF PASS in
 1291 s on 8 cores, with every binding row of the specification and of the
 project met at tt, ss_cold and ff_hot, the supply-step stretch row met and
-the offset stretch rows missed, and its four planted faults caught. The four
+the offset stretch rows missed, and its four planted faults caught. Every
+analog figure is met on the schematic, as signoff labels it: the rows that
+the specification judges on the extracted layout (off-time at 0.15 V and
+1.1 V, wake-up and the supply step) wait for the drawn driver and the
+assembled core, which `signoff/pending` lists. The four
 drawn cells' own configurations each ended SIGNOFF PASS at the same commit. The
 table below gives the worst value of each row of the specification in that
 run. In every bench the four drawn cells are simulated from their extracted

@@ -88,11 +88,16 @@ taken over the three corners and, where a row names them, over 30 mismatch
 samples with fixed seeds. The column "range" gives the least and greatest
 value over 19 points of the whole specified range (every process corner at
 both supply ends and both temperature ends, and passives crossed against
-transistors), where that run exists. In the view column, "extracted" means
-that the four drawn cells of the core are simulated from their Magic
-extractions (capacitance only) while weimod_drv and the kit cells stay
-SPICE, "logic" that the controller is its routed netlist in Icarus, and
-"model" that the figure comes from the real-number model.
+transistors), where that run exists. The view column gives the label that
+signoff prints. Every analog figure is labelled "schematic", because
+weimod_drv and the wiring between the cells are not drawn yet: the four
+drawn cells are simulated from their Magic extractions (capacitance only),
+weimod_drv and the kit cells stay SPICE, and the wires between the cells
+are estimated loads. The specification asks for the off-time, wake-up and
+supply-step rows on the extracted layout, and those wait for the assembled
+core (`signoff/pending`). "logic" means that the controller is its routed
+netlist in Icarus, and "model" that the figure comes from the real-number
+model.
 
 The runs are named by letter:
 
@@ -105,30 +110,30 @@ The runs are named by letter:
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
-| off-time at VCTRL 0.15 V | reset release to trip | 153.4 ns | 169.5 ns | 188.3 ns | 150.8 to 189.6 ns | ≤ 220 ns | extracted | A, B |
-| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 181.4 ns | | 197.0 ns | | ≤ 220 ns | extracted | A |
-| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.31 µs | 4.23 to 5.32 µs | ≥ 3.5 µs | extracted | A, B |
-| off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.05 µs | | 4.51 µs | | ≥ 3.5 µs | extracted | A |
-| off-time sigma/mean at VCTRL 0.15 V | 30 samples at tt, ss_cold and ff_hot | 2.02 % | 2.06 % | 2.37 % | | ≤ 4 % | extracted | A |
-| VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.1 to 94.1 mV | 35 to 130 mV | extracted | A, B |
-| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.4 mV | 49.0 to 97.1 mV at four points | 35 to 130 mV | extracted | A, C |
-| falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | extracted | A, B |
-| full-diversion VCTRL, V_full | | 0.860 V | 0.887 V | 0.905 V | 0.849 to 0.918 V | | extracted | A, B |
-| wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | extracted, logic | A, B |
-| active supply current | off-time cycles | | 19.0 µA | 20.0 µA | | ≤ 50 µA at tt, ≤ 20 µA at tt (plan) | extracted | A |
-| power-down current, ibias sink on | | | 1.60 nA | 2.03 nA | | ≤ 200 nA at ff_hot | extracted | A |
-| power-down current, 30 samples | ff_hot | 1.62 nA | | 2.49 nA | | ≤ 200 nA | extracted | A |
-| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 0.80 % | | | ≤ 2 % (stretch, met) | extracted | A |
-| comparator offset sigma | 30 samples at tt, ss_cold and ff_hot | 7.47 mV | 7.96 mV | 9.13 mV | | ≤ 3 mV at tt (stretch, missed) | extracted | A |
-| ramp crossing to trip delay | 3 V/µs ramp | 17.2 ns | 18.0 ns | 19.8 ns | 14.6 to 21.3 ns | budget 20 ns | extracted | A, B |
-| smallest saturation margin of the ramp-side pair, 0.05 V to the crossing | VCTRL 0.15 V | 58 mV | 203 mV | 395 mV | −145 to 515 mV | plan: ≥ 0 | extracted | A, B |
-| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.95 % | −0.95 % | −0.66 % | −0.95 to 2.22 % | plan: within 2 % | extracted | A, B |
-| ibias pin voltage, active | | 0.414 V | 0.704 V | 0.983 V | 0.386 to 0.998 V | | extracted | A, B |
-| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.7 ns | 171.8 ns | 190.7 ns | | ≤ 220 ns | extracted, logic | A |
-| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.74 µs | 5.31 µs | | ≥ 3.5 µs | extracted, logic | A |
-| whole circuit, VCTRL span | tt, 47 levels | | 72.2 mV | | | 35 to 130 mV | extracted, logic | A |
-| off-time jitter at VCTRL 0.15 V, estimate | | 143.6 ps | 150.3 ps | 156.2 ps | | | extracted, .noise | D |
-| off-time jitter at VCTRL 1.1 V, estimate | | 2.04 ns | 2.09 ns | 2.18 ns | | | extracted, .noise | D |
+| off-time at VCTRL 0.15 V | reset release to trip | 153.4 ns | 169.5 ns | 188.3 ns | 150.8 to 189.6 ns | ≤ 220 ns | schematic | A, B |
+| off-time at VCTRL 0.15 V, 30 samples | ss_cold | 181.4 ns | | 197.0 ns | | ≤ 220 ns | schematic | A |
+| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.31 µs | 4.23 to 5.32 µs | ≥ 3.5 µs | schematic | A, B |
+| off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.05 µs | | 4.51 µs | | ≥ 3.5 µs | schematic | A |
+| off-time sigma/mean at VCTRL 0.15 V | 30 samples at tt, ss_cold and ff_hot | 2.02 % | 2.06 % | 2.37 % | | ≤ 4 % | schematic | A |
+| VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.1 to 94.1 mV | 35 to 130 mV | schematic | A, B |
+| VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.4 mV | 49.0 to 97.1 mV at four points | 35 to 130 mV | schematic | A, C |
+| falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | schematic | A, B |
+| full-diversion VCTRL, V_full | | 0.860 V | 0.887 V | 0.905 V | 0.849 to 0.918 V | | schematic | A, B |
+| wake-up, pd release to the first settled off-time | VCTRL 0.15 V, whole circuit | 1.461 µs | 1.462 µs | 1.462 µs | 1.461 to 1.462 µs | ≤ 2 µs | schematic, logic | A, B |
+| active supply current | off-time cycles | | 19.0 µA | 20.0 µA | | ≤ 50 µA at tt, ≤ 20 µA at tt (plan) | schematic | A |
+| power-down current, ibias sink on | | | 1.60 nA | 2.03 nA | | ≤ 200 nA at ff_hot | schematic | A |
+| power-down current, 30 samples | ff_hot | 1.62 nA | | 2.49 nA | | ≤ 200 nA | schematic | A |
+| off-time change for a 100 mV supply step | tt, 1 µs off-time | | 0.80 % | | | ≤ 2 % (stretch, met) | schematic | A |
+| comparator offset sigma | 30 samples at tt, ss_cold and ff_hot | 7.47 mV | 7.96 mV | 9.13 mV | | ≤ 3 mV at tt (stretch, missed) | schematic | A |
+| ramp crossing to trip delay | 3 V/µs ramp | 17.2 ns | 18.0 ns | 19.8 ns | 14.6 to 21.3 ns | budget 20 ns | schematic | A, B |
+| smallest saturation margin of the ramp-side pair, 0.05 V to the crossing | VCTRL 0.15 V | 58 mV | 203 mV | 395 mV | −145 to 515 mV | plan: ≥ 0 | schematic | A, B |
+| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.95 % | −0.95 % | −0.66 % | −0.95 to 2.22 % | plan: within 2 % | schematic | A, B |
+| ibias pin voltage, active | | 0.414 V | 0.704 V | 0.983 V | 0.386 to 0.998 V | | schematic | A, B |
+| whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.7 ns | 171.8 ns | 190.7 ns | | ≤ 220 ns | schematic, logic | A |
+| whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.74 µs | 5.31 µs | | ≥ 3.5 µs | schematic, logic | A |
+| whole circuit, VCTRL span | tt, 47 levels | | 72.2 mV | | | 35 to 130 mV | schematic, logic | A |
+| off-time jitter at VCTRL 0.15 V, estimate | | 143.6 ps | 150.3 ps | 156.2 ps | | | schematic, .noise | D |
+| off-time jitter at VCTRL 1.1 V, estimate | | 2.04 ns | 2.09 ns | 2.18 ns | | | schematic, .noise | D |
 
 The off-time sigma/mean includes the bench's bias sink, whose own spread is
 0.56 % of ibias (design notes, 9), and the comparator's offset, which at
