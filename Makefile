@@ -124,7 +124,7 @@ model-sweep: all
 	        --out $(MODEL_DIR)/$$corner > $(MODEL_DIR)/$$corner.log 2>&1 \
 	        || { cat $(MODEL_DIR)/$$corner.log; exit 1; }; \
 	done
-	$(PYTHON) benches/model_run.py --summary \
+	$(PYTHON) scripts/model_summary.py \
 	    $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/model_sweep.txt)
 
 clean:

@@ -3,7 +3,6 @@
 # model_run.py  Model bench: block runs, Icarus model, transistor sweep
 # ==============================================================================
 
-import argparse
 import importlib.util
 import math
 import os
@@ -693,100 +692,9 @@ def bench(found):
     print(f"# ngspice CPU {seconds:.0f} s")
 
 
-# ==============================================================================
-# Typical values and sweep summary
-# ==============================================================================
-
-def read_params(path):
-    """Parameters, ramp levels, delays and current table of a parameter file."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as exc:
-        raise RunError(f"cannot read {path}: {exc.strerror}") from None
-    params = {"level": [], "delay": [], "current": []}
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or fields[0] == "#":
-            continue
-        key = fields[0]
-        if key not in (*SCALARS, "level", "delay", "current"):
-            raise RunError(f"{path}:{number}: unknown key '{key}'")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise RunError(f"{path}:{number}: cannot parse '{line.strip()[:60]}'") from None
-        if key == "current" and params["current"] == [] and not params["level"]:
-            raise RunError(f"{path}:{number}: current before the ramp levels")
-        width = {"level": 2, "delay": 2, "current": 1 + len(params["level"])}.get(key, 1)
-        if len(values) != width:
-            raise RunError(f"{path}:{number}: {key} takes {width} values, found {len(values)}")
-        if key == "current":
-            params["current"].append((values[0], values[1:]))
-        elif key in ("level", "delay"):
-            params[key].append(tuple(values))
-        else:
-            params[key] = values[0]
-    missing = [key for key in SCALARS if key not in params]
-    if missing or len(params["current"]) < 2 or not params["delay"] or not params["level"]:
-        raise RunError(f"{path}: incomplete, missing {', '.join(missing) or 'table rows'}")
-    return params
-
-
-TYPICAL_BEGIN = "    // typical values begin\n"
-TYPICAL_END   = "    // typical values end\n"
-TYPICAL_GRID  = 2
-
-
-# Points of the 1 mV part are kept every 2 mV, where linear interpolation
-# moves the VCTRL of an off-time by a few microvolts.
-def typical_function(params):
-    lines = ["    function automatic void typical();"]
-    lines += [f"        {key:<11} = {params[key]:.6e};" for key in SCALARS]
-    lines += [f"        add_level({volts:.3f}, {farads:.6e});" for volts, farads in params["level"]]
-    lines += [f"        add_delay({slope:.6e}, {delay:.6e});" for slope, delay in params["delay"]]
-    table = params["current"]
-    for index, (volts, row) in enumerate(table):
-        if index in (0, len(table) - 1) or round(volts * 1e3) % TYPICAL_GRID == 0:
-            amps = " ".join(f"row_amps[{k}] = {value:.6e};" for k, value in enumerate(row))
-            lines.append(f"        {amps} add_current({volts:.3f});")
-    lines.append("    endfunction")
-    return "\n".join(lines) + "\n"
-
-
-def write_typical(params_path, model_path=MODEL):
-    text = Path(model_path).read_text()
-    if text.count(TYPICAL_BEGIN) != 1 or text.count(TYPICAL_END) != 1:
-        raise RunError(f"{model_path}: no single typical values block")
-    head, rest = text.split(TYPICAL_BEGIN)
-    _, tail = rest.split(TYPICAL_END)
-    body = typical_function(read_params(params_path))
-    Path(model_path).write_text(head + TYPICAL_BEGIN + body + TYPICAL_END + tail)
-
-
-def print_summary(paths):
-    print(f"{'corner':<10} {'monotonic':<10} {'span (mV)':>10} {'0.15 V (ns)':>12} {'1.1 V (us)':>11}")
-    for path in paths:
-        corner = Path(path).parent.name
-        found = summary([tuple(row) for row in read_numbers(path, 2)])
-        monotonic = "yes" if found["drops"] == 0 else f"{found['drops']} drops"
-        print(f"{corner:<10} {monotonic:<10} {found['span_mv']:>10.1f} "
-              f"{found['t015_ns']:>12.1f} {found['t110_us']:>11.3f}")
-
-
 def main():
-    parser = argparse.ArgumentParser(description="Model bench of weimod_core, run by signoff")
-    parser.add_argument("--typical", metavar="PARAMS",
-                        help="write the typical values of model/weimod_core.sv from a tt parameter file")
-    parser.add_argument("--summary", metavar="SWEEP", nargs="+",
-                        help="summarise model sweeps, one per corner folder")
-    options = parser.parse_args()
     try:
-        if options.typical:
-            write_typical(options.typical)
-        elif options.summary:
-            print_summary(options.summary)
-        else:
-            bench(settings(os.environ))
+        bench(settings(os.environ))
     except RunError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
