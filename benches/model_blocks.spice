@@ -7,7 +7,7 @@
 
 * digital inputs through kit buffers
 vpd  pd_src  0 0
-vrst rst_src 0 0
+vrst rst_src 0 pwl(0 0 1 0)
 xbpd  pd_src  0 0 vdd vdd pd  sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 

@@ -24,18 +24,21 @@ RST_FALL      = 300e-9
 RUN_MARGIN    = 1.3
 MAX_STEP      = 1e-9
 SWEEP_STEP    = 1e-3
-SEARCH_RUNS   = 3
+SEARCH_RUNS   = 5
+SEARCH_CLOSE  = 1e-4
 DROP_FRACTION = 1e-3
 TARGETS       = (("dv300_mv", "300ns", 300e-9), ("dv1u_mv", "1us", 1e-6), ("dv2u5_mv", "2u5s", 2.5e-6))
 PROBES        = (("dt015_pct", 0.15), ("dt110_pct", 1.1))
 
 # Block runs
 RAMP_LEVELS  = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5)
-SLOPE_WINDOW = 0.02
-SLOPE_FLOOR  = 0.03
-FREE_RUNS    = (("floor", 0.0, 500e-9), ("plateau", None, 9e-6))
 DELAY_SLOPES = tuple(0.05e6 * 2 ** k for k in range(8))
 DELAY_AFTER  = 400e-9
+RAMP_LEAD    = 0.1
+RESET_EDGE   = 1e-9
+FALL_AFTER   = 100e-9
+START_WINDOW = (20e-9, 100e-9)
+START_STEP   = 0.1e-9
 BLOCK_PARTS  = 2
 
 # Transistor sweep, the sweep bench's 10 mV levels
@@ -123,6 +126,9 @@ def ramp_core(path=CORE):
 
 def settings(environ):
     found = RUNS.settings(environ)
+    if not environ.get("SIGNOFF_CORNER"):
+        raise RunError("SIGNOFF_CORNER not set; run this bench through signoff")
+    found["corner"] = environ["SIGNOFF_CORNER"]
     try:
         found["vdd"] = float(found["SIGNOFF_VDD"])
     except ValueError:
@@ -190,38 +196,25 @@ def measures(names):
     return lines
 
 
-EDGES = {
-    "core": (("rst_fall", "when v(rst)=$&half fall=1"),
-             ("trip_rise", "when v(trip)=$&half rise=1")),
-    "free": (("rst_fall", "when v(rst)=$&half fall=1"),
-             ("trip_rise", "when v(trip)=$&half rise=1"),
-             ("rst_rise", "when v(rst)=$&half rise=1"),
-             ("trip_fall", "when v(trip)=$&half fall=1")),
-    "delay": (("trip_rise", "when v(trip)=$&half rise=1"),),
-}
+EDGES = (("rst_fall", "when v(rst)=$&half fall=1"),
+         ("trip_rise", "when v(trip)=$&half rise=1"))
+
+DELAY_EDGES = (("trip_rise", "when v(trip)=$&half rise=1"),
+               ("rst_rise", "when v(rst)=$&half rise=1"),
+               ("trip_fall", "when v(trip)=$&half fall=1"))
 
 
 # One transient per level. Every measure is set to -1 first, because a failed
 # measure keeps its old value.
-def timing_control(runs, result, edges):
-    lines = [f"save v(rst) v(trip){' v(xdut.ramp)' if edges == 'free' else ''}",
-             f"echo \"# {'slope' if edges == 'delay' else 'vctrl'} "
-             f"{' '.join(name for name, _ in EDGES[edges])}\" > {result}"]
-    for index, (level, stop, ramp_pwl) in enumerate(runs):
-        if edges == "delay":
-            lines += [f"alter @vramp[pwl] = {pwl_vector(ramp_pwl)}"]
-        else:
-            lines += [f"alter vvctrl dc = {level:.6f}"]
-        if edges == "free":
-            lines += [f"alter @vrst[pwl] = {pwl_vector(ramp_pwl)}"]
-        lines += [f"tran 0.2n {stop:.9g} 0 {MAX_STEP:.3g}"]
-        lines += measures(EDGES[edges])
-        values = " ".join(f"$&{name}" for name, _ in EDGES[edges])
-        label = f"{level:.6e}" if edges == "delay" else f"{level:.6f}"
-        lines += [f"echo \"{label} {values}\" >> {result}"]
-        if edges == "free":
-            lines += [f"wrdata {Path(result).stem}_{index}.txt v(xdut.ramp)"]
-        lines += ["destroy all"]
+def timing_control(runs, result):
+    lines = ["save v(rst) v(trip)",
+             f"echo \"# vctrl {' '.join(name for name, _ in EDGES)}\" > {result}"]
+    for level, stop in runs:
+        lines += [f"alter vvctrl dc = {level:.6f}",
+                  f"tran 0.2n {stop:.9g} 0 {MAX_STEP:.3g}"]
+        lines += measures(EDGES)
+        values = " ".join(f"$&{name}" for name, _ in EDGES)
+        lines += [f"echo \"{level:.6f} {values}\" >> {result}", "destroy all"]
     return lines
 
 
@@ -229,39 +222,82 @@ def run_length(expected):
     return RST_FALL + RUN_MARGIN * expected + 200e-9
 
 
-# The reset rises again after the trip, so that the fall of trip is seen.
-def free_decks(found):
-    vdd = found["vdd"]
-    runs = []
-    for _, level, expected in FREE_RUNS:
-        rise = RST_FALL + expected
-        reset = [(0, vdd), (RST_FALL, vdd), (RST_FALL + 1e-9, 0), (rise, 0), (rise + 1e-9, vdd)]
-        runs.append((vdd if level is None else level, rise + 100e-9, reset))
-    return [("free", deck("free: weimod_core, free ramp at the ends of the VCTRL range",
-                          "model_core.spice", timing_control(runs, "free.txt", "free"), found))]
+def pwl_points(points):
+    """points without the repeats of a time, which a PWL source refuses."""
+    kept = [points[0]]
+    for time, level in points[1:]:
+        if time > kept[-1][0] + 1e-12:
+            kept.append((time, level))
+    return kept
 
 
-def delay_ramp(slope, vdd):
+# The ramp is driven through 0 V at RST_FALL from up to RAMP_LEAD below, so
+# that it passes every ramp level at its full slope. DELAY_AFTER past vref,
+# rst rises and the ramp is driven to 0 V over RESET_EDGE, about as fast as
+# the reset device empties it.
+def delay_run(slope, vdd):
+    """(ramp points, rst points, stop, times of the ramp levels) of one delay run."""
+    start = max(0.0, RST_FALL - RAMP_LEAD / slope)
+    lead = -slope * (RST_FALL - start)
     top = min(VREF + slope * DELAY_AFTER, vdd)
-    return [(0, 0.0), (RST_FALL, 0.0), (RST_FALL + top / slope, top)]
+    reset = RST_FALL + VREF / slope + DELAY_AFTER
+    ramp = pwl_points([(0, lead), (start, lead), (RST_FALL + top / slope, top),
+                       (reset, top), (reset + RESET_EDGE, 0.0)])
+    rst = [(0, 0.0), (reset, 0.0), (reset + RESET_EDGE, vdd)]
+    times = [RST_FALL + level / slope for level in RAMP_LEVELS]
+    return ramp, rst, reset + FALL_AFTER, times
+
+
+def delay_control(slopes, vdd, result):
+    names = [name for name, _ in DELAY_EDGES] + [f"amps_{index}" for index in range(len(RAMP_LEVELS))]
+    lines = ["save v(rst) v(trip) i(vramp)", f"echo \"# slope {' '.join(names)}\" > {result}"]
+    for slope in slopes:
+        ramp, rst, stop, times = delay_run(slope, vdd)
+        lines += [f"alter @vramp[pwl] = {pwl_vector(ramp)}",
+                  f"alter @vrst[pwl] = {pwl_vector(rst)}",
+                  f"tran 0.2n {stop:.9g} 0 {MAX_STEP:.3g}"]
+        lines += measures(DELAY_EDGES)
+        lines += measures([(f"amps_{index}", f"find i(vramp) at={time:.9g}") for index, time in enumerate(times)])
+        values = " ".join(f"$&{name}" for name in names)
+        lines += [f"echo \"{slope:.6e} {values}\" >> {result}", "destroy all"]
+    return lines
 
 
 def delay_decks(found):
-    runs = [(slope, RST_FALL + VREF / slope + DELAY_AFTER, delay_ramp(slope, found["vdd"]))
-            for slope in DELAY_SLOPES]
-    decks = []
-    for index, part in enumerate(balanced(runs, lambda run: run[1], BLOCK_PARTS), 1):
-        decks.append((f"delay_{index}",
-                      deck(f"delay_{index}: comparator and driver delay, ramp driven at fixed slopes",
-                           BLOCKS, timing_control(part, f"delay_{index}.txt", "delay"),
-                           found)))
-    return decks
+    slopes = balanced(list(DELAY_SLOPES), lambda slope: delay_run(slope, found["vdd"])[2], BLOCK_PARTS)
+    return [(f"delay_{index}",
+             deck(f"delay_{index}: ramp driven at fixed slopes, its current, trip and the fall of trip",
+                  BLOCKS, delay_control(part, found["vdd"], f"delay_{index}.txt"), found))
+            for index, part in enumerate(slopes, 1)]
+
+
+# The ramp is held at 0 V through the fall of rst, at vdd on VCTRL, where the
+# charge current is smallest against the charge that the reset device leaves.
+def start_control(vdd, result):
+    before, after = RST_FALL - START_WINDOW[0], RST_FALL + START_WINDOW[1]
+    names = ("rst_fall", "before", "after", "charge")
+    lines = ["save v(rst) i(vramp)",
+             f"alter vvctrl dc = {vdd:.6f}",
+             f"alter @vrst[pwl] = {pwl_vector([(0, vdd), (RST_FALL, vdd), (RST_FALL + RESET_EDGE, 0.0)])}",
+             f"tran 0.1n {after + 10e-9:.9g} 0 {START_STEP:.3g}"]
+    lines += measures((("rst_fall", "when v(rst)=$&half fall=1"),
+                       ("before", f"find i(vramp) at={before:.9g}"),
+                       ("after", f"find i(vramp) at={after:.9g}"),
+                       ("charge", f"integ i(vramp) from={before:.9g} to={after:.9g}")))
+    lines += [f"echo \"# {' '.join(names)}\" > {result}",
+              f"echo \"{' '.join(f'$&{name}' for name in names)}\" >> {result}"]
+    return lines
+
+
+def start_deck(found):
+    return ("start", deck("start: ramp held at 0 V through the fall of rst", BLOCKS,
+                          start_control(found["vdd"], "start.txt"), found))
 
 
 def core_deck(found, name, levels, expected):
-    runs = [(level, run_length(expected[level]), None) for level in levels]
+    runs = [(level, run_length(expected[level])) for level in levels]
     return (name, deck(f"{name}: weimod_core off-time", "model_core.spice",
-                       timing_control(runs, f"{name}.txt", "core"), found))
+                       timing_control(runs, f"{name}.txt"), found))
 
 
 def balanced(items, cost, parts):
@@ -324,23 +360,6 @@ def read_numbers(path, columns):
     return rows
 
 
-def interpolate(xs, ys, x):
-    """Linear interpolation in increasing xs, x inside their range."""
-    if not xs[0] <= x <= xs[-1]:
-        raise RunError(f"{x:.6g} lies outside {xs[0]:.6g} .. {xs[-1]:.6g}")
-    low, high = 0, len(xs) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if xs[middle] <= x:
-            low = middle
-        else:
-            high = middle
-    if xs[high] == xs[low]:
-        return ys[low]
-    fraction = (x - xs[low]) / (xs[high] - xs[low])
-    return ys[low] + fraction * (ys[high] - ys[low])
-
-
 def current_column(path, levels):
     rows = read_numbers(path, 2)
     found = [round(row[0], 6) for row in rows]
@@ -358,8 +377,8 @@ def current_table(stem, levels, ramp_levels=RAMP_LEVELS):
     return [(level, [column[row] for column in columns]) for row, level in enumerate(levels)]
 
 
-def timing_rows(path, edges):
-    names = [name for name, _ in EDGES[edges]]
+def timing_rows(path):
+    names = [name for name, _ in EDGES]
     rows = read_numbers(path, len(names) + 1)
     results = []
     for row in rows:
@@ -371,87 +390,66 @@ def timing_rows(path, edges):
     return results
 
 
-def currents_at(table, vctrl):
-    """Charge current at each ramp level, at one VCTRL."""
-    volts = [row[0] for row in table]
-    return [interpolate(volts, [row[1][k] for row in table], vctrl) for k in range(len(table[0][1]))]
-
-
-def rising_time(wave, level):
-    """First time a rising waveform (time, value) reaches level."""
-    for (time, value), (next_time, next_value) in zip(wave, wave[1:]):
-        if value < level <= next_value:
-            return time + (level - value) / (next_value - value) * (next_time - time)
-    raise RunError(f"the ramp never reaches {level:.3f} V")
-
-
-def capacitance(wave, levels, amps):
-    """Ramp capacitance at each level from a free ramp and its charge current.
-
-    The slope is taken over SLOPE_WINDOW each side of a level, no lower than
-    SLOPE_FLOOR, where the reset device has let go."""
-    farads = []
-    for level in levels:
-        low = max(level - SLOPE_WINDOW, SLOPE_FLOOR)
-        high = low + 2 * SLOPE_WINDOW
-        middle = 0.5 * (low + high)
-        current = piece_value(levels, amps, middle)
-        span = rising_time(wave, high) - rising_time(wave, low)
-        if not span > 0:
-            raise RunError(f"the ramp does not rise through {low:.3f} .. {high:.3f} V")
-        farads.append(current * span / (high - low))
-    return farads
-
-
-def piece_value(levels, values, volts):
-    return interpolate(list(levels), values, min(max(volts, levels[0]), levels[-1]))
-
-
-def ramp_time(levels, farads, amps, first, last, intervals=64):
-    """Time for C dV/dt = I to take the ramp from first to last, Simpson's rule
-    on each piece between levels, C and I held beyond the ends."""
-    edges = sorted({first, last, *[level for level in levels if first < level < last]})
-    total = 0.0
-    for low, high in zip(edges, edges[1:]):
-        width = (high - low) / intervals
-        for k in range(intervals + 1):
-            volts = low + k * width
-            current = piece_value(levels, amps, volts)
-            if not current > 0:
-                raise RunError(f"no charge current at {volts:.3f} V on the ramp")
-            weight = 1 if k in (0, intervals) else (4 if k % 2 else 2)
-            total += weight * piece_value(levels, farads, volts) / current * width / 3
-    return total
-
-
-# Each free run lags the model's ramp from 0 V by t_d + q/I(0), where t_d is
-# the start delay and q the charge that the ramp lacks at its start. Two runs
-# of different current give both.
-def start_of(runs, levels, farads, probes=(0.1, 0.2, 0.3, 0.4)):
-    """(start delay, start volts) from [(rst_fall, wave, amps)] of two free runs."""
-    offsets = []
-    for rst_fall, wave, amps in runs:
-        values = [rising_time(wave, probe) - rst_fall - ramp_time(levels, farads, amps, 0.0, probe)
-                  for probe in probes]
-        offsets.append((sum(values) / len(values), amps[0]))
-    (fast, fast_amps), (slow, slow_amps) = offsets
-    if abs(1 / slow_amps - 1 / fast_amps) <= 0:
-        raise RunError("the free runs share one current")
-    charge = (slow - fast) / (1 / slow_amps - 1 / fast_amps)
-    delay = fast - charge / fast_amps
-    return delay, -charge / farads[0]
-
-
-def delays_of(paths):
-    """(slope, delay) from the delay runs, the ramp crossing vref at RST_FALL + VREF/slope."""
-    delays = []
+def delay_rows(paths):
+    """(slope, edges, [driven ramp's current at each level]) of the delay runs."""
+    names = [name for name, _ in DELAY_EDGES]
+    rows = []
     for path in paths:
-        for slope, edges in timing_rows(path, "delay"):
-            delays.append((slope, edges["trip_rise"] - RST_FALL - VREF / slope))
-    delays.sort()
+        for row in read_numbers(path, 1 + len(names) + len(RAMP_LEVELS)):
+            slope, edges, amps = row[0], dict(zip(names, row[1:1 + len(names)])), row[1 + len(names):]
+            missing = [name for name, value in edges.items() if value < 0]
+            missing += [f"current at {level:.1f} V" for level, value in zip(RAMP_LEVELS, amps) if value == -1]
+            if missing:
+                raise RunError(f"{path}: at {slope:.4g} V/s no {', '.join(missing)}")
+            if not edges["trip_rise"] < edges["rst_rise"] < edges["trip_fall"]:
+                raise RunError(f"{path}: at {slope:.4g} V/s trip does not rise before rst and fall after it")
+            rows.append((slope, edges, amps))
+    return sorted(rows, key=lambda row: row[0])
+
+
+def delays_of(rows):
+    """(slope, delay) from the delay runs, the ramp crossing vref at RST_FALL + VREF/slope."""
+    delays = [(slope, edges["trip_rise"] - RST_FALL - VREF / slope) for slope, edges, _ in rows]
     if any(not delay > 0 for _, delay in delays):
         raise RunError(f"a trip before the ramp reaches vref: {delays}")
     return delays
+
+
+# The held ramp takes I, the driven one I - C dV/dt, so each slope gives C at
+# every level. A fit through the origin over the slopes weighs the fast ones,
+# where C dV/dt stands well clear of the current's own error.
+def capacitances(held, rows):
+    """C at each ramp level, and C at each level and slope, from the held ramp's current."""
+    each = [(slope, [(hold - driven) / slope for hold, driven in zip(held, amps)]) for slope, _, amps in rows]
+    farads = []
+    for index, level in enumerate(RAMP_LEVELS):
+        fitted = sum(slope * (held[index] - amps[index]) for slope, _, amps in rows) \
+            / sum(slope ** 2 for slope, _, _ in rows)
+        if not fitted > 0:
+            raise RunError(f"no ramp capacitance at {level:.1f} V ({fitted:.3g} F)")
+        farads.append(fitted)
+    return farads, each
+
+
+def trip_fall_of(rows):
+    """rst rise to trip fall in the delay run of the fastest slope."""
+    _, edges, _ = rows[-1]
+    return edges["trip_fall"] - edges["rst_rise"]
+
+
+# The current before the rst edge and after it is taken off the charge that
+# the held ramp passes, which leaves the charge that the fall of rst adds.
+def start_charge(path):
+    rows = read_numbers(path, 4)
+    if len(rows) != 1:
+        raise RunError(f"{path}: {len(rows)} rows, expected one")
+    rst_fall, before, after, charge = rows[0]
+    if rst_fall < 0 or charge == -1:
+        raise RunError(f"{path}: no fall of rst or no charge")
+    if not (before > 0 and after > 0) or abs(after - before) > 0.01 * before:
+        raise RunError(f"{path}: the held ramp's current moves from {before:.4g} to {after:.4g} A")
+    first, last = RST_FALL - START_WINDOW[0], RST_FALL + START_WINDOW[1]
+    return charge - before * (rst_fall - first) - after * (last - rst_fall)
 
 
 def secant_step(points, target, gradient):
@@ -535,11 +533,11 @@ def worst_error(model, transistors):
 # Model parameters and Icarus runs
 # ==============================================================================
 
-SCALARS = ("vref", "start_delay", "start_volts", "trip_fall")
+SCALARS = ("vref", "start_volts", "trip_fall")
 
 
-def write_params(path, params):
-    lines = ["# weimod_core_model parameters, from the model bench's block runs"]
+def write_params(path, params, corner):
+    lines = [f"# weimod_core_model parameters at {corner}, written by benches/model_run.py from its block runs"]
     lines += [f"{key:<11} {params[key]:.6e}" for key in SCALARS]
     lines += [f"level       {volts:.6f} {farads:.6e}" for volts, farads in params["level"]]
     lines += [f"delay       {slope:.6e} {delay:.6e}" for slope, delay in sorted(params["delay"])]
@@ -575,11 +573,11 @@ def run_model(folder, params, vdd, name):
 # ==============================================================================
 
 def off_times(path):
-    return {level: found["trip_rise"] - found["rst_fall"] for level, found in timing_rows(path, "core")}
+    return {level: found["trip_rise"] - found["rst_fall"] for level, found in timing_rows(path)}
 
 
 def block_params(found, folder):
-    """Model parameters from the current, free ramp and delay runs."""
+    """Model parameters from the current, delay and start runs, and C at each slope."""
     vdd = found["vdd"]
     levels = table_levels(vdd)
     size = -(-len(levels) // TABLE_PARTS)
@@ -588,7 +586,7 @@ def block_params(found, folder):
               deck(f"table_{index}: charge current against VCTRL, ramp held at each level",
                    BLOCKS, table_control(part, f"table_{index}"), found))
              for index, part in enumerate(parts, 1)]
-    decks += free_decks(found) + delay_decks(found)
+    decks += delay_decks(found) + [start_deck(found)]
     seconds = run_decks(decks, folder)
 
     # current table
@@ -596,23 +594,19 @@ def block_params(found, folder):
     for index, part in enumerate(parts, 1):
         table += current_table(folder / f"table_{index}", part)
 
-    # capacitance and start from the free ramps
-    free = []
-    for index, (level, edges) in enumerate(timing_rows(folder / "free.txt", "free")):
-        wave = [tuple(row) for row in read_numbers(folder / f"free_{index}.txt", 2)]
-        if not edges["rst_fall"] < edges["trip_rise"] < edges["rst_rise"]:
-            raise RunError(f"free run at {level:.3f} V: no trip before the reset rises")
-        free.append((level, edges, wave, currents_at(table, level)))
-    _, floor_edges, floor_wave, floor_amps = free[0]
-    farads = capacitance(floor_wave, RAMP_LEVELS, floor_amps)
-    start_delay, start_volts = start_of([(edges["rst_fall"], wave, amps) for _, edges, wave, amps in free],
-                                        RAMP_LEVELS, farads)
+    # capacitance, delay and fall of trip from the driven ramps at VCTRL 0 V
+    rows = delay_rows([folder / f"delay_{index}.txt" for index in range(1, BLOCK_PARTS + 1)])
+    volts, held = table[0]
+    if volts != 0.0:
+        raise RunError(f"the current table starts at {volts:.3f} V, not at the delay runs' 0 V")
+    farads, each = capacitances(held, rows)
 
-    delays = delays_of([folder / f"delay_{index}.txt" for index in range(1, BLOCK_PARTS + 1)])
-    params = {"vref": VREF, "start_delay": start_delay, "start_volts": start_volts,
-              "trip_fall": floor_edges["trip_fall"] - floor_edges["rst_rise"],
-              "level": list(zip(RAMP_LEVELS, farads)), "delay": delays, "current": table}
-    return params, seconds
+    # start from the held ramp
+    charge = start_charge(folder / "start.txt")
+
+    params = {"vref": VREF, "start_volts": charge / farads[0], "trip_fall": trip_fall_of(rows),
+              "level": list(zip(RAMP_LEVELS, farads)), "delay": delays_of(rows), "current": table}
+    return params, each, charge, seconds
 
 
 def bench(found):
@@ -621,9 +615,9 @@ def bench(found):
     (folder / RAMP_CORE).write_text("\n".join(ramp_core()) + "\n")
 
     # model from the block runs
-    params, seconds = block_params(found, folder)
+    params, each, charge, seconds = block_params(found, folder)
     params_path = folder / "weimod_core_model.params"
-    write_params(params_path, params)
+    write_params(params_path, params, found["corner"])
     sweep = run_model(folder, params_path, vdd, "model_sweep")
     model_volts = {name: crossing(sweep, target) for name, _, target in TARGETS}
 
@@ -640,36 +634,49 @@ def bench(found):
         transistors.update(off_times(folder / f"sweep_{index}.txt"))
     first = off_times(folder / "search_1.txt")
 
-    # transistor search, a fixed count of runs per target
+    # transistor search, ended by a run within SEARCH_CLOSE of each off-time
     searched = {name: [(guesses[name], first[guesses[name]])] for name, _, _ in TARGETS}
     for round_number in range(2, SEARCH_RUNS + 1):
         steps = {}
         for name, _, target in TARGETS:
-            gradient = gradient_at(sweep, min(max(searched[name][-1][0], 0.0), vdd - SWEEP_STEP))
-            steps[name] = round(secant_step(searched[name], target, gradient), 6)
-        expected = {steps[name]: target for name, _, target in TARGETS}
+            if abs(math.log(searched[name][-1][1] / target)) > SEARCH_CLOSE:
+                gradient = gradient_at(sweep, min(max(searched[name][-1][0], 0.0), vdd - SWEEP_STEP))
+                steps[name] = round(secant_step(searched[name], target, gradient), 6)
+        if not steps:
+            break
+        expected = {steps[name]: target for name, _, target in TARGETS if name in steps}
         seconds += run_decks([core_deck(found, f"search_{round_number}_{label}", [steps[name]], expected)
-                              for name, label, _ in TARGETS], folder)
+                              for name, label, _ in TARGETS if name in steps], folder)
         for name, label, _ in TARGETS:
-            searched[name] += list(off_times(folder / f"search_{round_number}_{label}.txt").items())
+            if name in steps:
+                searched[name] += list(off_times(folder / f"search_{round_number}_{label}.txt").items())
+    for name, label, target in TARGETS:
+        volts, toff = searched[name][-1]
+        if abs(math.log(toff / target)) > SEARCH_CLOSE:
+            raise RunError(f"the search for {label} ends at {volts:.6f} V with {toff * 1e9:.3f} ns "
+                           f"after {len(searched[name])} runs")
 
     # report
-    for volts, farads in params["level"]:
-        print(f"# ramp capacitance {farads * 1e12:.4f} pF at {volts:.2f} V")
+    slopes = [slope for slope, _ in each]
+    for index, (volts, farads) in enumerate(params["level"]):
+        print(f"# ramp capacitance {farads * 1e12:.4f} pF at {volts:.2f} V, "
+              f"{' '.join(f'{row[index] * 1e12:.4f}' for _, row in each)} pF "
+              f"at {' '.join(f'{slope * 1e-6:g}' for slope in slopes)} V/us")
     for slope, delay in params["delay"]:
         print(f"# delay {delay * 1e9:.2f} ns at {slope * 1e-6:.4f} V/us")
     print(f"c_vref_pf = {params['level'][-1][1] * 1e12:.4f}")
-    print(f"start_delay_ns = {params['start_delay'] * 1e9:.3f}")
-    print(f"start_mv = {params['start_volts'] * 1e3:.3f}")
+    print(f"start_fc = {charge * 1e15:.4f}")
+    print(f"start_mv = {params['start_volts'] * 1e3:.4f}")
+    print(f"trip_fall_ns = {params['trip_fall'] * 1e9:.3f}")
     for name, value in summary(sweep).items():
         print(f"model_{name} = {value:.4g}")
 
     figures = {}
     for name, label, target in TARGETS:
-        transistor = secant_step(searched[name], target, gradient_at(sweep, model_volts[name]))
-        figures[name] = abs(model_volts[name] - transistor) * 1e3
-        print(f"# {label}: model {model_volts[name]:.5f} V, transistors {transistor:.5f} V "
-              f"({', '.join(f'{v:.5f} V {t * 1e9:.2f} ns' for v, t in searched[name])})")
+        volts, toff = searched[name][-1]
+        figures[name] = abs(model_volts[name] - volts) * 1e3
+        print(f"# {label}: model {model_volts[name]:.6f} V, transistors {volts:.6f} V at {toff * 1e9:.3f} ns "
+              f"({', '.join(f'{v:.6f} V {t * 1e9:.3f} ns' for v, t in searched[name])})")
     for name, level in PROBES:
         model_toff = at_level(sweep, level)
         figures[name] = abs(model_toff - transistors[level]) / transistors[level] * 100

@@ -20,8 +20,7 @@ module weimod_core_model #(parameter string PARAMS = "") (
     // -------------------------------------------------------------------------
 
     real vref;                                  // V, comparator reference
-    real start_delay;                           // s, rst edge to the start of the ramp
-    real start_volts;                           // V, ramp at its start
+    real start_volts;                           // V, ramp at the rst edge
     real trip_fall;                             // s, rst edge to the fall of trip
     real level_volts [MAX_LEVELS];              // V, ramp levels of the tables
     real level_farads[MAX_LEVELS];              // F, ramp node at each level
@@ -82,7 +81,6 @@ module weimod_core_model #(parameter string PARAMS = "") (
     // typical values begin
     function automatic void typical();
         vref        = 5.000000e-01;
-        start_delay = -1.053915e-09;
         start_volts = -3.346998e-04;
         trip_fall   = 1.493600e-08;
         add_level(0.000, 2.342470e-12);
@@ -394,7 +392,6 @@ module weimod_core_model #(parameter string PARAMS = "") (
             if (count != 2)
                 $fatal(1, "weimod_core_model: %s: bad line for %s", path, key);
             if      (key == "vref")        vref        = first;
-            else if (key == "start_delay") start_delay = first;
             else if (key == "start_volts") start_volts = first;
             else if (key == "trip_fall")   trip_fall   = first;
             else if (key == "level")       add_level(first, second);
@@ -405,7 +402,7 @@ module weimod_core_model #(parameter string PARAMS = "") (
     endtask
 
     initial begin
-        vref = 0.0; start_delay = 0.0; start_volts = 0.0; trip_fall = 0.0;
+        vref = 0.0; start_volts = 0.0; trip_fall = 0.0;
         level_points = 0;
         table_points = 0;
         delay_points = 0;
@@ -578,15 +575,9 @@ module weimod_core_model #(parameter string PARAMS = "") (
         bit  crossed;
         wait (rst === 1'b0 && pd === 1'b0);
 
-        // The reset device lets go while rst still falls, so the start can
-        // come before the rst edge. The ramp then starts with the charge it
-        // has already taken.
-        set_currents(vctrl);
-        ramp = start_volts;
-        if (start_delay >= 0.0)
-            #(start_delay * 1e9);
-        else
-            ramp = ramp_after(ramp, -start_delay);
+        // The fall of rst leaves a charge on the ramp, so the ramp starts
+        // from start_volts at the edge.
+        ramp    = start_volts;
         crossed = 1'b0;
         while (!crossed) begin
             set_currents(vctrl);

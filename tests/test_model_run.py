@@ -24,6 +24,14 @@ RUN     = load(ROOT / "benches" / "model_run.py")
 TYPICAL = load(ROOT / "scripts" / "model_typical.py")
 SUMMARY = load(ROOT / "scripts" / "model_summary.py")
 
+def interpolate(xs, ys, x):
+    """Linear interpolation in increasing xs."""
+    for low, high in zip(range(len(xs) - 1), range(1, len(xs))):
+        if xs[low] <= x <= xs[high]:
+            return ys[low] + (x - xs[low]) / (xs[high] - xs[low]) * (ys[high] - ys[low])
+    raise ValueError(f"{x} lies outside {xs[0]} .. {xs[-1]}")
+
+
 def write_rows(path, rows):
     path.write_text("".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
     return path
@@ -66,7 +74,6 @@ def test_current_table(tmp_path):
     for row, (_, amps) in enumerate(table):
         for column, ramp in enumerate(ramps):
             assert amps[column] == pytest.approx(currents[ramp][row], rel=1e-4)
-    assert RUN.currents_at(table, 0.75) == pytest.approx([2.5e-6, 2.4e-6, 2.05e-6], rel=1e-4)
 
     (tmp_path / "table_2.txt").unlink()
     with pytest.raises(RUN.RunError, match="cannot read"):
@@ -96,17 +103,6 @@ def test_current_table_failures(tmp_path):
         RUN.current_column(tmp_path / "absent.txt", [0.7])
 
 
-def test_interpolate():
-    assert RUN.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 2.0) == pytest.approx(1.0)
-    assert RUN.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 0.5) == pytest.approx(1.0)
-    with pytest.raises(RUN.RunError, match="outside"):
-        RUN.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
-
-
-# ------------------------------------------------------------------------------
-# Timing runs and fits
-# ------------------------------------------------------------------------------
-
 def test_timing_rows(tmp_path):
     path = tmp_path / "core.txt"
     path.write_text("# vctrl rst_fall trip_rise\n0.15 3.008e-07 4.805e-07\n1.1 3.008e-07 5.3958e-06\n")
@@ -122,72 +118,115 @@ def test_timing_rows(tmp_path):
         RUN.off_times(path)
 
 
-# A ramp from time and voltage pairs, sampled every 0.5 mV of the ramp
-def ramp_wave(time_of, first=0.0, last=0.6):
-    count = round((last - first) / 0.5e-3)
-    return [(time_of(first + k * 0.5e-3), first + k * 0.5e-3) for k in range(count + 1)]
+def test_delay_run():
+    for slope in RUN.DELAY_SLOPES:
+        ramp, rst, stop, times = RUN.delay_run(slope, 1.8)
+        assert all(later[0] - earlier[0] > 1e-12 for earlier, later in zip(ramp, ramp[1:]))
+        assert ramp[0][1] >= -RUN.RAMP_LEAD - 1e-12
+        assert interpolate([time for time, _ in ramp], [level for _, level in ramp], RUN.RST_FALL) \
+            == pytest.approx(0.0, abs=1e-9)
+        assert times == pytest.approx([RUN.RST_FALL + level / slope for level in RUN.RAMP_LEVELS])
+        reset = RUN.RST_FALL + RUN.VREF / slope + RUN.DELAY_AFTER
+        assert rst == [(0, 0.0), (reset, 0.0), (reset + RUN.RESET_EDGE, 1.8)]
+        assert ramp[-1] == (pytest.approx(reset + RUN.RESET_EDGE), 0.0)
+        assert stop == pytest.approx(reset + RUN.FALL_AFTER)
+    ramp, _, _, _ = RUN.delay_run(6.4e6, 1.8)
+    assert [level for _, level in ramp] == pytest.approx([-0.1, -0.1, 1.8, 1.8, 0.0])
+    ramp, _, _, _ = RUN.delay_run(0.05e6, 1.8)
+    assert [level for _, level in ramp] == pytest.approx([-0.015, 0.52, 0.0])
 
 
-def test_capacitance_flat_current():
-    farads, amps = 2.2e-12, 5e-6
-    wave = ramp_wave(lambda volts: 300e-9 + farads * volts / amps)
-    levels = (0.0, 0.25, 0.5)
-    assert RUN.capacitance(wave, levels, [amps] * 3) == pytest.approx([farads] * 3, rel=1e-6)
-    assert RUN.capacitance(wave, levels, [2 * amps] * 3) == pytest.approx([2 * farads] * 3, rel=1e-6)
+def test_delay_control():
+    lines = RUN.delay_control([1e6, 2e6], 1.8, "delay_1.txt")
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert sum(line.startswith("alter @vrst[pwl]") for line in lines) == 2
+    assert "meas tran amps_5 find i(vramp) at=8e-07" in lines
+    assert lines[1] == 'echo "# slope trip_rise rst_rise trip_fall amps_0 amps_1 amps_2 amps_3 amps_4 amps_5" > delay_1.txt'
 
 
-# C = C0 (1 + 0.4 V) at a flat current: the level at 0 V reads the window
-# from 30 to 70 mV, the others their own level.
-def test_capacitance_rising_with_the_ramp():
-    farads, amps = 2e-12, 4e-6
-    wave = ramp_wave(lambda volts: farads * (volts + 0.2 * volts ** 2) / amps)
-    found = RUN.capacitance(wave, (0.0, 0.25, 0.5), [amps] * 3)
-    assert found == pytest.approx([farads * (1 + 0.4 * 0.05), farads * 1.1, farads * 1.2], rel=1e-4)
-    with pytest.raises(RUN.RunError, match="never reaches"):
-        RUN.capacitance(wave[:600], (0.0, 0.25, 0.5), [amps] * 3)
+def delay_file(path, rows):
+    path.write_text("# slope trip_rise rst_rise trip_fall amps_0 .. amps_5\n"
+                    + "".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows))
+    return path
 
 
-def test_ramp_time():
-    levels, farads = (0.0, 0.5), [2e-12, 2e-12]
-    assert RUN.ramp_time(levels, farads, [5e-6, 5e-6], 0.0, 0.5) == pytest.approx(200e-9, rel=1e-9)
-    assert RUN.ramp_time(levels, farads, [5e-6, 5e-6], -0.01, 0.5) == pytest.approx(204e-9, rel=1e-9)
-    # I falling linearly from 6 to 4 uA: t = C / slope ln(6 / 4)
-    expected = 2e-12 * 0.5 / 2e-6 * math.log(1.5)
-    assert RUN.ramp_time(levels, farads, [6e-6, 4e-6], 0.0, 0.5) == pytest.approx(expected, rel=1e-7)
-    with pytest.raises(RUN.RunError, match="no charge current"):
-        RUN.ramp_time(levels, farads, [5e-6, 0.0], 0.0, 0.5)
+# A ramp node of 2 pF rising to 2.2 pF at 0.5 V, 6 uA held at every level
+def driven_row(slope, delay=20e-9):
+    farads = [2e-12 + 0.4e-12 * level for level in RUN.RAMP_LEVELS]
+    crossing = RUN.RST_FALL + RUN.VREF / slope
+    rst_rise = crossing + RUN.DELAY_AFTER + 0.6e-9
+    return [slope, crossing + delay, rst_rise, rst_rise + 12e-9] + [6e-6 - c * slope for c in farads]
 
 
-@pytest.mark.parametrize("delay, start", [(2e-9, -1e-3), (-1e-9, 0.5e-3)])
-def test_start_of(delay, start):
-    levels, farads = (0.0, 0.5), [2e-12, 2e-12]
-    runs = []
-    for amps in (6e-6, 0.2e-6):
-        wave = ramp_wave(lambda volts: 300e-9 + delay + farads[0] * (volts - start) / amps, 0.0, 0.55)
-        runs.append((300e-9, wave, [amps, amps]))
-    found_delay, found_start = RUN.start_of(runs, levels, farads)
-    assert found_delay == pytest.approx(delay, abs=1e-12)
-    assert found_start == pytest.approx(start, abs=1e-7)
-    with pytest.raises(RUN.RunError, match="share one current"):
-        RUN.start_of([runs[0], runs[0]], levels, farads)
+def test_delay_rows_and_fits(tmp_path):
+    paths = [delay_file(tmp_path / "delay_1.txt", [driven_row(4e6), driven_row(1e6, 30e-9)]),
+             delay_file(tmp_path / "delay_2.txt", [driven_row(2e6, 25e-9)])]
+    rows = RUN.delay_rows(paths)
+    assert [slope for slope, _, _ in rows] == [1e6, 2e6, 4e6]
+    delays = RUN.delays_of(rows)
+    assert [slope for slope, _ in delays] == [1e6, 2e6, 4e6]
+    assert [delay for _, delay in delays] == pytest.approx([30e-9, 25e-9, 20e-9], abs=1e-13)
+    farads, each = RUN.capacitances([6e-6] * len(RUN.RAMP_LEVELS), rows)
+    expected = [2e-12 + 0.4e-12 * level for level in RUN.RAMP_LEVELS]
+    assert farads == pytest.approx(expected, rel=1e-9)
+    assert [slope for slope, _ in each] == [1e6, 2e6, 4e6]
+    assert all(row == pytest.approx(expected, rel=1e-9) for _, row in each)
+    assert RUN.trip_fall_of(rows) == pytest.approx(12e-9)
 
 
-def test_delays_of(tmp_path):
+def test_delay_rows_failures(tmp_path):
     path = tmp_path / "delay.txt"
-    rows = [(1e6, 300e-9 + 0.5e-6 + 30e-9), (1e5, 300e-9 + 5e-6 + 60e-9)]
-    path.write_text("# vctrl trip_rise\n" + "".join(f"{slope:.6e} {time:.6e}\n" for slope, time in rows))
-    delays = RUN.delays_of([path])
-    assert [slope for slope, _ in delays] == [1e5, 1e6]
-    assert [delay for _, delay in delays] == pytest.approx([60e-9, 30e-9], abs=1e-13)
-
-    path.write_text("# vctrl trip_rise\n1e6 1e-7\n")
+    early = driven_row(1e6)
+    early[1] = 1e-7
+    delay_file(path, [early])
     with pytest.raises(RUN.RunError, match="before the ramp reaches"):
-        RUN.delays_of([path])
-    path.write_text("# vctrl trip_rise\n1e6 -1\n")
-    with pytest.raises(RUN.RunError, match="no trip_rise"):
-        RUN.delays_of([path])
+        RUN.delays_of(RUN.delay_rows([path]))
+    missed = driven_row(1e6)
+    missed[3] = -1
+    delay_file(path, [missed])
+    with pytest.raises(RUN.RunError, match="no trip_fall"):
+        RUN.delay_rows([path])
+    missed = driven_row(1e6)
+    missed[6] = -1
+    delay_file(path, [missed])
+    with pytest.raises(RUN.RunError, match="no current at 0.2 V"):
+        RUN.delay_rows([path])
+    late = driven_row(1e6)
+    late[1] = late[2] + 1e-9
+    delay_file(path, [late])
+    with pytest.raises(RUN.RunError, match="does not rise before rst"):
+        RUN.delay_rows([path])
+    delay_file(path, [driven_row(1e6)[:-1]])
+    with pytest.raises(RUN.RunError, match="expected 10 columns"):
+        RUN.delay_rows([path])
     with pytest.raises(RUN.RunError, match="cannot read"):
-        RUN.delays_of([tmp_path / "absent.txt"])
+        RUN.delay_rows([tmp_path / "absent.txt"])
+    with pytest.raises(RUN.RunError, match="no ramp capacitance at 0.0 V"):
+        RUN.capacitances([1e-6] * len(RUN.RAMP_LEVELS), [(1e6, {}, [2e-6] * len(RUN.RAMP_LEVELS))])
+
+
+# 0.2 uA throughout, and -1.5 fC as rst falls at 300.6 ns
+def test_start_charge(tmp_path):
+    first, last = RUN.RST_FALL - RUN.START_WINDOW[0], RUN.RST_FALL + RUN.START_WINDOW[1]
+    path = tmp_path / "start.txt"
+    path.write_text(f"# rst_fall before after charge\n300.6e-9 0.2e-6 0.2e-6 {0.2e-6 * (last - first) - 1.5e-15!r}\n")
+    assert RUN.start_charge(path) == pytest.approx(-1.5e-15, abs=1e-21)
+
+    path.write_text("# rst_fall before after charge\n300.6e-9 0.2e-6 0.21e-6 2e-14\n")
+    with pytest.raises(RUN.RunError, match="current moves"):
+        RUN.start_charge(path)
+    path.write_text("# rst_fall before after charge\n-1 0.2e-6 0.2e-6 2e-14\n")
+    with pytest.raises(RUN.RunError, match="no fall of rst"):
+        RUN.start_charge(path)
+    path.write_text("# rst_fall before after charge\n300.6e-9 0.2e-6 0.2e-6\n")
+    with pytest.raises(RUN.RunError, match="expected 4 columns"):
+        RUN.start_charge(path)
+
+
+def test_start_control():
+    lines = RUN.start_control(1.8, "start.txt")
+    assert "alter vvctrl dc = 1.800000" in lines
+    assert "meas tran charge integ i(vramp) from=2.8e-07 to=4e-07" in lines
 
 
 def test_ramp_core():
@@ -305,7 +344,7 @@ def test_worst_error():
 
 def test_read_params():
     params = TYPICAL.read_params(CASES / "params_ramp.txt")
-    assert params["start_delay"] == -2e-9 and params["start_volts"] == -2e-3
+    assert params["start_volts"] == -2e-3 and params["trip_fall"] == 3e-9
     assert params["level"][1] == (0.25, 2.3e-12)
     assert params["delay"][0] == (1e5, 60e-9)
     assert params["current"][1] == (0.7, [5e-6, 4.5e-6, 3e-6])
@@ -320,11 +359,12 @@ def test_read_params():
 
 def test_write_params_round_trip(tmp_path):
     path = tmp_path / "core.params"
-    written = {"vref": 0.5, "start_delay": -0.39e-9, "start_volts": -0.3e-3, "trip_fall": 12.6e-9,
+    written = {"vref": 0.5, "start_volts": -0.3e-3, "trip_fall": 12.6e-9,
                "level": [(0.0, 2.34e-12), (0.5, 2.19e-12)],
                "delay": [(3.0e6, 17.7e-9), (1e5, 55.7e-9)],
                "current": [(0.0, [6.88e-6, 6.87e-6]), (0.8, [2.6e-6, 2.5e-6]), (1.8, [0.22e-6, 0.21e-6])]}
-    RUN.write_params(path, written)
+    RUN.write_params(path, written, "tt")
+    assert path.read_text().splitlines()[0].startswith("# weimod_core_model parameters at tt, written by ")
     params = TYPICAL.read_params(path)
     assert params["start_volts"] == pytest.approx(-0.3e-3)
     assert params["level"] == [(0.0, 2.34e-12), (0.5, 2.19e-12)]
@@ -351,7 +391,7 @@ def test_write_typical(tmp_path):
 
 
 def test_typical_keeps_every_second_millivolt():
-    params = {"vref": 0.5, "start_delay": 0.0, "start_volts": 0.0, "trip_fall": 1e-9,
+    params = {"vref": 0.5, "start_volts": 0.0, "trip_fall": 1e-9,
               "level": [(0.0, 2e-12)], "delay": [(1e6, 2e-8)],
               "current": [(round(0.600 + 0.001 * k, 3), [1e-6]) for k in range(11)]}
     lines = [line for line in TYPICAL.typical_function(params).splitlines() if "add_current" in line]
@@ -385,15 +425,42 @@ def expected_delay(delays, slope):
     raise AssertionError("slope outside the table")
 
 
+def piece_value(levels, values, volts):
+    return interpolate(list(levels), values, min(max(volts, levels[0]), levels[-1]))
+
+
+def ramp_time(levels, farads, amps, first, last, intervals=2000):
+    """C dV/dt = I from first to last, Simpson's rule on each piece between
+    levels, C and I held beyond the ends."""
+    edges = sorted({first, last, *[level for level in levels if first < level < last]})
+    total = 0.0
+    for low, high in zip(edges, edges[1:]):
+        width = (high - low) / intervals
+        for k in range(intervals + 1):
+            volts = low + k * width
+            weight = 1 if k in (0, intervals) else (4 if k % 2 else 2)
+            total += weight * piece_value(levels, farads, volts) / piece_value(levels, amps, volts) * width / 3
+    return total
+
+
+def test_ramp_time():
+    levels, farads = (0.0, 0.5), [2e-12, 2e-12]
+    assert ramp_time(levels, farads, [5e-6, 5e-6], 0.0, 0.5) == pytest.approx(200e-9, rel=1e-9)
+    assert ramp_time(levels, farads, [5e-6, 5e-6], -0.01, 0.5) == pytest.approx(204e-9, rel=1e-9)
+    # I falling linearly from 6 to 4 uA: t = C / slope ln(6 / 4)
+    expected = 2e-12 * 0.5 / 2e-6 * math.log(1.5)
+    assert ramp_time(levels, farads, [6e-6, 4e-6], 0.0, 0.5) == pytest.approx(expected, rel=1e-7)
+
+
 def expected_off_time(params, volts):
     table = params["current"]
     levels = [volts for volts, _ in params["level"]]
     farads = [farads for _, farads in params["level"]]
-    amps = [RUN.interpolate([row[0] for row in table], [row[1][k] for row in table], volts)
+    amps = [interpolate([row[0] for row in table], [row[1][k] for row in table], volts)
             for k in range(len(levels))]
-    ramp = RUN.ramp_time(levels, farads, amps, params["start_volts"], params["vref"], intervals=2000)
-    slope = RUN.piece_value(levels, amps, params["vref"]) / RUN.piece_value(levels, farads, params["vref"])
-    return params["start_delay"] + ramp + expected_delay(params["delay"], slope)
+    ramp = ramp_time(levels, farads, amps, params["start_volts"], params["vref"])
+    slope = piece_value(levels, amps, params["vref"]) / piece_value(levels, farads, params["vref"])
+    return ramp + expected_delay(params["delay"], slope)
 
 
 @pytest.mark.parametrize("case", ["params_flat.txt", "params_square.txt", "params_ramp.txt"])
@@ -413,7 +480,6 @@ def test_model_refuses_bad_params(tmp_path):
         RUN.run_model(tmp_path, CASES / "params_garbled.txt", 1.8, "sweep")
 
 
-# The built-in values must give the parameter file's own off-time.
 def test_model_typical_values(tmp_path):
     sweep = RUN.run_model(tmp_path, "", 1.8, "typical")
     assert 150e-9 < RUN.at_level(sweep, 0.15) < 220e-9
