@@ -107,14 +107,16 @@ budgets: all
 	    --samples 0 --out build/budgets/coupling
 
 # =============================================================================
-# Model sweep, outside CI
+# Model sweep and typical values, outside CI
 # =============================================================================
 
 # The model bench at each CI corner, then a summary of the model's off-time
 # from 0 to vdd in 1 mV steps, its parameters from that corner's block runs.
-.PHONY: model-sweep
-MODEL_CORNERS := tt ss_cold ff_hot
-MODEL_DIR     := build/model
+.PHONY: model-sweep model-typical
+MODEL_CORNERS  := tt ss_cold ff_hot
+MODEL_DIR      := build/model
+TYPICAL_PARAMS := model/weimod_core_tt.params
+TYPICAL_RUN    ?= the tt run of the model bench at commit $(shell git rev-parse --short HEAD)
 
 model-sweep: all
 	@mkdir -p $(MODEL_DIR)
@@ -126,6 +128,15 @@ model-sweep: all
 	done
 	$(PYTHON) scripts/model_summary.py \
 	    $(foreach corner,$(MODEL_CORNERS),$(MODEL_DIR)/$(corner)/spec/model/$(corner)/model_sweep.txt)
+
+# The model's typical values from the parameter file of the model bench at
+# tt, which is committed beside the model. The controller benches run on them.
+model-typical: all
+	@mkdir -p $(MODEL_DIR)
+	$(SIGNOFF) sim signoff/weimod.toml model --corner tt --samples 0 -j 1 \
+	    --out $(MODEL_DIR)/tt > $(MODEL_DIR)/tt.log 2>&1 || { cat $(MODEL_DIR)/tt.log; exit 1; }
+	cp $(MODEL_DIR)/tt/spec/model/tt/weimod_core_model.params $(TYPICAL_PARAMS)
+	$(PYTHON) scripts/model_typical.py $(TYPICAL_PARAMS) --run "$(TYPICAL_RUN)"
 
 clean:
 	rm -rf build
