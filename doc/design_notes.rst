@@ -1338,3 +1338,116 @@ unchanged (``ramp_coupling``: 1.27 fF to the nets that follow vdd, 12.27 fF
 to vss). The first off-time after a step into full diversion still differs
 from the steady one by the direct coupling of x to the ramp inside the
 steering cell (3.75 fF, mostly between MS's fingers), now −0.08 % at 0.89 V.
+
+38. Model rows that repeated the free ramps they were fitted to
+===============================================================
+
+The model bench of note 32 took the ramp capacitance and the start of the
+ramp from two free ramps of the whole core, at VCTRL 0 V and at vdd. The
+charge current there equals the current at 0.15 V and at 1.1 V to five
+digits, so the model's off-times at those two points reproduced the
+transistors' by construction (0.009 % and 0.039 % at tt in run A of the
+datasheet), and only the delay table was tested there (design review, R22).
+The planted ramp-load fault was caught only by the view row that repeats the
+transistors' own off-time row.
+
+Cause: C and the start were fitted to runs whose currents are those of the
+checked points, so any error of the model that scales with C, or that sits in
+the start of the ramp, was fitted away at exactly those points.
+
+Fix: no run of the core with a free ramp sets a parameter (datasheet,
+section 7). The delay runs now drive the ramp at VCTRL 0 V through 0 V from
+up to 0.1 V below, and at each ramp level and each of the eight slopes the
+held ramp's current less the driven ramp's, over the slope, gives C. C is
+their fit through the origin. At each level the eight slopes agree within
+0.6 % at tt and within 0.8 % at every corner, and at tt C runs from 2.085 pF at 0 V to
+2.105 pF at 0.5 V, against 2.092 and 2.104 pF from the free ramp. The ramp
+is held at 0 V through the fall of rst, and the charge that the fall adds
+(−2.22 fC at tt), over C at 0 V, is the ramp's voltage at the rst edge. The
+start delay is gone from the model, and the fall of trip comes from the
+fastest driven run. Each search for a VCTRL now ends with a transistor run
+at the VCTRL that the bench reports, within 0.01 % of the target off-time.
+
+The model rows before (run A, free ramps) and after (run E, driven and held
+ramps) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt, A
+     - tt, E
+     - ss_cold, A
+     - ss_cold, E
+     - ff_hot, A
+     - ff_hot, E
+   * - VCTRL for 300 ns (mV)
+     - 0.012
+     - 0.401
+     - 0.054
+     - 0.529
+     - 0.002
+     - 0.383
+   * - VCTRL for 1 µs (mV)
+     - 0.028
+     - 0.054
+     - 0.054
+     - 0.078
+     - 0.019
+     - 0.059
+   * - VCTRL for 2.5 µs (mV)
+     - 0.023
+     - 0.026
+     - 0.034
+     - 0.035
+     - 0.022
+     - 0.033
+   * - off-time at 0.15 V (%)
+     - 0.009
+     - 0.427
+     - 0.004
+     - 0.459
+     - 0.010
+     - 0.443
+   * - off-time at 1.1 V (%)
+     - 0.039
+     - 0.040
+     - 0.116
+     - 0.114
+     - 0.018
+     - 0.065
+   * - worst of the 96 levels (%)
+     - 0.12
+     - 0.43
+     - 0.22
+     - 0.46
+     - 0.08
+     - 0.45
+
+The model now runs long at every corner, by 0.72 ns at 0.15 V and 1.91 ns at
+1.1 V at tt, 0.86 and 6.04 ns at ss_cold, and 0.68 and 2.77 ns at ff_hot.
+At each corner both errors are matched by a ramp that starts 0.61 to
+0.69 ns earlier than the model's, with 0.27 to 1.19 fC more charge. A reset
+device that lets go gradually would give both: on the free ramp its
+resistance rises through the fall of rst, so the ramp begins to charge before
+the rst edge and part of the fall's charge goes to ground, and a held ramp
+sees neither. The errors stay below a fifth of the rows' limits, so no start
+delay was added back.
+
+The model's planted fault is now a slip in its own source
+(``model_delay_unit``): the comparator's delay is waited out in seconds
+where the model's time unit is the nanosecond. Only the model changes, and
+its view rows still pass. In the model bench at tt on a copy with the patch
+applied (``signoff sim signoff/weimod.toml model --corner tt`` at commit
+fb3f136, 533 s with one ngspice run at a time), the model's off-time at
+0.15 V came out 152.1 ns against the transistors' 169.5 ns, so
+``model_offtime_low`` read 10.2 % and ``model_vctrl_300ns`` 9.3 mV, while
+the view rows passed. The fault's run in CI still runs the whole model bench
+at each corner, as the ramp-load fault did, because the rows that compare
+the model with the transistors all come from that bench.
+
+The typical values of the model are now written by
+``scripts/model_typical.py`` from the parameter file of run E at tt, which
+is committed beside the model, with every point of the current table. The
+values they replace came from commit 7aeae28, before the comparator changed,
+with C from 2.34 to 2.19 pF against 2.09 to 2.10 pF now.

@@ -97,7 +97,10 @@ table below gives the worst value of each row of the specification in that
 run. In every bench the four drawn cells are simulated from their extracted
 netlists, while weimod_drv and the kit cells stay SPICE, so signoff labels
 the analog figures "schematic". The datasheet's section 4 gives each row at
-each corner, over mismatch and over the whole specified range.
+each corner, over mismatch and over the whole specified range. The model
+rows come from run E of the datasheet, the model bench at commit 9840835 on
+the same cells, after the model's parameters were taken from held and driven
+ramps (design notes, 38).
 
 | row (bench) | limit | worst | where | datasheet |
 |-------------|-------|-------|-------|-----------|
@@ -110,8 +113,8 @@ each corner, over mismatch and over the whole specified range.
 | wake-up, pd release to the first settled off-time (wake.t_us) | ≤ 2 µs | 1.462 µs | ff_hot | 4, 5 |
 | active supply current (supply.iactive_ua) | ≤ 50 µA | 19.0 µA | tt | 4 |
 | power-down current (supply.ipd_na) | ≤ 200 nA | 2.03 nA | ff_hot | 4 |
-| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.035 mV | ss_cold | 7 |
-| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.048 % | ff_hot | 7 |
+| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv), run E | ≤ 3 mV | 0.529 mV | ss_cold | 7 |
+| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct), run E | ≤ 5 % | 0.459 % | ss_cold | 7 |
 | whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 190.7 ns, 4.26 µs | ss_cold, ff_hot | 4 |
 | whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 72.2 mV | tt | 4 |
 | controller bench: failed checks, unknown outputs after reset (ctrl) | 0, 0 | 0, 0 | logic | 6 |
@@ -131,7 +134,7 @@ VCTRL 1.1 V and 0.15 V at every corner (pdpulse, pdpulse_low, none), hold
 the flow's asynchronous delays from trip and pd to gate and rst under 5 ns
 (4.44 ns from trip to gate at the slow corner), run the controller bench on
 the routed netlist as well as the RTL, and hold the model's off-time within
-5 % of the transistors' at each of 96 sweep levels (at most 0.13 %), and the
+5 % of the transistors' at each of 96 sweep levels (at most 0.46 %, run E), and the
 off-time's sigma over mean at 0.15 V under 4 % at ss_cold and ff_hot too
 (2.37 and 2.02 %). The four
 planted faults, each a patch in `tests/faults/` that `signoff run` applies
@@ -140,7 +143,10 @@ moves the span to 25.1 mV at ss_cold, a ramp wire load typed as 1000 fF in
 place of 100 fF takes the model's own off-time at 0.15 V to 254.9 ns at
 ss_cold, a controller that drops the check of gate at the edge that
 registered ton_end cuts 6 on-times short, and a minimum off-time of one clock
-fails 5 checks of the controller bench. The comparator's configuration holds
+fails 5 checks of the controller bench. The ramp-load fault has since been
+replaced by a slip in the model's own source, its comparator delay waited
+out in seconds where its time unit is the nanosecond, which the model bench
+at tt caught at 10.2 % on the off-time at 0.15 V (design notes, 38). The comparator's configuration holds
 the layout fault (a resistor link left out), which LVS caught.
 
 The supply-step stretch row is met: 0.80 % at tt against 2 %, after the
@@ -202,6 +208,7 @@ More targets are listed below.
 | `make range` | runs the whole specified range outside CI (`RANGE_JOBS` runs at once) |
 | `make budgets` | budgets the comparator's offset device by device (`BUDGET_VIEW=--schematic` for its schematic) and prints the ramp's extracted coupling in the mirror, outside CI |
 | `make model-sweep` | runs the model bench at each CI corner, then the model from 0 V to vdd in 1 mV steps, and prints a summary |
+| `make model-typical` | runs the model bench at tt and writes the model's typical values from its parameter file (`model/weimod_core_tt.params`) |
 | `make datasheet-runs`, `make datasheet-plots` | makes the datasheet's runs under `build/datasheet` and draws its curves into `doc/` |
 | `make signoff` | runs `signoff run signoff/weimod.toml`, the project's sign-off |
 

@@ -102,6 +102,7 @@ The runs are named by letter:
 | B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 13fe42a |
 | C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 13fe42a |
 | D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | bd2da5d (cells and benches as at 13fe42a) |
+| E | `signoff sim signoff/weimod.toml model --corner tt --samples 0`, then the same at ss_cold and ff_hot | 9840835 (cells as at 3b609d5) |
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
@@ -243,25 +244,27 @@ the ramp's slope there. I is a table against VCTRL and the ramp voltage, and
 C a table against the ramp voltage. Both are linear between their points,
 so the model advances the ramp in closed form from one change of vctrl to
 the next, with no time step. The delay is a table against slope, linear in
-1/√slope. The ramp starts from a small offset voltage at a start delay from
-the rst edge. With `PARAMS` empty the model uses typical values from the tt
-run of the model bench. With `PARAMS` naming a file it reads the parameters
-that the model bench writes at a corner.
+1/√slope. The ramp starts at the rst edge from the small voltage that the
+fall of rst leaves on it. With `PARAMS` empty the model uses typical values,
+which `scripts/model_typical.py` writes from the parameter file of the model
+bench at tt (`model/weimod_core_tt.params`, from run E). With `PARAMS` naming
+a file it reads the parameters that the model bench writes at a corner.
 
 The model bench (`benches/model_run.py`) takes every parameter at its corner
-from block runs that know none of the points that it checks. The block runs
+from block runs in which the ramp node is held or driven by a source, so no
+run of the core with a free ramp sets a parameter. The block runs
 instantiate weimod_core as `spice/weimod_core.spice` defines it, with its
-leaf cells and wire loads. Where a run holds or drives the ramp, the bench
-brings the ramp node out as a ninth pin of a subcircuit that it writes from
-that file at each run. The block runs are listed below.
+leaf cells and wire loads, and the bench brings the ramp node out as a ninth
+pin of a subcircuit that it writes from that file at each run. The
+parameters and their block runs are listed below.
 
 | parameter | block run | points |
 |-----------|-----------|--------|
 | I(V_CTRL, V_ramp) | ramp held by a source, a 20 ns transient from the operating point at each point | VCTRL from 0 V to vdd, 1 mV steps from 0.6 to 1.0 V, at ramp voltages 0 to 0.5 V in 0.1 V steps |
-| C(V_ramp) | free ramp at VCTRL 0 V, its slope over ±20 mV at each ramp voltage against the tabled current | 0 to 0.5 V in 0.1 V steps |
-| start delay and offset | free ramps at VCTRL 0 V and at vdd, timed against the model's ramp from 0 V | 2 runs |
-| comparator and driver delay | ramp driven by a source at a fixed slope, from the ramp crossing 0.5 V to the rise of trip | 0.05 to 6.4 V/µs in steps of 2 |
-| fall of trip | free ramp at VCTRL 0 V, from the rise of rst to the fall of trip | 1 run |
+| comparator and driver delay | ramp driven by a source at a fixed slope through 0 V from up to 0.1 V below, VCTRL 0 V, from the ramp crossing 0.5 V to the rise of trip | 0.05 to 6.4 V/µs in steps of 2 |
+| C(V_ramp) | the same driven runs: the held ramp's current less the driven ramp's at each ramp voltage, over the slope, fitted through the origin over the eight slopes | 0 to 0.5 V in 0.1 V steps |
+| start voltage | ramp held at 0 V through the fall of rst at VCTRL = vdd: the charge into the source less the steady current's, over C at 0 V | 1 run |
+| fall of trip | the driven run at 6.4 V/µs, with rst raised 400 ns after the crossing and the ramp driven to 0 V over 1 ns, from the rise of rst to the fall of trip | 1 run |
 
 Near full diversion the charge current settles over microseconds after a
 step of VCTRL. For that reason each point of the current table starts from
@@ -269,29 +272,33 @@ its own operating point, not from the previous point.
 
 The bench then runs the model in 1 mV steps from 0 V to vdd and compares it
 with weimod_core at the same corner. It runs the transistors at the sweep
-bench's 96 levels from 0.15 to 1.1 V, and searches them in three runs for
-the VCTRL of 300 ns, 1 µs and 2.5 µs. It also prints the model's own
-off-times and span, which the project's rows hold to the limits of
-section 4. The results of run A are given below.
+bench's 96 levels from 0.15 to 1.1 V, and searches them for the VCTRL of
+300 ns, 1 µs and 2.5 µs. Each search ends with a run whose off-time lies
+within 0.01 % of the target, at most five runs, and the bench reports that
+run's VCTRL. It also prints the model's own off-times and span, which the
+project's rows hold to the limits of section 4. The results of run E are
+given below.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |--------|----|---------|--------|-------|
-| VCTRL for 300 ns, model against transistors | 0.012 mV | 0.054 mV | 0.002 mV | ≤ 3 mV |
-| VCTRL for 1 µs | 0.028 mV | 0.054 mV | 0.019 mV | ≤ 3 mV |
-| VCTRL for 2.5 µs | 0.023 mV | 0.034 mV | 0.022 mV | ≤ 3 mV |
-| off-time at 0.15 V | 0.009 % | 0.004 % | 0.010 % | ≤ 5 % |
-| off-time at 1.1 V | 0.039 % | 0.116 % | 0.018 % | ≤ 5 % |
-| worst off-time error over the 96 levels | 0.12 % at 0.88 V | 0.22 % at 0.90 V | 0.08 % at 0.85 V | ≤ 5 % |
-| model's own off-time at 0.15 V | 169.6 ns | 188.6 ns | 153.6 ns | ≤ 220 ns |
+| VCTRL for 300 ns, model against transistors | 0.401 mV | 0.529 mV | 0.383 mV | ≤ 3 mV |
+| VCTRL for 1 µs | 0.054 mV | 0.078 mV | 0.059 mV | ≤ 3 mV |
+| VCTRL for 2.5 µs | 0.026 mV | 0.035 mV | 0.033 mV | ≤ 3 mV |
+| off-time at 0.15 V | 0.427 % | 0.459 % | 0.443 % | ≤ 5 % |
+| off-time at 1.1 V | 0.040 % | 0.114 % | 0.065 % | ≤ 5 % |
+| worst off-time error over the 96 levels | 0.43 % at 0.39 V | 0.46 % at 0.47 V | 0.45 % at 0.39 V | ≤ 5 % |
+| model's own off-time at 0.15 V | 170.2 ns | 189.2 ns | 154.1 ns | ≤ 220 ns |
 | model's own off-time at 1.1 V | 4.75 µs | 5.31 µs | 4.26 µs | ≥ 3.5 µs |
-| model's own span from 400 ns to 2.5 µs | 71.7 mV | 68.8 mV | 70.7 mV | 35 to 130 mV |
+| model's own span from 400 ns to 2.5 µs | 71.9 mV | 68.9 mV | 70.9 mV | 35 to 130 mV |
 | falling 1 mV steps of the model | 0 | 0 | 0 | |
 
-At tt the ramp capacitance stays within 0.8 % along the ramp, from 2.092 pF
-at 0 V to 2.104 pF at 0.5 V, where the previous comparator's pair in triode
-made it fall from 2.342 to 2.194 pF. The current changes by less than 0.2 % between ramp
-voltages of 0 and 0.5 V at every VCTRL of the three corners. The model does
-not include the bias settling after a pd release.
+At tt the ramp capacitance rises from 2.085 pF at 0 V to 2.105 pF at 0.5 V,
+and at each ramp voltage the eight slopes agree within 0.6 %. The current
+changes by less than 0.2 % between ramp voltages of 0 and 0.5 V at every
+VCTRL of the three corners. The fall of rst leaves −2.22 fC on the held
+ramp at tt (−1.07 mV). The model runs long at every corner, by 0.72 ns at
+0.15 V and by 1.9 ns at 1.1 V at tt (design notes, 38). The model does not
+include the bias settling after a pd release.
 
 ## 8. Off-time jitter
 
