@@ -551,8 +551,8 @@ def run_model(folder, params, vdd, name):
     binary = folder / f"{name}.vvp"
     result = folder / f"{name}.txt"
     steps = round(vdd / SWEEP_STEP)
-    compile_command = ["iverilog", "-g2012", "-o", str(binary), f"-DMODEL_PARAMS=\"{params}\"",
-                       str(MODEL), str(HARNESS)]
+    compile_command = ["iverilog", "-g2012", "-I", str(MODEL.parent), "-o", str(binary),
+                       f"-DMODEL_PARAMS=\"{params}\"", str(MODEL), str(HARNESS)]
     run_command = ["vvp", "-n", str(binary), f"+result={result}", f"+steps={steps}"]
     for command in (compile_command, run_command):
         try:

@@ -17,6 +17,7 @@ RUN = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(RUN)
 RunError = RUN.RunError
 
+TYPICAL       = ROOT / "model" / "weimod_core_typical.svh"
 TYPICAL_BEGIN = "    // typical values begin\n"
 TYPICAL_END   = "    // typical values end\n"
 KEYS          = ("level", "delay", "current")
@@ -80,18 +81,18 @@ def typical_block(params_path, run):
     return "\n".join(header) + "\n" + typical_function(read_params(params_path))
 
 
-def write_typical(params_path, run, model_path=RUN.MODEL):
-    text = Path(model_path).read_text()
+def write_typical(params_path, run, include_path=TYPICAL):
+    text = Path(include_path).read_text()
     if text.count(TYPICAL_BEGIN) != 1 or text.count(TYPICAL_END) != 1:
-        raise RunError(f"{model_path}: no single typical values block")
+        raise RunError(f"{include_path}: no single typical values block")
     head, rest = text.split(TYPICAL_BEGIN)
     _, tail = rest.split(TYPICAL_END)
     body = typical_block(params_path, run)
-    Path(model_path).write_text(head + TYPICAL_BEGIN + body + TYPICAL_END + tail)
+    Path(include_path).write_text(head + TYPICAL_BEGIN + body + TYPICAL_END + tail)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the typical values of model/weimod_core.sv")
+    parser = argparse.ArgumentParser(description="Write the typical values of the core model")
     parser.add_argument("params", help="parameter file of the model bench at tt")
     parser.add_argument("--run", required=True, help="the run that wrote the parameter file")
     options = parser.parse_args()

@@ -393,7 +393,7 @@ def test_write_typical(tmp_path):
 # The model's typical values are the generator's output for the committed
 # parameter file of the model bench at tt, which that bench wrote.
 def test_typical_values_are_the_tt_run():
-    text = RUN.MODEL.read_text()
+    text = TYPICAL.TYPICAL.read_text()
     assert TYPICAL.read_params(TT)
     assert TT.read_text().splitlines()[0] == \
         "# weimod_core_model parameters at tt, written by benches/model_run.py from its block runs"
@@ -492,7 +492,7 @@ def test_model_typical_values(tmp_path):
 def test_model_reset_and_power_down(tmp_path):
     binary = tmp_path / "reset_case.vvp"
     params = CASES / "params_step.txt"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-DCASE_PARAMS=\"{params}\"",
+    subprocess.run(["iverilog", "-g2012", "-I", str(RUN.MODEL.parent), "-o", str(binary), f"-DCASE_PARAMS=\"{params}\"",
                     str(RUN.MODEL), str(CASES / "reset_case.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     assert "failures = 0" in done.stdout, done.stdout
