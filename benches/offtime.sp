@@ -28,8 +28,10 @@ let t015_ns = (trip_low - rst_fall) * 1e9
 print t015_ns
 
 * plateau
+* The window runs past the controller's 8 us guard, so that any off-time
+* the controller would wait for is measured.
 alter vvctrl dc = 1.1
-tran 1n 7u 0 4n
+tran 1n 8.5u 0 4n
 meas tran rst_fall when v(rst)=$&half fall=1
 meas tran trip_high when v(trip)=$&half rise=1
 let t110_us = (trip_high - rst_fall) * 1e6

@@ -606,16 +606,30 @@ rows below give the fix and the run or row that covers each finding.
        ``sync_timer_stale_ton_end``.
    * - R22
      - The model's two off-time rows were circular.
-     - R22_CASE
+     - C and the start delay came from free ramps at VCTRL 0 V and vdd,
+       whose currents equal those at 0.15 V and 1.1 V to five digits: the
+       off-time rows read 0.009 and 0.039 % at tt by construction, and the
+       ramp-load fault was caught only by a view row that repeats
+       ``offtime_low``.
      - high
-     - R22_FIX
-     - R22_COVER
+     - C from the driven ramps of the delay runs, the start from a ramp
+       held through the fall of rst, and every search ended by a transistor
+       run at the VCTRL it reports (design notes, 40). The model's fault is
+       now a slip in its own source, and the ramp-load fault stays as a
+       circuit fault on the transistors' own row.
+     - model rows at most 0.53 mV and 0.46 % (run E of the datasheet);
+       faults ``model_delay_unit`` (``model_offtime_low``) and
+       ``ramp_load_typo`` (``offtime_low``).
    * - R23
      - The model's built-in typical values came from an earlier comparator.
-     - R23_CASE
+     - ``typical()`` held C of 2.34 to 2.19 pF from before the comparator
+       changed, against 2.09 to 2.10 pF now.
      - medium
-     - R23_FIX
-     - R23_COVER
+     - ``scripts/model_typical.py`` writes the typical values into
+       ``model/weimod_core_typical.svh`` from the committed parameter file of
+       the model bench at tt.
+     - test ``test_typical_values_are_the_tt_run``; the controller bench,
+       0 of 627 checks failed on them.
    * - R24
      - The pending list called every binding row met while its extracted
        half is not built.
