@@ -1643,3 +1643,16 @@ The typical values of the model are now written by
 is committed beside the model, with every point of the current table. The
 values they replace came from commit 7aeae28, before the comparator changed,
 with C from 2.34 to 2.19 pF against 2.09 to 2.10 pF now.
+
+The ramp-load fault stays as the second circuit fault. Its run in
+``signoff run signoff/weimod.toml`` at commit c9bed4d failed
+``offtime_low`` only because the ramp at 1.1 V ran past the off-time
+bench's 7 µs window and the bench gave no value. That window now runs to
+8.5 µs, past the controller's 8 µs guard, so that any off-time the
+controller waits for is measured, and with the fault the row reads
+235.8 ns at tt (``signoff sim signoff/weimod.toml offtime --corner tt`` on a
+patched copy at commit 321b69c). In that run the model's fault moved
+``model_offtime_low`` to 10.1 to 10.8 % at the three corners, and the six
+fault runs took 714 s. The typical values sit in
+``model/weimod_core_typical.svh``, which the model includes, so that the
+model's own source holds only its equations.

@@ -88,23 +88,21 @@ vctrl, ibias, vref and pd as here, with rst as an input and trip as an output.
 
 ## 3. Results
 
-`signoff run signoff/weimod.toml` at commit 3b609d5 ended SIGNOFF PASS in
-1291 s on 8 cores, with every binding row of the specification and of the
-project met at tt, ss_cold and ff_hot, the supply-step stretch row met and
-the offset stretch rows missed, and its four planted faults caught. Every
-analog figure is met on the schematic, as signoff labels it: the rows that
-the specification judges on the extracted layout (off-time at 0.15 V and
-1.1 V, wake-up and the supply step) wait for the drawn driver and the
-assembled core, which `signoff/pending` lists. The four
-drawn cells' own configurations each ended SIGNOFF PASS at the same commit. The
+`signoff run signoff/weimod.toml` at commit c9bed4d ended SIGNOFF PASS in
+2184 s on 8 cores, which a `make range` run shared, with every binding row
+of the specification and of the project met at tt, ss_cold and ff_hot, the
+supply-step stretch row met and the offset stretch rows missed, and its six
+planted faults caught. Every analog figure is met on the schematic, as
+signoff labels it: the four drawn cells are simulated from their extracted
+netlists, while weimod_drv and the kit cells stay SPICE and the wiring
+between the cells is estimated. The rows that the specification judges on
+the extracted layout (off-time at 0.15 V and 1.1 V, wake-up and the supply
+step) wait for the drawn driver and the assembled core, which
+`signoff/pending` lists. The four drawn cells' own configurations each ended
+SIGNOFF PASS at commit 3b609d5, and none of them has changed since. The
 table below gives the worst value of each row of the specification in that
-run. In every bench the four drawn cells are simulated from their extracted
-netlists, while weimod_drv and the kit cells stay SPICE, so signoff labels
-the analog figures "schematic". The datasheet's section 4 gives each row at
-each corner, over mismatch and over the whole specified range. The model
-rows come from run E of the datasheet, the model bench at commit 9840835 on
-the same cells, after the model's parameters were taken from held and driven
-ramps (design notes, 40).
+run, and the datasheet's section 4 gives each row at each corner, over
+mismatch and over the whole specified range.
 
 | row (bench) | limit | worst | where | datasheet |
 |-------------|-------|-------|-------|-----------|
@@ -117,40 +115,46 @@ ramps (design notes, 40).
 | wake-up, pd release to the first settled off-time (wake.t_us) | ≤ 2 µs | 1.462 µs | ff_hot | 4, 5 |
 | active supply current (supply.iactive_ua) | ≤ 50 µA | 19.0 µA | tt | 4 |
 | power-down current (supply.ipd_na) | ≤ 200 nA | 2.03 nA | ff_hot | 4 |
-| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv), run E | ≤ 3 mV | 0.529 mV | ss_cold | 7 |
-| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct), run E | ≤ 5 % | 0.459 % | ss_cold | 7 |
+| model against transistors, VCTRL for 300 ns, 1 µs, 2.5 µs (model.dv*_mv) | ≤ 3 mV | 0.529 mV | ss_cold | 7 |
+| model against transistors, off-time at 0.15 V and 1.1 V (model.dt*_pct) | ≤ 5 % | 0.459 % | ss_cold | 7 |
 | whole circuit: cycles missed, off-time at 0.15 V and 1.1 V (loop) | 0, ≤ 220 ns, ≥ 3.5 µs | 0, 190.7 ns, 4.26 µs | ss_cold, ff_hot | 4 |
 | whole-circuit sweep: falling steps, span (topsweep) | 0, 35 to 130 mV | 0, 72.2 mV | tt | 4 |
 | controller bench: failed checks, unknown outputs after reset (ctrl) | 0, 0 | 0, 0 | logic | 6 |
-| controller flow: setup slack, hold slack, violations (flow) | ≥ 0, ≥ 0, 0 | 1.348 ns, 0.194 ns, 0 | slow, fast | 6 |
+| controller flow: setup slack, hold slack, violations (flow) | ≥ 0, ≥ 0, 0 | 2.014 ns, 0.196 ns, 0 | slow, fast | 6 |
 | supply step of 100 mV (psrr.shift_pct), stretch | ≤ 2 % | 0.80 % (met) | tt | 4 |
 | comparator offset sigma (offset.vos_mv), stretch | ≤ 3 mV | 7.96 mV (missed); 7.47 and 9.13 mV at ss_cold and ff_hot | tt | 4 |
 
 The project's own rows hold the off-time at 0.15 V under 220 ns in each of
 30 samples at ss_cold (at most 197.0 ns) and at 1.1 V over 3.5 µs in each of
-30 samples at ff_hot (at least 4.05 µs), the power-down current under 200 nA
-in each of 30 samples at ff_hot (at most 2.49 nA), the active current at tt
-under the plan's 20 µA budget (19.0 µA), and missed sweep trips at 0 at every
-corner. They count rises of gate that no trip explains in the wake and loop
-benches (none), run the pd-pulse case on the logic at 80 pulse positions and
-four off-times (ctrlcase, no on-time cut short) and on the whole circuit at
-VCTRL 1.1 V and 0.15 V at every corner (pdpulse, pdpulse_low, none), hold
-the flow's asynchronous delays from trip and pd to gate and rst under 5 ns
-(4.44 ns from trip to gate at the slow corner), run the controller bench on
-the routed netlist as well as the RTL, and hold the model's off-time within
-5 % of the transistors' at each of 96 sweep levels (at most 0.46 %, run E), and the
-off-time's sigma over mean at 0.15 V under 4 % at ss_cold and ff_hot too
-(2.37 and 2.02 %). The four
-planted faults, each a patch in `tests/faults/` that `signoff run` applies
-to a copy, were caught in the run above: a steering device at minimum length
-moves the span to 25.1 mV at ss_cold, a ramp wire load typed as 1000 fF in
-place of 100 fF takes the model's own off-time at 0.15 V to 254.9 ns at
-ss_cold, a controller that drops the check of gate at the edge that
-registered ton_end cuts 6 on-times short, and a minimum off-time of one clock
-fails 5 checks of the controller bench. The ramp-load fault has since been
-replaced by a slip in the model's own source, its comparator delay waited
-out in seconds where its time unit is the nanosecond, which the model bench
-at tt caught at 10.2 % on the off-time at 0.15 V (design notes, 40). The comparator's configuration holds
+30 samples at ff_hot (at least 4.05 µs), the off-time's sigma over mean at
+0.15 V under 4 % at ss_cold and ff_hot too (2.37 and 2.02 %), the
+power-down current under 200 nA in each of 30 samples at ff_hot (at most
+2.49 nA), the active current at tt under the plan's 20 µA budget (19.0 µA),
+and missed sweep trips at 0 at every corner. They count rises of gate that
+no trip explains in the wake and loop benches (none). They run the pd-pulse
+case on the logic at 80 pulse positions and four off-times with two kinds of
+user timer, one that restarts on the rise of gate and one that samples gate
+on clk (ctrlcase, no on-time cut short by either), and on the whole circuit
+at VCTRL 1.1 V and 0.15 V at every corner (pdpulse, pdpulse_low, none). They
+hold the flow's asynchronous delays from trip and pd to gate and rst under
+5 ns (3.78 ns from trip to gate at the slow corner), run the controller bench
+on the routed netlist as well as the RTL, and hold the model's off-time
+within 5 % of the transistors' at each of 96 sweep levels (at most 0.46 %).
+
+The six planted faults are patches in `tests/faults/` that `signoff run`
+applies to a copy, and each was caught in the run above. A steering device
+at minimum length moves the span to 25.1 mV at ss_cold. A ramp wire load
+typed as 1000 fF in place of 100 fF failed offtime_low, because the ramp at
+1.1 V then ran past the bench's 7 µs window. That window now runs to
+8.5 µs, past the controller's 8 µs guard, and the row reads 235.8 ns at tt
+with the fault (`signoff sim signoff/weimod.toml offtime --corner tt` on a
+patched copy at commit 321b69c). A model that waits out the comparator's
+delay in seconds instead of nanoseconds moves the model's off-time at
+0.15 V 10.1 to 10.8 % from the transistors'. A controller that drops its
+checks of gate on ton_end cuts 6 on-times short, the same controller
+without the first on-time's check cuts 5 short with the synchronous timer,
+and a minimum off-time of one clock fails 5 checks of the controller bench.
+The fault runs took 714 s of the run. The comparator's configuration holds
 the layout fault (a resistor link left out), which LVS caught.
 
 The supply-step stretch row is met: 0.80 % at tt against 2 %, after the

@@ -103,7 +103,7 @@ The runs are named by letter:
 
 | run | command | commit |
 |-----|---------|--------|
-| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 1291 s) | 3b609d5 |
+| A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 2184 s with `make range` running beside it) | c9bed4d (analog cells as at 3b609d5) |
 | B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 13fe42a |
 | C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 13fe42a |
 | D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | bd2da5d (cells and benches as at 13fe42a) |
@@ -220,13 +220,13 @@ sky130hd (`flow/run_flow.py`), with the slow (ss, −40 °C, 1.60 V) and fast
 
 | figure | slow | fast | limit |
 |--------|------|------|-------|
-| worst setup slack | 1.348 ns | 3.926 ns | ≥ 0 |
-| worst hold slack | 0.746 ns | 0.194 ns | ≥ 0 |
+| worst setup slack | 2.014 ns | 4.072 ns | ≥ 0 |
+| worst hold slack | 0.726 ns | 0.196 ns | ≥ 0 |
 | detailed-routing DRC and antenna violations | 0 | | 0 |
-| trip rise to gate rise, through the clear of off | 4.437 ns | 1.311 ns | ≤ 5 ns |
-| trip rise to rst rise | 3.503 ns | 1.113 ns | ≤ 5 ns |
-| pd rise to gate fall, latest path | 2.650 ns | 0.851 ns | ≤ 5 ns |
-| pd rise to rst rise, latest path | 5.371 ns | 1.617 ns | figure only |
+| trip rise to gate rise, through the clear of off | 3.781 ns | 1.162 ns | ≤ 5 ns |
+| trip rise to rst rise | 3.570 ns | 1.140 ns | ≤ 5 ns |
+| pd rise to gate fall, latest path | 2.602 ns | 0.833 ns | ≤ 5 ns |
+| pd rise to rst rise, latest path | 5.320 ns | 1.632 ns | figure only |
 
 The die is 70 µm by 70 µm. The SDC bounds the paths from trip and pd, and to
 gate and rst, at 5 ns, and gives ton_end an input delay of 10 ns and ready
@@ -300,7 +300,7 @@ bench's 96 levels from 0.15 to 1.1 V, and searches them for the VCTRL of
 within 0.01 % of the target, at most five runs, and the bench reports that
 run's VCTRL. It also prints the model's own off-times and span, which the
 project's rows hold to the limits of section 4. The results of run E are
-given below.
+given below, and run A gave the same figures.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |--------|----|---------|--------|-------|
