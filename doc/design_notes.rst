@@ -1656,3 +1656,52 @@ patched copy at commit 321b69c). In that run the model's fault moved
 fault runs took 714 s. The typical values sit in
 ``model/weimod_core_typical.svh``, which the model includes, so that the
 model's own source holds only its equations.
+
+41. The whole specified range with the mirror's new buses
+=========================================================
+
+``make range`` was run again at commit 433598d, whose analog cells are
+those of commit 3b609d5 (the mirror's buses cut back, the ramp between vss
+tracks and x clear of y). Every row held at all 19 points, and every one of
+the 120 mismatch samples at the four span ends tripped at every level and
+rose monotonically. The table below gives each figure's least and greatest
+value over the 19 points against the run at commit 13fe42a of note 34.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 13fe42a
+     - 433598d
+   * - off-time at 0.15 V
+     - 150.8 to 189.6 ns
+     - 150.5 to 189.4 ns
+   * - off-time at 1.1 V
+     - 4.23 to 5.32 µs
+     - 4.24 to 5.33 µs
+   * - span, nominal
+     - 51.1 to 94.1 mV
+     - 51.0 to 94.0 mV
+   * - span, 120 samples
+     - 49.0 to 97.1 mV
+     - 49.0 to 97.1 mV
+   * - wake-up
+     - 1.461 to 1.462 µs
+     - 1.461 to 1.462 µs
+   * - ramp crossing to trip
+     - 14.6 to 21.3 ns
+     - 14.6 to 21.3 ns
+   * - ramp-side pair's saturation margin
+     - −145 to 515 mV
+     - −145 to 516 mV
+   * - change of the ramp's slope
+     - −0.95 to 2.22 %
+     - −1.05 to 2.05 %
+
+The comparator's delay still misses its 20 ns budget at ss, 1.62 V, 85 °C
+(21.3 ns) and fs, 1.62 V, 85 °C (20.3 ns), and its ramp-side device still
+leaves saturation at fs, 1.62 and 1.98 V, 85 °C and at ff, 1.98 V, 85 °C
+with the passives high. There the ramp's slope now changes by 1.89, 1.33
+and 2.05 %, against 2.1, 1.5 and 2.2 % before, because the ramp no longer
+couples to the nets that follow vdd along the mirror. Only the last point
+misses the plan's 2 %. Both budgets stay in ``signoff/pending``.

@@ -183,9 +183,9 @@ Over the whole range that the specification allows, outside CI, `make range`
 runs the sweep, offtime and wake benches at every combination of ss, ff, sf
 and fs with 1.62 and 1.98 V and −40 and 85 °C, and at the two crossings of
 passives against transistors, then 30 mismatch samples of the sweep at the
-points nearest each end of the span band. The design notes (18 and 34) and
-the datasheet hold its figures, from a run at commit 13fe42a; the mirror's
-buses have changed since, and the whole range has not been run again.
+points nearest each end of the span band. The design notes (18, 34 and 41)
+and the datasheet hold its figures, from a run at commit 433598d, whose
+analog cells are those of the signed run.
 
 ## 4. Use
 

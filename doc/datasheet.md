@@ -104,19 +104,19 @@ The runs are named by letter:
 | run | command | commit |
 |-----|---------|--------|
 | A | `signoff run signoff/weimod.toml` (SIGNOFF PASS, 2184 s with `make range` running beside it) | c9bed4d (analog cells as at 3b609d5) |
-| B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 13fe42a |
-| C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 13fe42a |
+| B | `make range`, first part: `signoff sim signoff/range/weimod_range.toml sweep offtime wake` at 19 points, nominal | 433598d (analog cells as at 3b609d5) |
+| C | `make range`, second part: the sweep with 30 mismatch samples at the two lowest-span and two highest-span points | 433598d |
 | D | `make datasheet-runs` (sweep over temperature, sweep and wake at the CI corners, 30 offtime samples, noise) | bd2da5d (cells and benches as at 13fe42a) |
 | E | `signoff sim signoff/weimod.toml model --corner tt --samples 0`, then the same at ss_cold and ff_hot | 9840835 (cells as at 3b609d5) |
 
 | parameter | condition | min | typ | max | range | limit | view | run |
 |-----------|-----------|-----|-----|-----|-------|-------|------|-----|
-| off-time at VCTRL 0.15 V | reset release to trip | 153.4 ns | 169.5 ns | 188.3 ns | 150.8 to 189.6 ns | ≤ 220 ns | schematic | A, B |
+| off-time at VCTRL 0.15 V | reset release to trip | 153.4 ns | 169.5 ns | 188.3 ns | 150.5 to 189.4 ns | ≤ 220 ns | schematic | A, B |
 | off-time at VCTRL 0.15 V, 30 samples | ss_cold | 181.4 ns | | 197.0 ns | | ≤ 220 ns | schematic | A |
-| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.31 µs | 4.23 to 5.32 µs | ≥ 3.5 µs | schematic | A, B |
+| off-time at VCTRL 1.1 V | reset release to trip | 4.26 µs | 4.75 µs | 5.31 µs | 4.24 to 5.33 µs | ≥ 3.5 µs | schematic | A, B |
 | off-time at VCTRL 1.1 V, 30 samples | ff_hot | 4.05 µs | | 4.51 µs | | ≥ 3.5 µs | schematic | A |
 | off-time sigma/mean at VCTRL 0.15 V | 30 samples at tt, ss_cold and ff_hot | 2.02 % | 2.06 % | 2.37 % | | ≤ 4 % | schematic | A |
-| VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.1 to 94.1 mV | 35 to 130 mV | schematic | A, B |
+| VCTRL span, 400 ns to 2.5 µs | | 67.9 mV | 70.9 mV | 70.9 mV | 51.0 to 94.0 mV | 35 to 130 mV | schematic | A, B |
 | VCTRL span, 30 samples | ss_cold | 66.0 mV | | 71.4 mV | 49.0 to 97.1 mV at four points | 35 to 130 mV | schematic | A, C |
 | falling sweep steps, missed trips | every corner, and 30 samples at ss_cold | 0 | 0 | 0 | 0 | 0 | schematic | A, B |
 | full-diversion VCTRL, V_full | | 0.860 V | 0.887 V | 0.905 V | 0.849 to 0.918 V | | schematic | A, B |
@@ -128,7 +128,7 @@ The runs are named by letter:
 | comparator offset sigma | 30 samples at tt, ss_cold and ff_hot | 7.47 mV | 7.96 mV | 9.13 mV | | ≤ 3 mV at tt (stretch, missed) | schematic | A |
 | ramp crossing to trip delay | 3 V/µs ramp | 17.2 ns | 18.0 ns | 19.8 ns | 14.6 to 21.3 ns | budget 20 ns | schematic | A, B |
 | smallest saturation margin of the ramp-side pair, 0.05 V to the crossing | VCTRL 0.15 V | 58 mV | 203 mV | 395 mV | −145 to 515 mV | plan: ≥ 0 | schematic | A, B |
-| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.95 % | −0.95 % | −0.66 % | −0.95 to 2.22 % | plan: within 2 % | schematic | A, B |
+| change of the ramp's slope from 0.05 to 0.49 V | VCTRL 0.15 V | −0.95 % | −0.95 % | −0.66 % | −1.05 to 2.05 % | plan: within 2 % | schematic | A, B |
 | ibias pin voltage, active | | 0.414 V | 0.704 V | 0.983 V | 0.386 to 0.998 V | | schematic | A, B |
 | whole circuit, off-time at VCTRL 0.15 V | gate off to gate on | 155.7 ns | 171.8 ns | 190.7 ns | | ≤ 220 ns | schematic, logic | A |
 | whole circuit, off-time at VCTRL 1.1 V | gate off to gate on | 4.26 µs | 4.74 µs | 5.31 µs | | ≥ 3.5 µs | schematic, logic | A |
@@ -139,12 +139,13 @@ The runs are named by letter:
 The off-time sigma/mean includes the bench's bias sink, whose own spread is
 0.56 % of ibias (design notes, 9), and the comparator's offset, which at
 7.96 mV is about 1.5 % of the off-time at 0.15 V. The whole-range span runs
-from 51.1 mV (ff, 1.98 V, −40 °C) to 94.1 mV (ss, 1.62 V, 85 °C). The delay
+from 51.0 mV (ff, 1.98 V, −40 °C) to 94.0 mV (ss, 1.62 V, 85 °C). The delay
 misses the plan's 20 ns budget at ss, 1.62 V, 85 °C (21.3 ns) and fs,
 1.62 V, 85 °C (20.3 ns), and the ramp-side pair leaves saturation near the
 start of the ramp at fs, 1.62 V and 1.98 V, 85 °C and at ff_hot with the
-resistors high, where the slope changes by up to 2.2 %. The off-time rows
-hold at all of them. These stand in `signoff/pending` (design notes, 34).
+resistors high, where the slope changes by up to 2.05 %. The off-time rows
+hold at all of them. These stand in `signoff/pending` (design notes, 34 and
+41).
 
 ## 5. Typical performance curves
 
@@ -407,6 +408,6 @@ should be read with them.
 - The jitter is an estimate from `.noise`, not a transient noise run.
 - The offset stretch row is missed: the comparator's offset sigma is
   7.96 mV at tt (section 4).
-- Runs B, C and D were made before the mirror's buses changed (commits
-  2bc613c and 3b609d5); they were not run again, so their figures are
-  those of the earlier mirror wiring.
+- Run D was made before the mirror's buses changed (commits 2bc613c and
+  3b609d5) and was not run again, so the curves of section 5 and the
+  jitter estimate are those of the earlier mirror wiring.
