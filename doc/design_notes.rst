@@ -1702,6 +1702,6 @@ The comparator's delay still misses its 20 ns budget at ss, 1.62 V, 85 °C
 (21.3 ns) and fs, 1.62 V, 85 °C (20.3 ns), and its ramp-side device still
 leaves saturation at fs, 1.62 and 1.98 V, 85 °C and at ff, 1.98 V, 85 °C
 with the passives high. There the ramp's slope now changes by 1.89, 1.33
-and 2.05 %, against 2.1, 1.5 and 2.2 % before, because the ramp no longer
-couples to the nets that follow vdd along the mirror. Only the last point
-misses the plan's 2 %. Both budgets stay in ``signoff/pending``.
+and 2.05 %, against 2.1, 1.5 and 2.2 % before the mirror's ramp was laid
+between vss tracks. The cause of that change was not traced. Only the last
+point misses the plan's 2 %. Both budgets stay in ``signoff/pending``.
