@@ -234,8 +234,7 @@ are still transistors.
 
 The plot below is off-time against VCTRL from the core sweep at tt, made by
 `make sim` and copied by `make plots` (`signoff sim signoff/weimod.toml sweep
---corner tt`, drawn core cells extracted; cells and sweep bench as at commit
-13fe42a).
+--corner tt`, drawn core cells extracted, at commit 6eb7bc2).
 
 ![Off-time against VCTRL at tt](doc/offtime_tt.png)
 
