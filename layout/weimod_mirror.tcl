@@ -67,33 +67,21 @@ set strip_x [expr {$UNIT_L / 2.0 + $SD_OFFSET}]
 set gate_dy [expr {$UNIT_W / 2.0 + $PGATE_OFFSET}]
 set last_column [expr {($columns - 1) / 2 + $DUMMIES}]
 
-# Channels between the rows, top down: each holds the drain buses of the row
-# above it, in the order below, and the vdd bus of the row below it, nearest
-# that row; the first holds vbp too.  xr keeps clear of nb and icmp, because
-# xr follows vdd and its coupling to those quiet nets shifts the mirror on a
-# supply step.  x keeps clear of y: x falls by about 1 V when the steering
-# device takes all of I1, and through y, I2's cascode source, that fall takes
-# charge from the ramp.
-set DRAIN_ORDER {
+# Channels between the rows, top down: vbp above the array, then the drain
+# buses of the row above, in the order below, and the vdd bus of the row
+# below, nearest that row.  A drain net missing from its channel stops the
+# script at its stub.  xr follows vdd, so it keeps clear of nb and icmp,
+# which would shift the mirror on a supply step.  x falls by about 1 V when
+# M1 takes all of I1, so it keeps clear of y, I2's cascode source.
+set CHANNEL_NETS {
+    {vbp}
     {xr x icmp}
     {x xr y}
     {xr x nb icmp}
 }
 set cursor 0.0
 for {set row 0} {$row <= $rows} {incr row} {
-    set nets {}
-    if {$row > 0} {
-        set nets [lindex $DRAIN_ORDER [expr {$row - 1}]]
-        set wanted {}
-        foreach letter [lsort -unique [split [lindex $PATTERN [expr {$row - 1}]] ""]] {
-            lappend wanted $NET($letter)
-        }
-        if {[lsort $wanted] ne [lsort $nets]} {
-            error "row [expr {$row - 1}] drains $wanted, but its channel orders $nets"
-        }
-    } else {
-        lappend nets vbp
-    }
+    set nets [lindex $CHANNEL_NETS $row]
     if {$row < $rows} {lappend nets vdd}
     channel $nets $row
     if {$row < $rows} {
