@@ -18,7 +18,7 @@ CORE      = ROOT / "spice" / "weimod_core.spice"
 BLOCKS    = "model_blocks.spice"
 RAMP_CORE = "weimod_core_ramp.spice"
 
-JOBS          = int(os.environ.get("MODEL_JOBS", "3"))
+JOBS          = int(os.environ.get("MODEL_JOBS", "6"))
 VREF          = 0.5
 RST_FALL      = 300e-9
 RUN_MARGIN    = 1.3
