@@ -1650,8 +1650,8 @@ The ramp-load fault stays as the second circuit fault. Its run in
 bench's 7 µs window and the bench gave no value. That window now runs to
 8.5 µs, past the controller's 8 µs guard, so that any off-time the
 controller waits for is measured, and with the fault the row reads
-235.8 ns at tt (``signoff sim signoff/weimod.toml offtime --corner tt`` on a
-patched copy at commit 321b69c). In that run the model's fault moved
+235.8 ns at tt and 254.9 ns at ss_cold (the fault run of ``.ci/run`` at
+commit 84f4e6a). In that run the model's fault moved
 ``model_offtime_low`` to 10.1 to 10.8 % at the three corners, and the six
 fault runs took 714 s. The typical values sit in
 ``model/weimod_core_typical.svh``, which the model includes, so that the

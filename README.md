@@ -146,9 +146,8 @@ applies to a copy, and each was caught in the run above. A steering device
 at minimum length moves the span to 25.1 mV at ss_cold. A ramp wire load
 typed as 1000 fF in place of 100 fF failed offtime_low, because the ramp at
 1.1 V then ran past the bench's 7 µs window. That window now runs to
-8.5 µs, past the controller's 8 µs guard, and the row reads 235.8 ns at tt
-with the fault (`signoff sim signoff/weimod.toml offtime --corner tt` on a
-patched copy at commit 321b69c). A model that waits out the comparator's
+8.5 µs, past the controller's 8 µs guard, and in CI at commit 84f4e6a the
+fault takes the row to 254.9 ns at ss_cold and 235.8 ns at tt. A model that waits out the comparator's
 delay in seconds instead of nanoseconds moves the model's off-time at
 0.15 V 10.1 to 10.8 % from the transistors'. A controller that drops its
 checks of gate on ton_end cuts 6 on-times short, the same controller
@@ -169,10 +168,13 @@ pair (2.82 mV), more than in the input pair (2.44 mV). A folded comparator
 that met 2.67 mV tripped early on the ramp and spread the off-time, and was
 not adopted (design notes, 35 and 36). The row stands in `signoff/pending`.
 
-`.ci/run` on a clean clone of commit 044e081 with an empty HOME took 1147 s
-(19.1 minutes) on 8 cores: `make test` (211 passed), `make sim`, and
-SIGNOFF PASS on `signoff/weimod.toml` and on the four cells' configurations,
-with every figure of `signoff/weimod.toml` equal to the run above.
+`.ci/run` on a clean clone of commit 84f4e6a with an empty HOME took 1780 s
+(29.7 minutes) on 8 cores: `make test` (264 passed), `make sim` beside the
+macro's sign-off, SIGNOFF PASS on `signoff/weimod.toml` (spec 1117 s, faults
+510 s) and on the four cells' configurations, and `make antenna`. Every
+figure of `signoff/weimod.toml` equalled the run above, and the ramp-load
+fault failed offtime_low at 254.9 ns at ss_cold. The run leaves less than a
+minute of the 30 minutes that CI aims at.
 
 `signoff/pending` lists the missed offset stretch rows, the comparator's
 delay budget and first-stage saturation at a few points of the whole range,
