@@ -184,7 +184,7 @@ lasts until the next ton_end. Its functions are listed below.
 
 | function | value | behaviour |
 |----------|-------|-----------|
-| rst hold | 2 clock edges and the synchronised trip at 0 | a new off-time waits for both; a ton_end that arrives during an off-time or the hold is kept |
+| rst hold | 2 clock edges and the synchronised trip at 0 | a new off-time waits for both; a ton_end that arrives during the hold is kept |
 | stale ton_end | ton_end sampled while gate is 0, registered at an edge where gate was still 0, or, in the first on-time after a wake-up, registered at the first edge that sees gate at 1 | discarded |
 | minimum off-time | 2 clocks (100 ns) | a trip that rises before it is held, and acts at the second edge |
 | maximum off-time | 160 clocks (8.0 µs) | gate and rst rise, tmax is set; tmax clears at the edge that starts the next off-time, or on pd |
